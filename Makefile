@@ -1,0 +1,31 @@
+# osscpclk
+PYTHON ?= python3
+CONFIG := signoff/osscpclk.toml
+CORNER ?= tt
+
+.PHONY: all setup loop vco pump test signoff lock plots clean
+
+all: setup loop
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# one bench at one corner, for design work
+loop vco pump:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+lock:
+	signoff lock
+
+plots:
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) scripts/plots.py
+
+clean:
+	rm -rf build

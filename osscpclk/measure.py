@@ -1,0 +1,122 @@
+"""Figures from simulated waveforms and sweeps: edges, phase error, frequency, mismatch and band edges."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be 1-D arrays of the same length, at least 2 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds nan or inf")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    return time, value
+
+
+def crossings(time, value, level, direction=+1):
+    """Times where value crosses level, rising (+1) or falling (-1), by linear interpolation."""
+    time, value = _waveform(time, value)
+    if direction not in (+1, -1):
+        raise MeasureError("direction must be +1 or -1")
+    above = value > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges):
+    """Mean frequency of a run of same-direction edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("need at least two edges for a frequency")
+    span = edges[-1] - edges[0]
+    if span <= 0:
+        raise MeasureError("edges are not increasing")
+    return (edges.size - 1) / span
+
+
+def phase_errors(reference, divided):
+    """For each reference edge, the nearest divided edge minus it (positive: the divider lags)."""
+    reference = np.asarray(reference, dtype=float)
+    divided = np.asarray(divided, dtype=float)
+    if reference.size == 0 or divided.size == 0:
+        raise MeasureError("no edges to compare")
+    place = np.clip(np.searchsorted(divided, reference), 1, divided.size - 1) if divided.size > 1 else np.zeros(reference.size, int)
+    if divided.size > 1:
+        before, after = divided[place - 1], divided[place]
+        nearest = np.where(np.abs(before - reference) <= np.abs(after - reference), before, after)
+    else:
+        nearest = np.full(reference.size, divided[0])
+    return nearest - reference
+
+
+def lock_error(reference, divided, cycles=10):
+    """Largest phase-error magnitude over the last given number of reference cycles."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < cycles:
+        raise MeasureError(f"only {reference.size} reference edges, {cycles} needed")
+    errors = phase_errors(reference[-cycles:], divided)
+    return float(np.max(np.abs(errors)))
+
+
+def frequency_error_ppm(edges, target_hz):
+    """Deviation of the mean frequency of the edges from the target, in ppm, signed."""
+    if target_hz <= 0:
+        raise MeasureError("target frequency must be positive")
+    return (frequency(edges) / target_hz - 1.0) * 1e6
+
+
+def mismatch_pct(up, down):
+    """Largest |up - down| over the points, as a share of their mean at that point, in percent."""
+    up = np.abs(np.asarray(up, dtype=float))
+    down = np.abs(np.asarray(down, dtype=float))
+    if up.shape != down.shape or up.size == 0:
+        raise MeasureError("up and down must be non-empty and of one shape")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasureError("currents hold nan or inf")
+    mean = (up + down) / 2
+    if np.any(mean <= 0):
+        raise MeasureError("a point has no current on either side")
+    return float(np.max(np.abs(up - down) / mean) * 100)
+
+
+def band_overlap_pct(f_low, f_high):
+    """Least overlap of adjacent bands, from each band's frequency at the bottom and top of the vctrl window.
+
+    Bands are ordered by speed here, so either code order serves. For a faster band k and the next slower band
+    k+1 the overlap is (f_k+1(top) - f_k(bottom)) / (f_k+1(top) - f_k+1(bottom)); a gap gives a negative figure.
+    """
+    f_low = np.asarray(f_low, dtype=float)
+    f_high = np.asarray(f_high, dtype=float)
+    if f_low.shape != f_high.shape or f_low.ndim != 1 or f_low.size < 2:
+        raise MeasureError("need the bottom and top frequency of two or more bands")
+    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(f_high))) or np.any(f_low <= 0):
+        raise MeasureError("band frequencies must be finite and positive")
+    if np.any(f_high <= f_low):
+        raise MeasureError("a band does not rise with vctrl")
+    order = np.argsort(-(f_low + f_high))
+    fast, slow = order[:-1], order[1:]
+    overlap = (f_high[slow] - f_low[fast]) / (f_high[slow] - f_low[slow]) * 100
+    return float(np.min(overlap))
+
+
+def slope_at(x, y, x0):
+    """Slope of a sampled curve at x0, from the two samples around it."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 2 or np.any(np.diff(x) <= 0):
+        raise MeasureError("need two or more points with x increasing")
+    if not x[0] <= x0 <= x[-1]:
+        raise MeasureError(f"{x0} lies outside {x[0]} to {x[-1]}")
+    index = min(max(np.searchsorted(x, x0), 1), x.size - 1)
+    return float((y[index] - y[index - 1]) / (x[index] - x[index - 1]))

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Datasheet plots from a sign-off run's bench folders (schematic figures).
+
+Usage: python3 scripts/plots.py [RUN_FOLDER]   (default build/signoff/osscpclk)
+Writes doc/plots/tuning_curves.png and doc/plots/lock_transient.png; each names its run in the title.
+"""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def rows(path):
+    with open(path) as handle:
+        return list(csv.DictReader(handle))
+
+
+def tuning_curves(run):
+    points = sorted(run.glob("spec/vco/*/vco_curves.csv"))
+    if not points:
+        raise SystemExit(f"no vco_curves.csv under {run}/spec/vco")
+    figure, axes = plt.subplots(1, len(points), figsize=(3.2 * len(points), 3.4), sharey=True, squeeze=False)
+    for axis, path in zip(axes[0], points):
+        table = rows(path)
+        for band in sorted({int(row["band"]) for row in table}):
+            curve = sorted((float(row["vctrl_v"]), float(row["mhz"])) for row in table if int(row["band"]) == band)
+            axis.plot([x for x, _ in curve], [y for _, y in curve], color=plt.cm.viridis(band / 15), linewidth=1)
+        axis.axhspan(400, 700, color="0.9", zorder=0)
+        axis.set_title(path.parent.name.replace("_temp_", " ") + " °C", fontsize=9)
+        axis.set_xlabel("vctrl (V)")
+        axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("frequency (MHz)")
+    figure.suptitle(f"VCO tuning curves, 16 bands, schematic ({run.name} run)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/plots/tuning_curves.png", dpi=90)
+
+
+def lock_transient(run):
+    path = run / "spec/loop/tt_temp_27/loop_cycles.csv"
+    if not path.is_file():
+        found = sorted(run.glob("spec/loop/tt*/loop_cycles.csv"))
+        if not found:
+            raise SystemExit(f"no loop_cycles.csv under {run}/spec/loop")
+        path = found[0]
+    table = rows(path)
+    time = [float(row["time_s"]) * 1e6 for row in table]
+    error = [float(row["phase_error_s"]) * 1e9 for row in table]
+    vctrl = [float(row["vctrl_v"]) for row in table]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    top.plot(time, error, marker=".", linewidth=1)
+    top.axhspan(-0.2, 0.2, color="0.85", zorder=0)
+    top.set_ylabel("div − ref (ns)")
+    top.grid(alpha=0.3)
+    bottom.plot(time, vctrl, marker=".", linewidth=1, color="tab:red")
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time after PFD enable (µs)")
+    bottom.grid(alpha=0.3)
+    figure.suptitle(f"Lock from a 5 ns phase error, N = 24, tt, schematic ({run.name} run)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/plots/lock_transient.png", dpi=90)
+
+
+def main():
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/osscpclk"
+    (ROOT / "doc/plots").mkdir(parents=True, exist_ok=True)
+    tuning_curves(run)
+    lock_transient(run)
+
+
+if __name__ == "__main__":
+    main()
