@@ -2,8 +2,9 @@
 PYTHON ?= python3
 CONFIG := signoff/osscpclk.toml
 CORNER ?= tt
+RUN ?= build/signoff/osscpclk
 
-.PHONY: all setup loop vco pump test signoff lock plots clean
+.PHONY: all setup loop vco pump bias pfd divider outbuf test signoff lock plots clean
 
 all: setup loop
 
@@ -11,7 +12,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # one bench at one corner, for design work
-loop vco pump:
+loop vco pump bias pfd divider outbuf:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: setup
@@ -25,7 +26,7 @@ lock:
 
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py $(RUN)
 
 clean:
 	rm -rf build

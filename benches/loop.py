@@ -16,7 +16,7 @@ TRIM = 3                       # 17.5 uA
 TARGET_HZ = REFERENCE_HZ * (16 + RATIO)
 START_ERROR = 5e-9             # divider late at the first compared edge
 ENABLE_AT = 150e-9             # PFD held off while the ring and divider start
-SETTLE = 3e-6
+SETTLE = 2.5e-6
 STEP = 50e-12                  # largest step, 33 a VCO cycle
 WINDOW = 10                    # reference cycles judged at the end
 PRESET_V = 0.85
@@ -35,12 +35,11 @@ def code_drivers(codes):
     return "\n".join(lines)
 
 
-def vco_search(header, netlist, folder):
-    """Band nearest the target at the preset, and vctrl for the target on it, from the oscillator alone."""
-    divider = TARGET_HZ
-    deck = spice.preamble("osscpclk band search for the loop bench", header, netlist, top=False)
+def oscillator(header, netlist, folder, name, points):
+    """Frequency of the oscillator alone, loaded as in the loop, at each (band, vctrl) point."""
+    deck = spice.preamble(f"osscpclk oscillator points for the loop bench ({name})", header, netlist, top=False)
     deck += f"""
-.param band=0 vtune={PRESET_V} b3=0 b2=0 b1=0 b0=0
+.param vtune={PRESET_V} b3=0 b2=0 b1=0 b0=0
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 vtune vctrl 0 {{vtune}}
@@ -56,67 +55,22 @@ cw_outb outb 0 20f
 .options method=trap
 .tran 10p 45n
 .control
-"""
-    runs = []
-    for band in range(16):
-        runs.append((band, PRESET_V))
-    deck += "set wr_singlescale\n"
-    for index, (band, volts) in enumerate(runs):
-        b3, b2, b1, b0 = bits(band, 4)
-        deck += f"alterparam b3={b3}\nalterparam b2={b2}\nalterparam b1={b1}\nalterparam b0={b0}\nalterparam vtune={volts}\nreset\nrun\n"
-        deck += f"wrdata search_{index}.txt v(out)\ndestroy all\n"
-    deck += "quit\n.endc\n.end\n"
-    spice.run(deck, folder, "search")
-
-    preset = []
-    for index, _ in enumerate(runs):
-        data = spice.table(folder / f"search_{index}.txt", ["out"])
-        keep = data["time"] > 20e-9
-        edges = measure.crossings(data["time"][keep], data["out"][keep], 0.5 * float(os.environ["SIGNOFF_VDD"]))
-        preset.append(measure.frequency(edges))
-    preset = np.array(preset)
-    band = int(np.argmin(np.abs(preset - divider)))
-    return band, preset
-
-
-def vctrl_for_target(header, netlist, folder, band):
-    """vctrl that gives the target on the chosen band, by interpolation over three points."""
-    volts = [0.6, 0.85, 1.1]
-    deck = spice.preamble("osscpclk lock point for the loop bench", header, netlist, top=False)
-    b3, b2, b1, b0 = bits(band, 4)
-    deck += f"""
-.param vtune={PRESET_V}
-vdd vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-vtune vctrl 0 {{vtune}}
-ivco vdd ibn 10u
-{code_drivers({"band3": b3, "band2": b2, "band1": b1, "band0": b0})}
-vpd pd_src 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0)
-xpd_buf pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_1
-xvco vctrl band3 band2 band1 band0 pd ibn out outb vdd 0 vco
-xload_out out 0 0 vdd vdd out_load sky130_fd_sc_hd__inv_2
-xload_outb outb 0 0 vdd vdd outb_load sky130_fd_sc_hd__inv_2
-cw_out out 0 15f
-cw_outb outb 0 20f
-.options method=trap
-.tran 10p 45n
-.control
 set wr_singlescale
 """
-    for index, value in enumerate(volts):
-        deck += f"alterparam vtune={value}\nreset\nrun\nwrdata point_{index}.txt v(out)\ndestroy all\n"
+    for index, (band, volts) in enumerate(points):
+        b3, b2, b1, b0 = bits(band, 4)
+        deck += f"alterparam b3={b3}\nalterparam b2={b2}\nalterparam b1={b1}\nalterparam b0={b0}\n"
+        deck += f"alterparam vtune={volts}\nreset\nrun\nwrdata {name}_{index}.txt v(out)\ndestroy all\n"
     deck += "quit\n.endc\n.end\n"
-    spice.run(deck, folder, "lockpoint")
+    spice.run(deck, folder, name)
+
     frequencies = []
-    for index, _ in enumerate(volts):
-        data = spice.table(folder / f"point_{index}.txt", ["out"])
+    for index, _ in enumerate(points):
+        data = spice.table(folder / f"{name}_{index}.txt", ["out"])
         keep = data["time"] > 20e-9
         edges = measure.crossings(data["time"][keep], data["out"][keep], 0.5 * float(os.environ["SIGNOFF_VDD"]))
         frequencies.append(measure.frequency(edges))
-    frequencies = np.array(frequencies)
-    if np.any(np.diff(frequencies) <= 0):
-        raise spice.SimulationError(f"band {band} does not rise with vctrl: {frequencies}")
-    return float(np.interp(TARGET_HZ, frequencies, volts)), frequencies
+    return np.array(frequencies)
 
 
 def loop_deck(header, netlist, band, vctrl, reference_delay, stop, name):
@@ -150,13 +104,14 @@ xlo_load ref vlo vbench 0 0 vbench vbench lo_q sky130_fd_sc_hd__dfrtp_1
 xhi_load ref vhi vbench 0 0 vbench vbench hi_q sky130_fd_sc_hd__dfrtp_1
 
 .ic v(xdut.vctrl)={vctrl:.4f} {filter_ic(vctrl)} {ring_ic()}
-.options method=trap
+.options method=trap klu
 .tran {STEP} {stop}
 .control
 save v(ref) v(div) v(clk_out) v(xdut.vctrl) i(vdut)
 run
 set wr_singlescale
 wrdata {name}.txt v(ref) v(div) v(clk_out) v(xdut.vctrl) i(vdut)
+rusage all
 quit
 .endc
 .end
@@ -181,8 +136,16 @@ def main():
     header, netlist, folder = spice.corner()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    band, preset = vco_search(header, netlist, folder)
-    vctrl, curve = vctrl_for_target(header, netlist, folder, band)
+    # band nearest the target at the preset, as the controller's search leaves it
+    preset = oscillator(header, netlist, folder, "search", [(band, PRESET_V) for band in range(16)])
+    band = int(np.argmin(np.abs(preset - TARGET_HZ)))
+
+    # vctrl for the target on that band
+    volts = [0.6, 0.85, 1.1]
+    curve = oscillator(header, netlist, folder, "lockpoint", [(band, value) for value in volts])
+    if np.any(np.diff(curve) <= 0):
+        raise spice.SimulationError(f"band {band} does not rise with vctrl: {curve}")
+    vctrl = float(np.interp(TARGET_HZ, curve, volts))
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
 

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Output buffer bench: edges, duty and power at 600 MHz, runts while switching, and take-over in power-down."""
 
-import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
 from osscpclk.measure import MeasureError, crossings
-from osscpclk.spice import SimulationError, corner, preamble, run, table
+from osscpclk.spice import SimulationError, corner, preamble, run, supply_voltage, table
 
 VCO_PERIOD = 1 / 600e6
 REF_PERIOD = 40e-9
@@ -18,12 +20,6 @@ LOAD = "500f"
 REF_PULSE = REF_PERIOD / 4
 RUNT = 0.4 * VCO_PERIOD
 
-
-def supply(header):
-    found = re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.]+)", header.read_text())
-    if not found:
-        raise SimulationError(f"{header} sets no vdd")
-    return float(found.group(1))
 
 
 def pwl(points):
@@ -252,7 +248,7 @@ def power_down(header, netlist, folder, vdd, hold_high):
 
 def main():
     header, netlist, folder = corner()
-    vdd = supply(header)
+    vdd = supply_voltage(header)
 
     figures = steady(header, netlist, folder, vdd)
     figures.update(switching(header, netlist, folder, vdd))

@@ -2,7 +2,6 @@
 """VCO bench: tuning curves of all 16 bands, gain at the lock point, power and start-up from power-down."""
 
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from osscpclk.measure import MeasureError, band_overlap_pct, crossings, frequency, slope_at
-from osscpclk.spice import SimulationError, corner, preamble, run, table
+from osscpclk.spice import SimulationError, corner, preamble, run, supply_voltage, table
 
 BANDS = range(16)
 PRESET = 0.85
@@ -29,12 +28,6 @@ STARTUP_HOLD = 20e-9
 STARTUP_STOP = 80e-9
 STARTUP_CASES = ((15, 0.4), (0, 1.3))
 
-
-def supply(header):
-    found = re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.]+)", header.read_text())
-    if not found:
-        raise SimulationError(f"{header} sets no vdd")
-    return float(found.group(1))
 
 
 def stop_time(band):
@@ -149,7 +142,7 @@ def startup_time(folder, name, vdd):
 
 def main():
     header, netlist, folder = corner()
-    vdd = supply(header)
+    vdd = supply_voltage(header)
     points = [(band, vctrl) for band in BANDS for vctrl in CURVE_VCTRL]
 
     # curves of all bands

@@ -50,39 +50,57 @@ xupsplit upq up upb vdd vss pfd_split
 xdnsplit dnq dn dnb vdd vss pfd_split
 
 * lock window
-* The sampling clocks run through fourteen of the reset path's delay cells, so
-* up or dn still high there flags a phase error beyond the window.
-xrefdelay1 ref vss vss vdd vdd refdelay1 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay2 refdelay1 vss vss vdd vdd refdelay2 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay3 refdelay2 vss vss vdd vdd refdelay3 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay4 refdelay3 vss vss vdd vdd refdelay4 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay5 refdelay4 vss vss vdd vdd refdelay5 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay6 refdelay5 vss vss vdd vdd refdelay6 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay7 refdelay6 vss vss vdd vdd refdelay7 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay8 refdelay7 vss vss vdd vdd refdelay8 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay9 refdelay8 vss vss vdd vdd refdelay9 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay10 refdelay9 vss vss vdd vdd refdelay10 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay11 refdelay10 vss vss vdd vdd refdelay11 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay12 refdelay11 vss vss vdd vdd refdelay12 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay13 refdelay12 vss vss vdd vdd refdelay13 sky130_fd_sc_hd__dlygate4sd3_1
-xrefdelay14 refdelay13 vss vss vdd vdd refdelay14 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay1 div vss vss vdd vdd divdelay1 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay2 divdelay1 vss vss vdd vdd divdelay2 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay3 divdelay2 vss vss vdd vdd divdelay3 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay4 divdelay3 vss vss vdd vdd divdelay4 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay5 divdelay4 vss vss vdd vdd divdelay5 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay6 divdelay5 vss vss vdd vdd divdelay6 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay7 divdelay6 vss vss vdd vdd divdelay7 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay8 divdelay7 vss vss vdd vdd divdelay8 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay9 divdelay8 vss vss vdd vdd divdelay9 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay10 divdelay9 vss vss vdd vdd divdelay10 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay11 divdelay10 vss vss vdd vdd divdelay11 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay12 divdelay11 vss vss vdd vdd divdelay12 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay13 divdelay12 vss vss vdd vdd divdelay13 sky130_fd_sc_hd__dlygate4sd3_1
-xdivdelay14 divdelay13 vss vss vdd vdd divdelay14 sky130_fd_sc_hd__dlygate4sd3_1
-xupsample refdelay14 up en vss vss vdd vdd uplate sky130_fd_sc_hd__dfrtp_1
-xdnsample divdelay14 dn en vss vss vdd vdd dnlate sky130_fd_sc_hd__dfrtp_1
-xlate uplate dnlate vss vss vdd vdd pherr sky130_fd_sc_hd__or2_1
+* The ramp starts to fall at the first pump edge and is sampled on the edge
+* where up and dn are both high, so the window is set by the ramp's RC delay
+* and not by the reset delay. A poly resistor and MIM cap set the delay
+* because our own long-channel inverters spread 2.4 times over corners.
+
+* ramp NOR, minimum size to keep the load on up and dn low
+xmwp1 rampup up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwp2 ramp dn rampup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwn1 rampfoot up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwn2 rampfoot dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RC sets the window, near 2 ns at tt
+xrramp ramp rampfoot vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
+* threshold, 2:1 PMOS for a mid-rail trip
+xmwp3 late ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmwn3 late ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sampling clock, minimum NAND on up and dn, 2:1 inverter
+xmwp4 sampleb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwp5 sampleb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwn4 sampleb up samplefoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwn5 samplefoot dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwp6 sample sampleb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmwn6 sample sampleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master latch, open while sample is low
+* The keeper is 4 um long so that late, through the minimum pass gate, can
+* flip it well inside the window. A 1 um keeper held master low at tt.
+xmwn7 late sampleb master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwp7 late sample master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwp8 masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmwn8 masterb master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwp9 master masterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwn9 master masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave latch, open while sample is high, minimum pass gate
+xmwn10 masterb sample slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwp10 masterb sampleb slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output for 10 fF and a gate, like the old or2_1
+xmwp11 pherr slave vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmwn11 pherr slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* weak keeper, 1 um long so masterb wins through the pass gate
+xmwp12 slave pherr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwn12 slave pherr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clear while en is low, minimum since it only beats the keeper
+xmwp13 slave en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 cw_upq upq vss 2f
 cw_dnq dnq vss 2f
@@ -92,5 +110,11 @@ cw_up up vss 10f
 cw_upb upb vss 10f
 cw_dn dn vss 10f
 cw_dnb dnb vss 10f
+cw_ramp ramp vss 2f
+cw_late late vss 1f
+cw_sample sample vss 2f
+cw_sampleb sampleb vss 2f
+cw_master master vss 1f
+cw_slave slave vss 1f
 cw_pherr pherr vss 10f
 .ends pfd

@@ -14,8 +14,52 @@ FATAL = re.compile(
 )
 
 
+KIT_CELL_NAME = re.compile(r"\bsky130_fd_sc_hd__\w+", re.I)
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's standard cells can't be found")
+    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise SimulationError(f"{path} does not exist")
+    return path
+
+
+def subcircuits(text):
+    """Name (lower case) to definition of every .subckt in a netlist."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
+        found[match.group(1).lower()] = match.group(0)
+    return found
+
+
+def kit_cells(deck):
+    """Definitions of the kit cells that a deck uses and neither it nor its includes define.
+
+    signoff's netlist carries only the kit cells inside the listed blocks, so a bench's own
+    drivers and loads (buffers, inverters, flip-flops) are added here.
+    """
+    text = deck
+    for include in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', deck):
+        if Path(include).is_file():
+            text += "\n" + Path(include).read_text()
+    defined = set(subcircuits(text))
+    used = {name.lower() for line in text.splitlines() if not line.lstrip().startswith("*")
+            for name in KIT_CELL_NAME.findall(line)}
+    missing = sorted(used - defined)
+    if not missing:
+        return ""
+    library = subcircuits(kit_library().read_text())
+    unknown = [name for name in missing if name not in library]
+    if unknown:
+        raise SimulationError(f"no kit cell {unknown[0]}")
+    return "\n".join(library[name] for name in missing) + "\n"
 
 
 def corner():
@@ -33,6 +77,14 @@ def corner():
     return header, netlist, folder
 
 
+def supply_voltage(header):
+    """The vdd that a corner's header sets."""
+    found = re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.]+)", Path(header).read_text())
+    if not found:
+        raise SimulationError(f"{header} sets no vdd")
+    return float(found.group(1))
+
+
 def preamble(title, header, netlist, top=True):
     """Title line and includes that every bench deck starts with."""
     root = Path(__file__).resolve().parents[1]
@@ -45,6 +97,11 @@ def preamble(title, header, netlist, top=True):
 def run(deck, folder, name):
     """Run one deck in batch mode and return its log; any ngspice error raises."""
     path = Path(folder) / f"{name}.sp"
+    cells = kit_cells(deck)
+    if cells:
+        (Path(folder) / f"{name}_kit_cells.spice").write_text(cells)
+        title, _, rest = deck.partition("\n")
+        deck = f'{title}\n.include "{name}_kit_cells.spice"\n{rest}'
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -55,26 +112,18 @@ def run(deck, folder, name):
     return log
 
 
-def measures(log):
-    """Values printed by .meas or print as 'name = number'; a failed measure raises."""
-    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|(\S+)\s*failed!)", log)
-    if failed:
-        raise SimulationError(f"measure {next(filter(None, failed[0]))} failed")
-    values = {}
-    for name, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", log):
-        values[name.lower()] = float(number)
-    return values
-
-
 def table(path, columns):
-    """Read a wrdata file as named columns; wrdata repeats the time column before every vector."""
+    """Read a wrdata file as named columns, with one time column (wr_singlescale) or one before every vector."""
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise SimulationError(f"{path} is missing or empty")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(columns):
-        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * len(columns)}")
     result = {"time": data[:, 0]}
-    for index, name in enumerate(columns):
-        result[name] = data[:, 2 * index + 1]
+    if data.shape[1] == 1 + len(columns):
+        values = [data[:, 1 + index] for index in range(len(columns))]
+    elif data.shape[1] == 2 * len(columns):
+        values = [data[:, 2 * index + 1] for index in range(len(columns))]
+    else:
+        raise SimulationError(f"{path} has {data.shape[1]} columns, not one per vector and a time column")
+    result.update(zip(columns, values))
     return result

@@ -17,7 +17,7 @@ Each flip-flop output goes to a small splitter of our own transistors. The true 
 
 ## Lock window
 
-`ref` and `div` each run through fourteen `dlygate4sd3_1` cells and clock a second pair of `dfrtp_1` flip-flops, which sample `up` and `dn`. An `or2_1` merges them into `pherr`. If the pulse is still high when its sampling edge arrives, the phase error is larger than the window, and `pherr` stays high until the next sample of that side. The sampling flip-flops are reset by `en`. Because the window uses the same cell as the reset path, it tracks the reset pulse over the corners. At ±1 ns no cycle was flagged at any of the three corners, and at ±5 ns every cycle was.
+`pherr` is built from 25 of our own transistors, a poly resistor and a MIM cap. A NOR of `up` and `dn` with 20 um of `res_high_po` (w = 0.35 um) in its pull-down lets a 60 fF node (`ramp`) fall slowly from the first pump edge. A small static master-slave flip-flop samples it through an inverter on the edge where `up` and `dn` are both high, so `pherr` is high for the cycle when the two edges were further apart than the ramp delay. The window is set by that RC delay alone and no longer by the reset delay. A PMOS on the slave node clears `pherr` while `en` is low. The window edge was found at 1.5 to 2.25 ns at tt (2.0 to 2.25 ns with `div` late, 1.5 to 2.0 ns with `div` early), 2.5 to 3.0 ns at ss and 1.5 to 2.0 ns at ff (`div` late).
 
 The reset delay cell gets faster at 125 °C, which offsets the slower flip-flops at ss. The pulse is therefore shortest at ff, and we set it slightly above 2.5 ns at tt so that ff stays near 2 ns.
 
@@ -27,11 +27,11 @@ Schematic, `benches/pfd.py`. `ref` and `div` are 25 MHz clocks with 100 ps edges
 
 | Figure | tt, 27 °C, 1.80 V | ss, 125 °C, 1.71 V | ff, −40 °C, 1.89 V |
 |---|---|---|---|
-| `reset_pulse_ns` | 2.70 | 2.39 | 1.96 |
-| `up_minus_dn_ns_at_1ns` | 1.003 | 1.003 | 1.002 |
+| `reset_pulse_ns` | 2.70 | 2.39 | 1.95 |
+| `up_minus_dn_ns_at_1ns` | 1.004 | 1.004 | 1.001 |
 | `pherr_small` (cycles flagged at ±0.1 ns) | 0 | 0 | 0 |
 | `pherr_large` (cycles flagged at ±5 ns, of 8) | 8 | 8 | 8 |
 | `en_low_pulses` | 0 | 0 | 0 |
-| `complement_skew_ps` | 21 | 15 | 33 |
+| `complement_skew_ps` | 24 | 17 | 34 |
 
-The in-phase pulse at ff is 40 ps short of the 2 ns floor. Moving it up would push tt and ss further above the 2.5 ns target, and the delay is set against the pump's turn-on at ss, where the pulse is 2.39 ns.
+The in-phase pulse at ff is 50 ps short of the 2 ns floor. Moving it up would push tt and ss further above the 2.5 ns target, and the delay is set against the pump's turn-on at ss, where the pulse is 2.39 ns.
