@@ -4,7 +4,7 @@ CONFIG := signoff/osscpclk.toml
 CORNER ?= tt
 RUN ?= build/signoff/osscpclk
 
-.PHONY: all setup loop vco pump bias pfd divider outbuf test signoff lock plots clean
+.PHONY: all setup loop loop-whole vco pump bias pfd divider outbuf test signoff lock plots clean
 
 all: setup loop
 
@@ -14,6 +14,10 @@ setup:
 # one bench at one corner, for design work
 loop vco pump bias pfd divider outbuf:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the whole transistor loop in one run, about 45 minutes a corner, outside CI
+loop-whole:
+	OSSCPCLK_LOOP=whole signoff sim $(CONFIG) loop --corner $(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -96,10 +96,10 @@ the test comes with a part that is not built yet and stands on the pending list 
      - The 20 mismatch samples cost about 20 CPU minutes, so a 2-core machine needs about 70 minutes for the whole
        run, and a 4 µs loop run is longer than needed.
      - medium
-     - The loop run is 2.5 µs after the PFD is enabled, which keeps a corner under 30 minutes on one core. A 5 ns
-       step fell under 200 ps within 1.6 µs in the behavioural and part-transistor loops. The README gives the
-       measured CI time.
-     - Present: ``.ci/run`` prints each bench's time, and the loop bench its settling error.
+     - The settling run lasts 3 µs after the PFD is enabled. The whole transistor loop took about 45 minutes a
+       corner, so CI runs the specification's two-run form and the whole loop is a make target. The README gives
+       the measured CI time.
+     - Present: ``.ci/run`` prints each bench's time.
    * - 12
      - Power-down raises ``pd`` and drops ``sel_vco`` on one edge. ``pd`` stops the ring at once, so a VCO-side
        select retimed only by VCO-clocked flip-flops never clears and the output stays static. A ratio write

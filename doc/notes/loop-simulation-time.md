@@ -1,5 +1,7 @@
 # Whole-loop run time
 
-The first whole transistor loop at tt ran at about 40 ms a time step, so 3.4 us at a 20 ps step would have taken close to two hours. The rusage of a 30 ns run showed 1,520 steps, 4.2 Newton iterations a step and three quarters of the time in device evaluation, spread over about 1,040 transistors. The PFD alone held 428 of them, 280 in the two 14-cell delay chains that time the `pherr` sampling flip-flops.
+The first whole transistor loop at tt ran at about 40 ms a time step, so 3.4 us at a 20 ps step would have taken close to two hours. The rusage of a 30 ns run showed 1,520 steps, 4.2 Newton iterations a step and three quarters of the time in device evaluation, spread over about 1,040 transistors. The PFD alone held 428 of them, 224 in the two delay chains that timed the `pherr` sampling flip-flops.
 
-We cut the PFD's lock-window delay to a few transistors of our own, raised the largest step to 50 ps (33 steps a VCO cycle, with trap), and shortened the time before the PFD is enabled from 400 to 150 ns. The ring starts from an initial condition on `ring1` and `ring1b`, so it needs no power-down release inside the loop run.
+We cut the PFD's lock-window delay to 25 transistors of our own, switched ngspice to its KLU solver (the 30 ns run went from 153 to 73 s, most of it in the operating point), raised the largest step to 50 ps and started the ring from an initial condition. The whole loop still needed about 1 s of CPU for each simulated ns at tt (7,430 steps for a 195 ns run, 18% of them rejected), so a 3 us settling run would take about 45 minutes a corner against the 30 minutes allowed.
+
+CI therefore uses the specification's two-run form. The settling run keeps the bias generator, PFD, pump, filter and window as transistors and fits the oscillator and divider to the oscillator bench at the same corner (4.5 minutes for 2.5 us at tt). The check run puts every block on transistors for ten reference cycles from lock. The one whole run stays available as `make loop-whole`.
