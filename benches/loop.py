@@ -209,23 +209,13 @@ quit
     return deck
 
 
-def whole_run(header, netlist, folder, band, vctrl, slope, start_error, enable, length, name):
-    """Whole transistor loop from the lock point, with the reference placed start_error ahead of the divider.
-
-    A probe with the PFD still off measures the ring as the whole loop loads and biases it, and the divider's edges.
-    vctrl then moves by the oscillator's slope onto the target, and the divider's first edge after the enable is
-    taken to scale with the period from the start.
-    """
+def whole_run(header, netlist, folder, band, vctrl, start_error, enable, length, name):
+    """Whole transistor loop with the reference placed start_error ahead of the divider's first edge after the enable."""
     vdd = spice.supply_voltage(header)
     columns = ["ref", "div", "clk_out", "vco", "vctrl", "supply"]
-    stop = enable + 45e-9
-    spice.run(whole_deck(header, netlist, band, vctrl, 0.0, enable, stop, f"{name}_probe"), folder, f"{name}_probe")
+    spice.run(whole_deck(header, netlist, band, vctrl, 0.0, enable, enable + 45e-9, f"{name}_probe"), folder, f"{name}_probe")
     probe = spice.table(folder / f"{name}_probe.txt", columns)
-    edges = measure.crossings(probe["time"], probe["vco"], vdd / 2)
-    running = measure.frequency(edges[edges > stop - 100e-9])
-    vctrl += (TARGET_HZ - running) / slope
-
-    divided = measure.crossings(probe["time"], probe["div"], vdd / 2) * running / TARGET_HZ
+    divided = measure.crossings(probe["time"], probe["div"], vdd / 2)
     later = divided[divided > enable + start_error + 5e-9]
     if later.size == 0:
         raise spice.SimulationError("the divider gave no edge after the enable")
@@ -233,7 +223,7 @@ def whole_run(header, netlist, folder, band, vctrl, slope, start_error, enable, 
     delay = (later[0] - start_error - lag) % PERIOD
 
     spice.run(whole_deck(header, netlist, band, vctrl, delay, enable, enable + length, name), folder, name)
-    return spice.table(folder / f"{name}.txt", columns), vctrl
+    return spice.table(folder / f"{name}.txt", columns)
 
 
 def cycles_after(wave, vdd, enable):
@@ -269,16 +259,22 @@ def main():
     if not curve[0] < TARGET_HZ < curve[-1]:
         raise spice.SimulationError(f"band {band} does not reach {TARGET_HZ / 1e6:.0f} MHz within 0.4 to 1.3 V")
 
-    volts, hertz = np.array(CURVE_V), curve
+    # two close points around the lock point, which the ten-cycle check starts from
+    guess = float(np.interp(TARGET_HZ, curve, CURVE_V))
+    close = [round(guess - 0.02, 4), round(guess + 0.02, 4)]
+    near = oscillator(header, netlist, folder, "near", [(band, volts) for volts in close])
+    volts, keep = np.unique(np.array(CURVE_V + close), return_index=True)
+    hertz = np.concatenate([curve, near])[keep]
+    if np.any(np.diff(hertz) <= 0):
+        raise spice.SimulationError(f"band {band} does not rise with vctrl near the lock point: {hertz}")
     vctrl = float(np.interp(TARGET_HZ, hertz, volts))
-    slope = measure.slope_at(volts, hertz, vctrl)
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
 
     if whole:
         # one run, every block as transistors, from a 5 ns error
         enable = 150e-9
-        wave, vctrl = whole_run(header, netlist, folder, band, vctrl, slope, START_ERROR, enable, SETTLE, "whole")
+        wave = whole_run(header, netlist, folder, band, vctrl, START_ERROR, enable, SETTLE, "whole")
         reference, divided, errors = cycles_after(wave, vdd, enable)
         output = measure.crossings(wave["time"], wave["clk_out"], vdd / 2)
         output = output[output >= reference[-WINDOW]]
@@ -307,9 +303,8 @@ def main():
     print(f"settled_vctrl_v = {settled_vctrl:.4f}")
 
     # transistor check: ten reference cycles from the lock point, with the divider 1 ns late
-    # The enable waits until the output buffer has moved onto the VCO, so the power includes the output load.
-    enable = 200e-9
-    wave, start = whole_run(header, netlist, folder, band, vctrl, slope, CHECK_ERROR, enable, (WINDOW + 0.5) * PERIOD, "check")
+    enable = 150e-9
+    wave = whole_run(header, netlist, folder, band, vctrl, CHECK_ERROR, enable, (WINDOW + 0.5) * PERIOD, "check")
     reference, divided, errors = cycles_after(wave, vdd, enable)
     ring = measure.crossings(wave["time"], wave["vco"], vdd / 2)
     counts = [np.count_nonzero((ring >= early) & (ring < late)) for early, late in zip(divided[:-1], divided[1:])
@@ -319,7 +314,6 @@ def main():
 
     # a late divider must leave vctrl higher once the first pulses have shared their charge over C1 and C2
     step = np.interp(reference[0] + 30e-9, wave["time"], wave["vctrl"]) - np.interp(reference[0] - 2e-9, wave["time"], wave["vctrl"])
-    print(f"check_vctrl_v = {start:.4f}")
     print(f"check_start_error_ns = {errors[0] * 1e9:.3f}")
     print(f"check_end_error_ps = {errors[-1] * 1e12:.1f}")
     print(f"check_count_errors = {sum(count != DIVIDE for count in counts)}")

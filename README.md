@@ -37,7 +37,7 @@ The whole transistor loop takes about 45 minutes of CPU a corner for a 3 µs set
 | settling | bias generator, PFD, pump, filter, window | 3 µs from a 5 ns phase error, with the oscillator and divider fitted to the oscillator's transistor curve on the chosen band at that corner | `lock_error_ps`, `freq_error_ppm` |
 | check | every block, from the top level | ten reference cycles from the lock point with the divider 1 ns late: the divider counts 24 ring cycles in every period and the first pulses raise vctrl | `check_count_errors`, `check_correction`, `power_mw` |
 
-The check run starts with the PFD off for 200 ns while a probe measures the ring as the whole loop biases and loads it, and vctrl is moved onto the 600 MHz point by the oscillator's slope. `make loop-whole CORNER=tt` runs the one whole transistor loop instead.
+The check run starts with the PFD off for 150 ns, at the vctrl where the ring, fed by the bias generator and loaded by the divider, runs at 600 MHz on its own. `make loop-whole CORNER=tt` runs the one whole transistor loop instead.
 
 ## Results
 
