@@ -3,6 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/osscpclk.toml
 CORNER ?= tt
 RUN ?= build/signoff/osscpclk
+LABEL ?= local run
 
 .PHONY: all setup loop loop-whole vco pump bias pfd divider outbuf test signoff lock plots clean
 
@@ -30,7 +31,7 @@ lock:
 
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	$(PYTHON) scripts/plots.py $(RUN)
+	$(PYTHON) scripts/plots.py $(RUN) "$(LABEL)"
 
 clean:
 	rm -rf build

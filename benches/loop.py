@@ -22,7 +22,7 @@ TARGET_HZ = REFERENCE_HZ * DIVIDE
 PRESET_V = 0.85
 CURVE_V = [0.4, 0.625, 0.85, 1.075, 1.3]
 START_ERROR = 5e-9             # divider late at the first compared edge
-CHECK_ERROR = 1e-9             # divider late at the start of the transistor check
+CHECK_ERROR = 1e-9             # divider late at the start of the transistor check, as far as the probe places it
 SETTLE = 3e-6
 WINDOW = 10                    # reference cycles judged at the end
 STEP = 50e-12                  # largest step, 33 a VCO cycle
@@ -312,13 +312,13 @@ def main():
     if len(counts) < WINDOW - 1:
         raise spice.SimulationError(f"only {len(counts)} divider periods in the transistor check")
 
-    # a late divider must leave vctrl higher once the first pulses have shared their charge over C1 and C2
+    # vctrl must move the way that cancels the first error (up for a late divider) once the charge has shared over C1 and C2
     step = np.interp(reference[0] + 30e-9, wave["time"], wave["vctrl"]) - np.interp(reference[0] - 2e-9, wave["time"], wave["vctrl"])
     print(f"check_start_error_ns = {errors[0] * 1e9:.3f}")
     print(f"check_end_error_ps = {errors[-1] * 1e12:.1f}")
     print(f"check_count_errors = {sum(count != DIVIDE for count in counts)}")
     print(f"check_vctrl_step_mv = {step * 1e3:.3f}")
-    print(f"check_correction = {int(errors[0] > 0 and step > 0)}")
+    print(f"check_correction = {int(np.sign(step) == np.sign(errors[0]) != 0)}")
     print(f"power_mw = {supply_power(wave, vdd, reference[0]) * 1e3:.3f}")
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots from a sign-off run's bench folders (schematic figures).
 
-Usage: python3 scripts/plots.py [RUN_FOLDER]   (default build/signoff/osscpclk)
+Usage: python3 scripts/plots.py [RUN_FOLDER [LABEL]]   (default build/signoff/osscpclk; LABEL names the run in the titles)
 Writes doc/plots/tuning_curves.png and doc/plots/lock_transient.png; each names its run in the title.
 """
 
@@ -22,7 +22,7 @@ def rows(path):
         return list(csv.DictReader(handle))
 
 
-def tuning_curves(run):
+def tuning_curves(run, label):
     points = sorted(run.glob("spec/vco/*/vco_curves.csv"))
     if not points:
         raise SystemExit(f"no vco_curves.csv under {run}/spec/vco")
@@ -30,19 +30,19 @@ def tuning_curves(run):
     for axis, path in zip(axes[0], points):
         table = rows(path)
         for band in sorted({int(row["band"]) for row in table}):
-            curve = sorted((float(row["vctrl_v"]), float(row["mhz"])) for row in table if int(row["band"]) == band)
+            curve = sorted((float(row["vctrl"]), float(row["mhz"])) for row in table if int(row["band"]) == band)
             axis.plot([x for x, _ in curve], [y for _, y in curve], color=plt.cm.viridis(band / 15), linewidth=1)
         axis.axhspan(400, 700, color="0.9", zorder=0)
         axis.set_title(path.parent.name.replace("_temp_", " ") + " °C", fontsize=9)
         axis.set_xlabel("vctrl (V)")
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("frequency (MHz)")
-    figure.suptitle(f"VCO tuning curves, 16 bands, schematic ({run.name} run)", fontsize=10)
+    figure.suptitle(f"VCO tuning curves, 16 bands, schematic, {label}", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/plots/tuning_curves.png", dpi=90)
 
 
-def lock_transient(run):
+def lock_transient(run, label):
     path = run / "spec/loop/tt_temp_27/loop_cycles.csv"
     if not path.is_file():
         found = sorted(run.glob("spec/loop/tt*/loop_cycles.csv"))
@@ -62,16 +62,17 @@ def lock_transient(run):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after PFD enable (µs)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Lock from a 5 ns phase error, N = 24, tt, schematic ({run.name} run)", fontsize=10)
+    figure.suptitle(f"Settling run from a 5 ns phase error, N = 24, tt, schematic, {label}", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/plots/lock_transient.png", dpi=90)
 
 
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/osscpclk"
+    label = sys.argv[2] if len(sys.argv) > 2 else str(run)
     (ROOT / "doc/plots").mkdir(parents=True, exist_ok=True)
-    tuning_curves(run)
-    lock_transient(run)
+    tuning_curves(run, label)
+    lock_transient(run, label)
 
 
 if __name__ == "__main__":
