@@ -89,7 +89,7 @@ The project needs these tools on the machine: ngspice 45, the sky130A kit under 
 | `make test` | installs the Python packages and runs the tests of the measurement code (pytest) |
 | `make signoff` | runs every bench at every corner through `signoff run signoff/osscpclk.toml` |
 | `make vco CORNER=ss` | one bench at one corner, for design work (also `pump`, `loop`, `bias`, `pfd`, `divider`, `outbuf`) |
-| `make plots RUN=build/signoff/osscpclk` | redraws the plots in `doc/plots` from a run's bench folders |
+| `make plots RUN=build/signoff/osscpclk LABEL="..."` | redraws the plots in `doc/plots` from a run's bench folders, LABEL naming the run |
 
 CI runs `.ci/run`, which runs the tests, then `signoff run` on every configuration in `signoff/`, then prints the time each bench took and the open items.
 
