@@ -43,12 +43,10 @@ def tuning_curves(run, label):
 
 
 def lock_transient(run, label):
-    path = run / "spec/loop/tt_temp_27/loop_cycles.csv"
-    if not path.is_file():
-        found = sorted(run.glob("spec/loop/tt*/loop_cycles.csv"))
-        if not found:
-            raise SystemExit(f"no loop_cycles.csv under {run}/spec/loop")
-        path = found[0]
+    found = sorted(run.glob("spec/loop/tt*/loop_cycles.csv"))
+    if not found:
+        raise SystemExit(f"no loop_cycles.csv under {run}/spec/loop")
+    path = found[0]
     table = rows(path)
     time = [float(row["time_s"]) * 1e6 for row in table]
     error = [float(row["phase_error_s"]) * 1e9 for row in table]
