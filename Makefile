@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/signoff/osscpclk
 LABEL ?= local run
 
-.PHONY: all setup loop loop-whole vco pump bias pfd divider outbuf test signoff lock plots clean
+.PHONY: all setup loop loop-whole vco pump bias pfd divider outbuf spur model logic test signoff lock plots clean
 
 all: setup loop
 
@@ -13,8 +13,12 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # one bench at one corner, for design work
-loop vco pump bias pfd divider outbuf:
+loop vco pump bias pfd divider outbuf spur model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the controller's cocotb and reset benches, once
+logic:
+	signoff sim $(CONFIG) logic
 
 # the whole transistor loop in one run, about 45 minutes a corner, outside CI
 loop-whole:

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and read only the
 requirements and the plan. They worked concrete cases through it and reported only faults that they could show.
-A second reading of the plan later added two cases (12 and 13). Each row gives the failing case, its severity, the
+A second reading of the plan later added two cases (12 and 13), and the review of the first landing added
+cases 14 to 21, four from measured runs of the landed circuits and four from a reading of the revised plan. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. "Present" means the covering test runs in CI today; "with its part" means
 the test comes with a part that is not built yet and stands on the pending list until then.
 
@@ -117,3 +118,67 @@ the test comes with a part that is not built yet and stands on the pending list 
      - Steps are derived from the linear period and the measured corner spread. Graded weights or wider cover on
        each side of the preset are the remedies. The ramps run at every ratio from 16 to 28.
      - Present: row ``vco_step`` on the oscillator bench. With its part: the ramp rows at every ratio.
+   * - 14
+     - In lock both sides of the pump switch on together for the reset pulse, and vctrl fell by 22 to 48 mV for
+       the whole pulse in every cycle of the first settling runs. Its 25 MHz component was 2.6 to 5.0 mV, about
+       −29 dBc at tt with the measured gain, and the whole transistor loop at tt gave −30.5 dBc from the phase
+       modulation of its edges.
+     - high
+     - The gate charge that the switched sources throw onto ``out`` cancels between the up and the down side, or
+       shrinks at the source. The 25 MHz component of vctrl in lock stays under 1.5 mV at every corner.
+     - The spur bench's ``ref_spur`` and ``ref_spur_stretch`` rows on the schematic pump, and later on the
+       extracted one.
+   * - 15
+     - Single up and down pulses carried charges 6 to 12% apart, because VBP and VBN dipped by 2.3 to 6.8% of
+       their overdrive at each edge, and the ss settling run held a static error of −350 ps.
+     - high
+     - The pump bench prints each contribution apart (bias dip, feedthrough, turn-on timing, off currents) and
+       the largest is removed. The model takes the measured net charge per cycle.
+     - Rows ``pump_charge_mismatch`` and ``lock`` at every corner.
+   * - 16
+     - The replica loop took up to 60 µs from power-up at ss and 125 °C, more than the whole 40 µs lock-time
+       limit counted from reset.
+     - high
+     - The op-amp's integrator starts near its operating point while ``cal`` is high, and the model takes the
+       replica's settling from a power-up run of the pump.
+     - The pump bench's replica settling time at every corner, and row ``lock_time``.
+   * - 17
+     - Once the model measures its own blocks and the pump gets its own configuration, the bench minutes of the
+       plan add up to about 9,000 CPU-seconds, over the 8,000 that keep a 2-core CI inside its limit.
+     - high
+     - Each bench sweeps only what it needs, and once the pump is drawn its benches run on the extracted netlist
+       alone. Each landing records the measured CPU time of a clean-clone run and keeps 10% spare.
+     - ``.ci/run`` prints each bench's CPU time and the total, and the README names that run.
+   * - 18
+     - Power-down or reset while locked raises ``pd`` and drops ``sel_vco`` together. The ring stops, so
+       flip-flops clocked by the VCO never release the select and ``clk_out`` sits at a rail.
+     - high
+     - The controller drops ``sel_vco`` and waits four reference cycles before it raises ``pd``. An asynchronous
+       reset can't wait, so the output buffer's ``pd`` path clears the VCO side by itself.
+     - Rows ``outbuf_powerdown_clock`` and ``outbuf_powerdown_runts``, and controller cases of power-down and
+       reset from LOCKED.
+   * - 19
+     - An off level near threshold left each source conducting 5 to 9% of its on current at ss, 1.71 V and
+       vctrl 1.3 V. The replica matches only on currents, so the difference between the off currents flows all
+       cycle, and 120 nA of it costs the whole 1.5 mV ripple budget and 270 ps of static phase error.
+     - high
+     - Off levels sit at least 170 mV beyond threshold at ff and 125 °C and track their sources. The pump bench
+       prints each side's off current, and the spur bench finds its lock offset by nulling the net charge per
+       cycle.
+     - The pump bench's off currents at every corner, and rows ``static_phase_stretch`` and ``ref_spur``.
+   * - 20
+     - Equal steps of 6% cover 380 to 735 MHz only if the corner spread is 1.18 or less. Graded units are equal
+       for one ratio of MIM to ring capacitance, so at ss and 125 °C the fastest steps widen to 8.3%, and the
+       ramp at N = 27 and 28 then needs more cover than the band gives.
+     - medium
+     - The spread target is 1.18, the units are graded at the slow corner, and each side of the preset covers
+       (1 + step/2 + 1/64)/(1 − drift) − 1 at the worst vref.
+     - Rows ``vco_step``, ``vco_headroom_low`` and ``vco_headroom_high``, and the model's ramp rows at every
+       ratio and corner.
+   * - 21
+     - The first band bank covered 221 to 1,397 MHz at tt and −40 °C, so its fast-end steps were 9 to 21% and
+       Kvco at the lock point reached 448 MHz/V.
+     - medium
+     - The bank covers what the corners need, in graded thermometer units, and the speed this frees goes to ring
+       devices at twice the minimum length.
+     - The oscillator bench's rows at every corner and temperature end.

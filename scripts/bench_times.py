@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Time each bench took in a sign-off run, from its run folders."""
+"""CPU and wall time of each bench in a sign-off run, from its run folders."""
 
 import sys
 from collections import defaultdict
@@ -7,25 +7,32 @@ from pathlib import Path
 
 
 def main(root):
-    folders = sorted(Path(root).glob("*/spec/*/*/command.log"))
-    if not folders:
+    logs = sorted(Path(root).glob("*/spec/*/*/command.log"))
+    if not logs:
         print(f"no bench runs under {root}", file=sys.stderr)
         return 1
-    seconds, runs, longest = defaultdict(float), defaultdict(int), defaultdict(float)
-    for log in folders:
+    cpu, wall, runs, longest = defaultdict(float), defaultdict(float), defaultdict(int), defaultdict(float)
+    missing = []
+    for log in logs:
         started = log.with_name("command.log.cmd")
-        if not started.is_file():
-            print(f"{log.parent}: no command file, so no start time", file=sys.stderr)
-            return 1
-        elapsed = log.stat().st_mtime - started.stat().st_mtime
-        configuration, bench = log.parts[-5], log.parts[-3]
-        key = f"{configuration} {bench}"
-        seconds[key] += elapsed
+        used = log.with_name("cpu_seconds.txt")
+        if not started.is_file() or not used.is_file():
+            missing.append(str(log.parent))
+            continue
+        key = f"{log.parts[-5]} {log.parts[-3]}"
+        seconds = float(used.read_text())
+        cpu[key] += seconds
+        wall[key] += log.stat().st_mtime - started.stat().st_mtime
         runs[key] += 1
-        longest[key] = max(longest[key], elapsed)
-    print(f"{'bench':30} {'runs':>5} {'seconds':>8} {'longest s':>10}")
-    for key in sorted(seconds):
-        print(f"{key:30} {runs[key]:5d} {seconds[key]:8.0f} {longest[key]:10.0f}")
+        longest[key] = max(longest[key], seconds)
+    print(f"{'bench':30} {'runs':>5} {'CPU s':>8} {'wall s':>8} {'longest CPU s':>14}")
+    for key in sorted(cpu):
+        print(f"{key:30} {runs[key]:5d} {cpu[key]:8.0f} {wall[key]:8.0f} {longest[key]:14.0f}")
+    print(f"{'total':30} {sum(runs.values()):5d} {sum(cpu.values()):8.0f} {sum(wall.values()):8.0f}")
+    if missing:
+        for folder in missing:
+            print(f"{folder}: no CPU record (cpu_seconds.txt) or start time", file=sys.stderr)
+        return 1
     return 0
 
 
