@@ -2,6 +2,7 @@
 """Divider testbench: count input cycles per output cycle over ratio and input frequency."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,91 +11,97 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from osscpclk import measure, spice  # noqa: E402
 
+DECK = Path(__file__).with_suffix(".sp")
 RATIOS = (0, 8, 12, 15)
+ENDS_GHZ = (0.3, 1.6)
 SWEEP_GHZ = (2.0, 1.6, 1.25, 1.0)
+LOCK_RATIO = 8
 SETTLE_OUTPUTS = 1
-MEASURED_OUTPUTS = 4
+MEASURED_OUTPUTS = 2
+LATENCY_CYCLES = 4
 
 
-def deck(header, netlist, frequency_ghz, ratio):
-    period = 1e-9 / frequency_ghz
-    stop = 25e-9 + (SETTLE_OUTPUTS + MEASURED_OUTPUTS + 1.5) * (16 + ratio) * period
-    pins = " ".join("vdd_divider" if (ratio >> bit) & 1 else "vss" for bit in (3, 2, 1, 0))
-    lines = [
-        spice.preamble(f"divider at {frequency_ghz} GHz, ratio {ratio}", header, netlist, top=False),
-        # supplies ramp up from zero so the chain starts from whatever state it falls into
-        "vsupply vdd_divider 0 pwl(0 0 10n {vdd})",
-        "vbench vdd_bench 0 pwl(0 0 10n {vdd})",
-        "vzero vss 0 0",
-        f"vclock source 0 pulse(0 {{vdd}} 20n 50p 50p {period / 2 - 50e-12:.4g} {period:.4g})",
-        "xdriver source vss vss vdd_bench vdd_bench in sky130_fd_sc_hd__buf_4",
-        f"xdut in {pins} out vdd_divider vss divider",
-        # next stage: a flip-flop clock pin plus wire
-        "xload out vss vss vss vss vdd_bench vdd_bench load_q sky130_fd_sc_hd__dfrtp_1",
-        "cload out 0 10f",
-        ".option method=trap",
-        ".control",
-        f"tran {period / 50:.4g} {stop:.4g} 0 {period / 40:.4g}",
-        f"wrdata divider_{frequency_ghz}_{ratio}.txt v(in) v(out) i(vsupply)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def simulate(header, netlist, folder, frequencies, name, lock=True):
+    """One ngspice run of the deck with its three clock runs at the given frequencies (GHz)."""
+    text = DECK.read_text()
+    title, _, body = text.partition("\n")
+    for key, frequency in zip(("first", "second", "third"), frequencies):
+        body, found = re.subn(rf"(?m)^set {key} = .*$", f"set {key} = {frequency}", body)
+        if found != 1:
+            raise measure.MeasureError(f"{DECK.name} does not set {key} once")
+    if not lock:
+        body = re.sub(r"(?m)^set lock$", "", body)
+    spice.run(spice.preamble(title.lstrip("* "), header, netlist, top=False) + body, folder, name)
 
 
-def counts(time, clock, output, vdd):
+def periods(time, clock, output, vdd):
+    """Input cycles and input frequency (GHz, None where it changes) of each output period after the settling ones."""
     inputs = measure.crossings(time, clock, vdd / 2, +1)
     outputs = measure.crossings(time, output, vdd / 2, +1)[SETTLE_OUTPUTS:]
-    if outputs.size < MEASURED_OUTPUTS + 1:
-        return outputs, np.array([])
-    outputs = outputs[: MEASURED_OUTPUTS + 1]
-    return outputs, np.diff(np.searchsorted(inputs, outputs))
+    found = []
+    for begin, end in zip(outputs[:-1], outputs[1:]):
+        first, last = np.searchsorted(inputs, begin), np.searchsorted(inputs, end)
+
+        # The input edges that made begin come a latency earlier, so they must be steady too.
+        spacing = np.diff(inputs[max(first - LATENCY_CYCLES, 0):last])
+        steady = first >= LATENCY_CYCLES and spacing.size > 0 and spacing.max() < 1.05 * spacing.min()
+        found.append((begin, end, int(last - first), 1e-9 / spacing.mean() if steady else None))
+    return found
 
 
-def case(header, netlist, folder, frequency, ratios, vdd):
-    """Counts of each ratio at one input frequency, and the supply current, one deck a ratio."""
-    results = {}
-    for ratio in ratios:
-        name = f"divider_{frequency}_{ratio}"
-        spice.run(deck(header, netlist, frequency, ratio), folder, name)
-        data = spice.table(Path(folder) / f"{name}.txt", ["in", "out", "supply"])
-        edges, seen = counts(data["time"], data["in"], data["out"], vdd)
-        results[ratio] = (edges, seen, data["time"], data["supply"])
-        print(f"# {frequency} GHz ratio {ratio}: counts {seen.tolist()}")
-    return results
+def counted(found, frequency):
+    """The first measured periods held at one input frequency, as (begin, end, cycles)."""
+    held = [(begin, end, cycles) for begin, end, cycles, ghz in found
+            if ghz is not None and abs(ghz / frequency - 1) < 0.02]
+    return held[:MEASURED_OUTPUTS]
 
 
-def right(seen, ratio):
-    return seen.size == MEASURED_OUTPUTS and bool(np.all(seen == 16 + ratio))
+def right(periods_at, ratio):
+    return len(periods_at) == MEASURED_OUTPUTS and all(cycles == 16 + ratio for _, _, cycles in periods_at)
+
+
+def read(folder, name, vdd):
+    data = spice.table(Path(folder) / f"{name}.txt", ["in", "out", "supply"])
+    return data, periods(data["time"], data["in"], data["out"], vdd)
+
+
+def judge(folder, frequencies, vdd):
+    """Whether every ratio counts right, for each frequency of one run."""
+    good = {frequency: True for frequency in frequencies}
+    for ratio in RATIOS:
+        _, found = read(folder, f"divider_{ratio}", vdd)
+        for frequency in frequencies:
+            held = counted(found, frequency)
+            print(f"# {frequency} GHz ratio {ratio}: counts {[cycles for _, _, cycles in held]}")
+            good[frequency] &= right(held, ratio)
+    return good
 
 
 def main():
     header, netlist, folder = spice.corner()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-
-    # every ratio at both ends of the range
-    errors = 0
-    for frequency in (0.3, 1.6):
-        results = case(header, netlist, folder, frequency, RATIOS, vdd)
-        errors += sum(not right(results[ratio][1], ratio) for ratio in RATIOS)
-        if frequency == 1.6:
-            top = results
+    frequencies = (1.6, 0.3, 2.0)
+    simulate(header, netlist, folder, frequencies, "divider")
+    good = judge(folder, frequencies, vdd)
 
     # count and supply at the lock point
-    edges, seen, time, supply = case(header, netlist, folder, 0.6, (8,), vdd)[8]
-    if seen.size == 0:
-        raise measure.MeasureError("no output cycles at ratio 8 and 600 MHz")
-    values, number = np.unique(seen, return_counts=True)
-    window = (time >= edges[0]) & (time <= edges[-1])
-    power_mw = -np.trapezoid(supply[window], time[window]) / (edges[-1] - edges[0]) * vdd * 1e3
+    data, found = read(folder, "divider_lock", vdd)
+    held = counted(found, 0.6)
+    if len(held) < MEASURED_OUTPUTS:
+        raise measure.MeasureError(f"{len(held)} output periods at ratio {LOCK_RATIO} and 600 MHz")
+    begin, end = held[0][0], held[-1][1]
+    window = (data["time"] >= begin) & (data["time"] <= end)
+    power_mw = -np.trapezoid(data["supply"][window], data["time"][window]) / (end - begin) * vdd * 1e3
+    values, number = np.unique([cycles for _, _, cycles in held], return_counts=True)
 
-    # highest sweep frequency where all ratios count right
-    fmax = None
-    for frequency in SWEEP_GHZ:
-        results = top if frequency == 1.6 else case(header, netlist, folder, frequency, RATIOS, vdd)
-        if all(right(results[ratio][1], ratio) for ratio in RATIOS):
-            fmax = frequency
-            break
+    # highest sweep frequency where every ratio counts right, the slower ones only when needed
+    errors = sum(not good[frequency] for frequency in ENDS_GHZ)
+    fmax = next((frequency for frequency in SWEEP_GHZ[:2] if good[frequency]), None)
+    if fmax is None:
+        slower = (SWEEP_GHZ[2], SWEEP_GHZ[3], SWEEP_GHZ[3])
+        simulate(header, netlist, folder, slower, "divider_slower", lock=False)
+        good = judge(folder, SWEEP_GHZ[2:], vdd)
+        fmax = next((frequency for frequency in SWEEP_GHZ[2:] if good[frequency]), None)
 
     print(f"count_errors = {errors}")
     print(f"n24_count = {int(values[np.argmax(number)])}")

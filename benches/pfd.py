@@ -2,6 +2,7 @@
 """PFD testbench: pulse widths against phase offset, the lock-window flag and enable."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,43 +11,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from osscpclk import measure, spice  # noqa: E402
 
-OFFSETS_NS = (-5.0, -1.0, -0.1, 0.0, 0.1, 1.0, 5.0)
+DECK = Path(__file__).with_suffix(".sp")
 PERIOD = 40e-9
-FIRST_EDGE = 5e-9
 ENABLE_AT = 70e-9
-MEASURE_FROM = 125e-9
-STOP = 300e-9
+MEASURE_FROM = 85e-9
+STOP = 260e-9
 OUTPUTS = ("up", "upb", "dn", "dnb", "pherr")
-
-
-def deck(header, netlist, offset):
-    start = FIRST_EDGE + offset * 1e-9 + (PERIOD if offset < 0 else 0)
-    lines = [
-        spice.preamble(f"pfd, div {offset:+.1f} ns from ref", header, netlist, top=False),
-        "vsupply vdd 0 {vdd}",
-        "vzero vss 0 0",
-        f"vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
-        f"vdiv div_source 0 pulse(0 {{vdd}} {start:.6g} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
-        f"ven en_source 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 100e-12} {{vdd}})",
-        "xrefdriver ref_source vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
-        "xdivdriver div_source vss vss vdd vdd div sky130_fd_sc_hd__buf_2",
-        "xendriver en_source vss vss vdd vdd en sky130_fd_sc_hd__buf_1",
-        f"xdut ref div en {' '.join(OUTPUTS)} vdd vss pfd",
-    ]
-    # pump switch gates and the controller input
-    for name in OUTPUTS:
-        lines.append(f"xload_{name} {name} vss vss vdd vdd load_{name} sky130_fd_sc_hd__inv_1")
-        if name != "pherr":
-            lines.append(f"cload_{name} {name} 0 8f")
-    lines += [
-        ".option method=trap",
-        ".control",
-        f"tran 20p {STOP} 0 50p",
-        f"wrdata pfd_{offset:+.1f}.txt v(ref) {' '.join(f'v({name})' for name in OUTPUTS)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 def pulses(time, value, level):
@@ -61,18 +31,28 @@ def pulses(time, value, level):
     return np.array(pairs).reshape(-1, 2)
 
 
+def lags(text):
+    """The lags of div behind ref, in ns as the deck spells them, from its foreach line."""
+    found = re.search(r"(?m)^\s*foreach\s+lag\s+(.+)$", text)
+    if not found:
+        raise measure.MeasureError(f"{DECK.name} has no foreach over lag")
+    return found.group(1).split()
+
+
 def main():
     header, netlist, folder = spice.corner()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    text = DECK.read_text()
+    title, _, body = text.partition("\n")
+    spice.run(spice.preamble(title.lstrip("* "), header, netlist, top=False) + body, folder, "pfd")
 
     widths = {}
     pherr_highs = {}
     enable_low = 0
     skews = []
-    for offset in OFFSETS_NS:
-        name = f"pfd_{offset:+.1f}"
-        spice.run(deck(header, netlist, offset), folder, name)
-        data = spice.table(Path(folder) / f"{name}.txt", ["ref", *OUTPUTS])
+    for spelled in lags(text):
+        lag = float(spelled)
+        data = spice.table(Path(folder) / f"pfd_{spelled}.txt", ["ref", *OUTPUTS])
         time = data["time"]
         ref_edges = measure.crossings(time, data["ref"], vdd / 2, +1)
         cycles = ref_edges[(ref_edges >= MEASURE_FROM) & (ref_edges < STOP - PERIOD)]
@@ -84,8 +64,8 @@ def main():
             enable_low += int(np.sum(train[:, 0] < ENABLE_AT)) if train.size else 0
             late = train[train[:, 0] >= MEASURE_FROM - 10e-9] if train.size else train
             if late.shape[0] < cycles.size:
-                raise measure.MeasureError(f"{side} at {offset} ns: {late.shape[0]} pulses in {cycles.size} cycles")
-            widths[offset, side] = late[:, 1]
+                raise measure.MeasureError(f"{side} at {lag} ns: {late.shape[0]} pulses in {cycles.size} cycles")
+            widths[lag, side] = late[:, 1]
 
             # each edge of the true output against the opposite edge of its complement
             true_edges = np.concatenate([measure.crossings(time, data[side], vdd / 2, d) for d in (+1, -1)])
@@ -93,15 +73,15 @@ def main():
             true_edges = np.sort(true_edges[true_edges >= MEASURE_FROM - 10e-9])
             inverse = np.sort(inverse[inverse >= MEASURE_FROM - 10e-9])
             if true_edges.size != inverse.size:
-                raise measure.MeasureError(f"{side} and {side}b do not switch together at {offset} ns")
+                raise measure.MeasureError(f"{side} and {side}b do not switch together at {lag} ns")
             skews.append(np.max(np.abs(true_edges - inverse)))
 
         # flag level half a cycle after each reference edge
         middle = np.interp(cycles + PERIOD / 2, time, data["pherr"])
-        pherr_highs[offset] = int(np.sum(middle > vdd / 2))
-        mean_up = widths[offset, "up"].mean() * 1e9
-        mean_dn = widths[offset, "dn"].mean() * 1e9
-        print(f"# offset {offset:+.1f} ns: up {mean_up:.3f} ns, dn {mean_dn:.3f} ns, pherr high {pherr_highs[offset]} of {cycles.size}")
+        pherr_highs[lag] = int(np.sum(middle > vdd / 2))
+        mean_up = widths[lag, "up"].mean() * 1e9
+        mean_dn = widths[lag, "dn"].mean() * 1e9
+        print(f"# div {lag:+.1f} ns: up {mean_up:.3f} ns, dn {mean_dn:.3f} ns, pherr high {pherr_highs[lag]} of {cycles.size}")
 
     in_phase = np.concatenate([widths[0.0, "up"], widths[0.0, "dn"]])
     print(f"reset_pulse_ns = {in_phase.mean() * 1e9:.4f}")

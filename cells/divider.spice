@@ -1,6 +1,67 @@
 * Programmable divider, four 2/3 cells, N = 16 + ratio
 
-* One 2/3 cell of TSPC flip-flops, used bare as the first two cells. Flip-flop A
+* First 2/3 cell, two E-TSPC flip-flops clocked by the VCO. Each flip-flop
+* drops the clocked device from its first two stages, so those stages are
+* ratioed and the NMOS side must win. Flip-flop A raises q during the clock's
+* low phase, half a cycle early, and falls on the rising edge. Flip-flop B
+* therefore also takes sa, which is high just before such an early rise, so
+* that it still sees q as it was at the last rising edge.
+.subckt div_cell_etspc clk prog modin fo modout vdd vss
+
+* flip-flop A, stage 1: nor(q, modout.prog) while clk is low
+* q sits next to sa so that a1 can't share charge into it while q is high
+xm1 a1 modout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2 a1 prog vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm3 sa q a1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm4 sa clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* stage 2, precharged while clk is low, the NMOS 4x stronger than the PMOS
+xm5 sb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm6 sb sa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* stage 3
+xm7 q sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm8 q sb a2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm9 a2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* flip-flop B, stage 1: q.modin.(not sa) while clk is low
+xm10 b1 modinb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm11 b2 qb b1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm12 ta sa b2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm13 ta clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* stage 2
+xm14 tb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm15 tb ta vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stage 3, drives A and the previous cell's port
+xm16 modout tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm17 modout tb b3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm18 b3 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* mod input inverted for the PMOS stack
+xm19 modinb modin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm20 modinb modin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* inverting clock buffer to the next cell, 3x fanout per stage
+* The next cell counts on the falling edge of q, which is the one that sits on
+* the input's rising edge.
+xm21 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm22 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm23 qbb qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xm24 qbb qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm25 fo qbb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xm26 fo qbb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+cw_sa sa vss 1f
+cw_sb sb vss 1f
+cw_q q vss 2f
+cw_ta ta vss 1f
+cw_tb tb vss 1f
+cw_qb qb vss 1f
+cw_qbb qbb vss 1f
+cw_modinb modinb vss 1f
+cw_modout modout vss 2f
+cw_fo fo vss 3f
+.ends div_cell_etspc
+
+* One 2/3 cell of TSPC flip-flops, used bare as the second cell. Flip-flop A
 * holds the output phase q and holds it low one extra cycle when modout and
 * prog are both high. Flip-flop B holds modout = q AND modin.
 .subckt div_cell clk prog modin fo modout vdd vss
@@ -129,7 +190,7 @@ cw_fo fo vss 3f
 .subckt divider in ratio3 ratio2 ratio1 ratio0 out vdd vss
 
 * LSB cell first, last mod input tied high
-x0 in ratio0 mod1 clk1 mod0 vdd vss div_cell
+x0 in ratio0 mod1 clk1 mod0 vdd vss div_cell_etspc
 x1 clk1 ratio1 mod2 clk2 mod1 vdd vss div_cell
 x2 clk2 ratio2 mod3 clk3 mod2 vdd vss div_cell_kept
 x3 clk3 ratio3 vdd out mod3 vdd vss div_cell_kept

@@ -34,8 +34,10 @@ xupflop ref vdd resetb vss vss vdd vdd upq sky130_fd_sc_hd__dfrtp_1
 xdnflop div vdd resetb vss vss vdd vdd dnq sky130_fd_sc_hd__dfrtp_1
 
 * reset path
-* Six dlygate4sd3_1 set the in-phase pulse near 2.5 ns. This cell is faster
-* at 125 C than at 27 C, which offsets the slower flip-flops at ss.
+* The long-channel stage of dlygate4sd3_1 is faster at ss than at tt, while
+* dlygate4sd1_1 slows down at ss like the flip-flops and gates. Six of the
+* first and one of the second keep the in-phase pulse inside 2 to 3 ns from
+* ff at -40 C to tt at 125 C.
 xboth upq dnq vss vss vdd vdd both sky130_fd_sc_hd__and2_1
 xresetdelay1 both vss vss vdd vdd reset1 sky130_fd_sc_hd__dlygate4sd3_1
 xresetdelay2 reset1 vss vss vdd vdd reset2 sky130_fd_sc_hd__dlygate4sd3_1
@@ -43,7 +45,8 @@ xresetdelay3 reset2 vss vss vdd vdd reset3 sky130_fd_sc_hd__dlygate4sd3_1
 xresetdelay4 reset3 vss vss vdd vdd reset4 sky130_fd_sc_hd__dlygate4sd3_1
 xresetdelay5 reset4 vss vss vdd vdd reset5 sky130_fd_sc_hd__dlygate4sd3_1
 xresetdelay6 reset5 vss vss vdd vdd reset6 sky130_fd_sc_hd__dlygate4sd3_1
-xresetgate reset6 en vss vss vdd vdd resetb sky130_fd_sc_hd__and2b_1
+xresetdelay7 reset6 vss vss vdd vdd reset7 sky130_fd_sc_hd__dlygate4sd1_1
+xresetgate reset7 en vss vss vdd vdd resetb sky130_fd_sc_hd__and2b_1
 
 * pump gate drive
 xupsplit upq up upb vdd vss pfd_split
@@ -105,6 +108,13 @@ xmwp13 slave en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 cw_upq upq vss 2f
 cw_dnq dnq vss 2f
 cw_both both vss 1f
+cw_reset1 reset1 vss 1f
+cw_reset2 reset2 vss 1f
+cw_reset3 reset3 vss 1f
+cw_reset4 reset4 vss 1f
+cw_reset5 reset5 vss 1f
+cw_reset6 reset6 vss 1f
+cw_reset7 reset7 vss 1f
 cw_resetb resetb vss 3f
 cw_up up vss 10f
 cw_upb upb vss 10f

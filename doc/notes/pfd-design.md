@@ -1,6 +1,6 @@
 # PFD
 
-`pfd` is the usual tri-state detector. Two kit flip-flops (`dfrtp_1`, D tied high) are clocked by `ref` and `div`, and once both outputs are high an `and2_1` starts the reset. The reset goes through six `dlygate4sd3_1` cells and an `and2b_1` that also takes `en`, so both flip-flops are held clear while `en` is low. The delay gives an in-phase pulse of 2.0 to 2.7 ns on both `up` and `dn` over the corners, long enough for the pump's switched sources to turn fully on, so there is no dead zone.
+`pfd` is the usual tri-state detector. Two kit flip-flops (`dfrtp_1`, D tied high) are clocked by `ref` and `div`, and once both outputs are high an `and2_1` starts the reset. The reset goes through six `dlygate4sd3_1` cells, one `dlygate4sd1_1` and an `and2b_1` that also takes `en`, so both flip-flops are held clear while `en` is low. The delay gives an in-phase pulse of 2.08 to 2.91 ns on both `up` and `dn` over the corners and temperature ends, long enough for the pump's switched sources to turn fully on at ss, so there is no dead zone.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -19,19 +19,21 @@ Each flip-flop output goes to a small splitter of our own transistors. The true 
 
 `pherr` is built from 25 of our own transistors, a poly resistor and a MIM cap. A NOR of `up` and `dn` with 20 um of `res_high_po` (w = 0.35 um) in its pull-down lets a 60 fF node (`ramp`) fall slowly from the first pump edge. A small static master-slave flip-flop samples it through an inverter on the edge where `up` and `dn` are both high, so `pherr` is high for the cycle when the two edges were further apart than the ramp delay. The window is set by that RC delay alone and no longer by the reset delay. A PMOS on the slave node clears `pherr` while `en` is low. The window edge was found at 1.5 to 2.25 ns at tt (2.0 to 2.25 ns with `div` late, 1.5 to 2.0 ns with `div` early), 2.5 to 3.0 ns at ss and 1.5 to 2.0 ns at ff (`div` late).
 
-The reset delay cell gets faster at 125 °C, which offsets the slower flip-flops at ss. The pulse is therefore shortest at ff, and we set it slightly above 2.5 ns at tt so that ff stays near 2 ns.
+## Reset delay
+
+The long-channel `dlygate4sd3_1` is faster at ss than at tt, while `dlygate4sd1_1`, the gates and the flip-flops are slower there, so mixing the two keeps the pulse inside the window. The pulse is longest at tt and 125 °C and shortest at ff and −40 °C, and the two ends are less than 0.1 ns inside the limits (see the note on the short reset pulse at ff and −40 °C).
 
 ## Results
 
-Schematic, `benches/pfd.py`. `ref` and `div` are 25 MHz clocks with 100 ps edges through `buf_2` cells, and `en` comes through a `buf_1`. Every output is loaded with an `inv_1` and 8 fF. Each phase offset is a separate run with `en` low for the first two reference cycles, and four reference cycles are measured after it rises.
+Schematic, `benches/pfd.py` with `benches/pfd.sp`, run as `signoff sim build/config/divpfd.toml pfd -j 1 --corner C` (with `--at temp=T`, and `--at vdd=1.71` for the last column) on 2026-12-22, where `build/config/divpfd.toml` is a copy of `signoff/osscpclk.toml`. `ref` and `div` are 25 MHz clocks with 100 ps edges through `buf_2` cells, and `en` comes through a `buf_1`. Every output is loaded with an `inv_1` and 8 fF. One ngspice process runs the six phase offsets (`div` 5 ns and 0.1 ns early and late, in phase, and 1 ns late) with `alterparam` and `reset`. `ref`, `div` and `en` carry 10 fF of wire each. `en` is low for the first two reference cycles, and four cycles are measured after it rises. The run takes 31 to 36 CPU-seconds per corner.
 
-| Figure | tt, 27 °C, 1.80 V | ss, 125 °C, 1.71 V | ff, −40 °C, 1.89 V |
-|---|---|---|---|
-| `reset_pulse_ns` | 2.70 | 2.39 | 1.95 |
-| `up_minus_dn_ns_at_1ns` | 1.004 | 1.004 | 1.001 |
-| `pherr_small` (cycles flagged at ±0.1 ns) | 0 | 0 | 0 |
-| `pherr_large` (cycles flagged at ±5 ns, of 8) | 8 | 8 | 8 |
-| `en_low_pulses` | 0 | 0 | 0 |
-| `complement_skew_ps` | 24 | 17 | 34 |
+| Figure | tt 27 °C | tt −40 °C | tt 125 °C | ss −40 °C | ss 125 °C | ff −40 °C | ff 125 °C | ff 125 °C, 1.71 V |
+|---|---|---|---|---|---|---|---|---|
+| `reset_pulse_ns` | 2.864 | 2.788 | 2.913 | 2.280 | 2.653 | 2.077 | 2.294 | 2.709 |
+| `up_minus_dn_ns_at_1ns` | 1.003 | 1.004 | 1.003 | 1.005 | 1.002 | 1.002 | 1.004 | 1.003 |
+| `pherr_small` (cycles flagged at ±0.1 ns) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `pherr_large` (cycles flagged at ±5 ns, of 8) | 8 | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
+| `en_low_pulses` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `complement_skew_ps` | 20.9 | 26.6 | 11.5 | 30.7 | 17.0 | 27.5 | 15.0 | 12.8 |
 
-The in-phase pulse at ff is 50 ps short of the 2 ns floor. Moving it up would push tt and ss further above the 2.5 ns target, and the delay is set against the pump's turn-on at ss, where the pulse is 2.39 ns.
+The supply is 1.80 V at tt, 1.71 V at ss and 1.89 V at ff unless the column says otherwise. The rows of the specification are judged at tt 27 °C, ss 125 °C and ff −40 °C, and the other columns are the temperature ends of each corner.
