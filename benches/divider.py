@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Divider testbench: count input cycles per output cycle over ratio and input frequency."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -79,7 +78,7 @@ def judge(folder, frequencies, vdd):
 
 def main():
     header, netlist, folder = spice.corner()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vdd = spice.supply_voltage(header)
     frequencies = (1.6, 0.3, 2.0)
     simulate(header, netlist, folder, frequencies, "divider")
     good = judge(folder, frequencies, vdd)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """PFD testbench: pulse widths against phase offset, the lock-window flag and enable."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -41,7 +40,7 @@ def lags(text):
 
 def main():
     header, netlist, folder = spice.corner()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vdd = spice.supply_voltage(header)
     text = DECK.read_text()
     title, _, body = text.partition("\n")
     spice.run(spice.preamble(title.lstrip("* "), header, netlist, top=False) + body, folder, "pfd")
