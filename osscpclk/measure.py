@@ -120,3 +120,51 @@ def slope_at(x, y, x0):
         raise MeasureError(f"{x0} lies outside {x[0]} to {x[-1]}")
     index = min(max(np.searchsorted(x, x0), 1), x.size - 1)
     return float((y[index] - y[index - 1]) / (x[index] - x[index - 1]))
+
+
+def fourier_amplitude(time, value, frequency, periods=None, detrend=False):
+    """Amplitude of the component of a sampled waveform at one frequency, over the last whole periods.
+
+    The window ends at the last sample and spans the given number of periods, or as many as fit. Samples
+    may be spaced unevenly, as a simulator writes them. With detrend, the straight line through the values
+    at the two ends of the window is taken off first, so a slow drift does not read as a component.
+    """
+    time, value = _waveform(time, value)
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasureError("frequency must be finite and positive")
+    period = 1.0 / frequency
+    fit = int(np.floor((time[-1] - time[0]) / period * (1 + 1e-9)))
+    if periods is None:
+        periods = fit
+    if periods < 1 or periods > fit:
+        raise MeasureError(f"the waveform holds {fit} whole periods at {frequency:g} Hz, {periods} asked")
+
+    stop = time[-1]
+    start = stop - periods * period
+    inside = time > start
+    span = np.concatenate([[start], time[inside]])
+    level = np.concatenate([[np.interp(start, time, value)], value[inside]])
+    if span.size < 8 * periods:
+        raise MeasureError("too few samples a period for a Fourier component")
+    if detrend:
+        level = level - (level[0] + (level[-1] - level[0]) * (span - start) / (stop - start))
+
+    angle = 2 * np.pi * frequency * span
+    cosine = np.trapezoid(level * np.cos(angle), span)
+    sine = np.trapezoid(level * np.sin(angle), span)
+    return float(2 * np.hypot(cosine, sine) / (stop - start))
+
+
+def fm_sideband_dbc(gain_hz_per_v, amplitude_v, modulation_hz):
+    """First sideband of narrow-band FM from a sinusoidal ripple on the control, in dBc.
+
+    A ripple of amplitude A at fm moves the carrier by K A, so the index is K A / fm and each
+    sideband sits at half of it against the carrier.
+    """
+    values = np.array([gain_hz_per_v, amplitude_v, modulation_hz], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("gain, ripple amplitude and modulation frequency must be finite and positive")
+    index = gain_hz_per_v * amplitude_v / modulation_hz
+    if index > 0.5:
+        raise MeasureError(f"modulation index {index:.2f} is too large for the narrow-band figure")
+    return float(20 * np.log10(index / 2))
