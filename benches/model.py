@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""Loop model at one corner: block simulations, phase margin, and the controller around the model in Icarus."""
+
+import json
+import os
+import re
+import resource
+import shutil
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, linear  # noqa: E402
+from model.parameters import ParameterError, Parameters  # noqa: E402
+from osscpclk import measure, spice  # noqa: E402
+
+TRIM_TABLE = ROOT / "rtl/pll_ctrl_trim.svh"
+CONTROLLER = ROOT / "rtl/pll_ctrl.sv"
+RATIOS = list(range(13))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def trim_table():
+    """Trim of each band from the controller's generated table."""
+    if not TRIM_TABLE.is_file():
+        raise BenchError(f"{TRIM_TABLE} does not exist")
+    found = dict((int(band), int(trim)) for band, trim in
+                 re.findall(r"4'd(\d+):\s*band_trim\s*=\s*3'd(\d+);", TRIM_TABLE.read_text()))
+    if sorted(found) != list(range(16)):
+        raise BenchError(f"{TRIM_TABLE} does not give a trim for every band")
+    return found
+
+
+def measure_blocks(corner, temperature):
+    bias, currents = blocks.in_parallel(lambda: blocks.bias_filter_window(corner),
+                                        lambda: blocks.pump_currents(corner))
+    vref = bias["vref_v"]
+    settle = blocks.SETTLE_MARGIN * blocks.oscillator_settling(corner, vref) + 2e-9
+
+    # every band at the preset where a search can start: the corner's temperature and both ramp starts
+    calibrations = sorted({temperature, blocks.TEMPERATURES[0], blocks.TEMPERATURES[-1]})
+    scan_points = [(band, at, vref) for at in calibrations for band in range(16)]
+    charge, threshold, power, scan = blocks.in_parallel(
+        lambda: blocks.pump_charge(corner, currents),
+        lambda: blocks.pherr_threshold(corner, vref),
+        lambda: blocks.power_up(corner, currents, vref),
+        lambda: blocks.oscillator_points(corner, scan_points, vref, settle=settle),
+    )
+    window = threshold + charge["reset_pulse_s"]
+
+    # bands that any ratio can end on, and their whole tuning table
+    reachable = {}
+    for at in calibrations:
+        preset = {band: scan[band, at, vref] for band in range(16)}
+        for ratio in RATIOS:
+            reachable[ratio, at] = blocks.reachable_bands(preset, 16 + ratio)
+    swept = sorted(set().union(*reachable.values()))
+    levels = sorted(list(blocks.GRID_VCTRL) + [vref])
+    known = {}
+    for band in range(16):
+        for at in blocks.TEMPERATURES:
+            nearest = min(calibrations, key=lambda other: abs(other - at))
+            known[band, at] = scan[band, nearest, vref]
+    grid_points = [(band, at, level) for band in swept for at in blocks.TEMPERATURES for level in levels
+                   if (band, at, level) not in scan]
+    points = dict(scan)
+    points.update(blocks.oscillator_points(corner, grid_points, vref, known, settle))
+
+    table = [[[points.get((band, at, level)) for level in levels] for at in blocks.TEMPERATURES]
+             for band in range(16)]
+    parameters = Parameters(
+        temperatures_c=list(blocks.TEMPERATURES), vctrl_v=levels, bands=list(range(16)), frequency_hz=table,
+        trims=currents["trims"], pump_vctrl_v=currents["pump_vctrl_v"], up_current_a=currents["up_current_a"],
+        down_current_a=currents["down_current_a"], net_charge_c=charge["net_charge_c"],
+        resistance_ohm=bias["resistance_ohm"], c1_f=bias["c1_f"], c2_f=bias["c2_f"],
+        reset_pulse_s=charge["reset_pulse_s"], pherr_window_s=window, vref_v=vref, vlo_v=bias["vlo_v"],
+        vhi_v=bias["vhi_v"], bias_settle_s=power["bias_settle_s"], replica_settle_s=power["replica_settle_s"],
+        corner=os.environ.get("SIGNOFF_CORNER", "unknown"),
+        source=f"benches/model.py at {os.environ.get('SIGNOFF_CORNER', 'unknown')}, schematic",
+        replica_imbalance=power["replica_imbalance"],
+    )
+    notes = {"settle_ns": settle * 1e9, "swept_bands": len(swept), "oscillator_points": len(points), "replica_settled": power["replica_settled"]}
+    return parameters, reachable, notes
+
+
+def margins(parameters, reachable, trims):
+    """Least phase margin over every reachable band, at its lock point at each temperature where it has one."""
+    worst = None
+    for (ratio, _), bands in sorted(reachable.items()):
+        for band in sorted(bands):
+            for temperature in parameters.temperatures_c:
+                try:
+                    margin = linear.band_margin(parameters, band, trims[band], ratio, temperature)
+                except ParameterError:
+                    continue
+                if worst is None or margin["margin_deg"] < worst["margin_deg"]:
+                    worst = margin
+    if worst is None:
+        raise BenchError("no reachable band has a lock point")
+    return worst
+
+
+def closed_loop_runs(parameters_path, folder, temperature):
+    """lock_and_ramps of tb/test_model_runs.py in Icarus; returns its results."""
+    for path in (CONTROLLER, TRIM_TABLE, ROOT / "tb/closure.py"):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist, so the controller can't run around the model")
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("Icarus Verilog (iverilog, vvp) is not on PATH")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed: {error}") from None
+
+    results = folder / "model_runs.json"
+    results.unlink(missing_ok=True)
+    os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    runner = get_runner("icarus")
+    runner.build(sources=[CONTROLLER], includes=[ROOT / "rtl"], hdl_toplevel="pll_ctrl",
+                 build_dir=folder / "sim_build", timescale=("1ns", "1ps"), always=True,
+                 log_file=folder / "build.log")
+    xml = runner.test(test_module="tb.test_model_runs", hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
+                      test_dir=folder, results_xml=str(folder / "model_runs.xml"), seed=1,
+                      extra_env={"MODEL_PARAMETERS": str(parameters_path), "MODEL_RESULTS": str(results),
+                                 "MODEL_TEMPERATURE": f"{temperature:g}",
+                                 "MODEL_RATIOS": ",".join(str(ratio) for ratio in RATIOS)},
+                      log_file=folder / "model_runs.log")
+    tree = ElementTree.parse(xml)
+    cases = list(tree.iter("testcase"))
+    if not cases or any(case.find("failure") is not None or case.find("error") is not None for case in cases):
+        raise BenchError(f"the cocotb run failed, see {folder / 'model_runs.log'}")
+    if not results.is_file():
+        raise BenchError(f"{results} was not written")
+    return json.loads(results.read_text())
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    header, netlist, folder = spice.corner()
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else spice.supply_voltage(header)
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise BenchError("SIGNOFF_TEMP is not set")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    if temperature not in blocks.TEMPERATURES:
+        raise BenchError(f"the corner's {temperature:g} C is not among the measured temperatures")
+    corner = blocks.Corner(header, netlist, folder, vdd)
+    trims = trim_table()
+
+    parameters, reachable, notes = measure_blocks(corner, temperature)
+    path = folder / "model_parameters.json"
+    parameters.to_json(path)
+    block_cpu = cpu_seconds()
+
+    worst = margins(parameters, reachable, trims)
+    print(f"pm_min_deg = {worst['margin_deg']:.2f}")
+    print(f"pm_band = {worst['band']}")
+    print(f"pm_trim = {worst['trim']}")
+    print(f"pm_ratio = {16 + worst['ratio']}")
+    print(f"pm_kvco_mhz_per_v = {worst['kvco_hz_per_v'] / 1e6:.1f}")
+    print(f"r_kohm = {parameters.resistance_ohm / 1e3:.3f}")
+    print(f"c1_pf = {parameters.c1_f * 1e12:.3f}")
+    print(f"c2_pf = {parameters.c2_f * 1e12:.3f}")
+    print(f"reset_pulse_ns = {parameters.reset_pulse_s * 1e9:.3f}")
+    print(f"pherr_window_ns = {parameters.pherr_window_s * 1e9:.3f}")
+    print(f"bias_settle_us = {parameters.bias_settle_s * 1e6:.3f}")
+    print(f"replica_settle_us = {parameters.replica_settle_s * 1e6:.3f}")
+    print(f"oscillator_settle_ns = {notes['settle_ns']:.1f}")
+    print(f"swept_bands = {notes['swept_bands']}")
+    print(f"oscillator_points = {notes['oscillator_points']}")
+    if not notes["replica_settled"]:
+        print(f"# the replica loop had not settled by the end of the {blocks.POWER_UP * 1e6:.0f} us power-up run")
+    sys.stdout.flush()
+
+    runs = closed_loop_runs(path, folder, temperature)
+    chosen = {(entry["ratio"], entry["start_c"]): entry.get("band") for entry in runs["ramps"]}
+    for entry in runs["lock"]:
+        if entry["lock_time_s"] is not None:
+            chosen[entry["ratio"], temperature] = entry["band"]
+    for (ratio, calibration), band in chosen.items():
+        if band is not None and band not in reachable[ratio, calibration]:
+            raise BenchError(f"the controller chose band {band} for N = {16 + ratio} at {calibration:g} C, "
+                             f"outside the bands the phase margin covers ({sorted(reachable[ratio, calibration])})")
+
+    times = [entry["lock_time_s"] for entry in runs["lock"]]
+    if len(times) != len(RATIOS):
+        raise BenchError(f"{len(times)} lock runs, not {len(RATIOS)}")
+    unlocked = [16 + entry["ratio"] for entry in runs["lock"] if entry["lock_time_s"] is None]
+    if unlocked:
+        print(f"# N = {unlocked} did not lock within {blocks.PERIOD * 2500 * 1e6:.0f} us")
+    lock_time = max(blocks.PERIOD * 2500 if value is None else value for value in times)
+    print(f"lock_time_us = {lock_time * 1e6:.3f}")
+
+    ramps = runs["ramps"]
+    if len(ramps) != 2 * len(RATIOS):
+        raise BenchError(f"{len(ramps)} ramps, not {2 * len(RATIOS)}")
+    lost = 0
+    low, high = [], []
+    for entry in ramps:
+        if not entry["locked"]:
+            print(f"# N = {16 + entry['ratio']} did not lock at {entry['start_c']:g} C, so its ramp counts as lost")
+            lost += 25000
+            continue
+        lost += entry["lol_cycles"]
+        low.append(entry["vctrl_min_v"])
+        high.append(entry["vctrl_max_v"])
+    if not low:
+        raise BenchError("no ramp ran")
+    print(f"ramp_lol_cycles = {lost}")
+    print(f"ramp_vctrl_min_v = {min(low):.4f}")
+    print(f"ramp_vctrl_max_v = {max(high):.4f}")
+    print(f"block_cpu_s = {block_cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ParameterError, spice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

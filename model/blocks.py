@@ -1,0 +1,569 @@
+"""Block simulations at one corner that give the loop model its parameters."""
+
+import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from osscpclk import measure, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches"
+PERIOD = 40e-9
+TEMPERATURES = (-40.0, 27.0, 125.0)
+TRIMS = (0, 3, 7)
+PUMP_VCTRL = (0.35, 0.85, 1.35)
+GRID_VCTRL = (0.4, 0.625, 1.075, 1.3)
+
+# controller sequence up to CLOSE: BIAS 100, SEARCH 4 x 84, NEAREST 84, VERIFY and TRIM 1 each
+CLOSE_CYCLES = 100 + 4 * 84 + 84 + 2
+COUNT_CYCLES = 64
+
+# oscillator: every point its own transient, measured once the ring's supply has settled
+SETTLE = 21e-9
+PROBE_STOP = 50e-9
+RING_START = {"ring1": 0, "ring1b": 1}
+PROBE_TOLERANCE = 0.008
+SETTLE_MARGIN = 1.2
+MEASURE_PERIODS = 5
+SETTLE_TOLERANCE = 0.015
+STEPS_PER_CYCLE = 25
+GUESS_TOP_HZ = 1.2e9
+GUESS_BOTTOM_HZ = 0.3e9
+GUESS_GAIN = 0.6
+GUESS_MARGIN = 2.0
+KNOWN_MARGIN = 1.3
+
+# pump
+PULSE_EDGES = 2
+OFFSETS_NS = np.round(np.arange(1.0, 4.01, 0.25), 3)
+POWER_UP = 45e-6
+BIAS_TOLERANCE = 0.02
+REPLICA_TOLERANCE = 0.01
+
+
+class Corner:
+    """Header, netlist, folder and supply of one corner, with the cells' port lists."""
+
+    def __init__(self, header, netlist, folder, vdd, workers=2):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.vdd = float(vdd)
+        self.workers = workers
+        self.ports = cell_ports(self.netlist.read_text())
+        self.slots = threading.Semaphore(workers)
+
+    def deck(self, template, stimulus, control, title=None, replace=()):
+        text = (DECKS / template).read_text()
+        first, _, body = text.partition("\n")
+        for old, new in replace:
+            if old not in body:
+                raise spice.SimulationError(f"{template} has no line {old!r} to replace")
+            body = body.replace(old, new)
+        body = expand(body, self.ports, template)
+        preamble = spice.preamble(title or first.strip(), self.header, self.netlist, top=False)
+        return preamble + body + "\n" + stimulus + "\n.control\nset num_threads=1\n" + control + "\nquit\n.endc\n.end\n"
+
+    def run(self, jobs):
+        """Run (name, deck) jobs, each in its own folder, a few at a time; returns their folders."""
+        def one(job):
+            name, deck = job
+            folder = self.folder / name
+            folder.mkdir(parents=True, exist_ok=True)
+            with self.slots:
+                spice.run(deck, folder, name)
+            return folder
+
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            return list(pool.map(one, jobs))
+
+
+def cell_ports(text):
+    """Port list of every subcircuit in a netlist, with continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    ports = {}
+    for match in re.finditer(r"(?im)^\.subckt\s+(\S+)\s+([^\n]*)", joined):
+        ports[match.group(1).lower()] = [token.lower() for token in match.group(2).split() if "=" not in token]
+    return ports
+
+
+def expand(body, ports, template):
+    """Turn instances written as 'xNAME CELL port=net ...' into positional ones.
+
+    A port written 'port?=net' is connected only when the cell has it. Every port of the cell must be named.
+    """
+    lines = []
+    for line in body.splitlines():
+        tokens = line.split()
+        if len(tokens) > 2 and tokens[0].lower().startswith("x") and tokens[1].lower() in ports \
+                and all("=" in token for token in tokens[2:]):
+            cell = tokens[1].lower()
+            nets, optional = {}, set()
+            for token in tokens[2:]:
+                port, net = token.split("=", 1)
+                if port.endswith("?"):
+                    port = port[:-1]
+                    optional.add(port.lower())
+                nets[port.lower()] = net
+            unknown = sorted(set(nets) - set(ports[cell]) - optional)
+            missing = [port for port in ports[cell] if port not in nets]
+            if unknown or missing:
+                raise spice.SimulationError(f"{template}: {cell} has ports {ports[cell]}; "
+                                            f"the deck names {unknown} that it lacks and leaves {missing} open")
+            line = " ".join([tokens[0]] + [nets[port] for port in ports[cell]] + [cell])
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def scalar(folder, name):
+    text = (Path(folder) / name).read_text()
+    found = re.search(r"=\s*([-+0-9.eE]+)", text)
+    if not found:
+        raise spice.SimulationError(f"no value in {name}")
+    return float(found.group(1))
+
+
+# bias generator, filter and window
+
+def solve_filter(low_hz, low_y, high_hz, high_y):
+    """R, C1 and C2 from the admittance of R + 1/sC1 with C2 across, at a low and a high frequency."""
+    low, high = 2 * np.pi * low_hz, 2 * np.pi * high_hz
+    c2 = high_y.imag / high
+    for _ in range(50):
+        branch_low = 1 / (low_y - 1j * low * c2)
+        c1 = -1 / (low * branch_low.imag)
+        branch_high = 1 / (high_y - 1j * high * c2)
+        resistance = branch_high.real
+        c2 = (high_y - 1 / (resistance + 1 / (1j * high * c1))).imag / high
+    values = (resistance, c1, c2)
+    if not all(np.isfinite(values)) or min(values) <= 0:
+        raise measure.MeasureError("filter values did not solve")
+    return values
+
+
+def bias_filter_window(corner):
+    """vref at the operating point, R, C1 and C2 from the filter's admittance, and the window's rising levels."""
+    control = """op
+print v(vref) > vref.txt
+ac lin 1 1k 1k
+wrdata filter_low.dat real(-i(vfilter)) imag(-i(vfilter))
+ac lin 1 10meg 10meg
+wrdata filter_high.dat real(-i(vfilter)) imag(-i(vfilter))
+option method=gear
+tran 20n 59u 0 20n
+wrdata window.dat v(vwin) v(vlo) v(vhi)"""
+    [folder] = corner.run([("bias", corner.deck("model_bias.sp", "", control))])
+    vref = scalar(folder, "vref.txt")
+    window = spice.table(folder / "window.dat", ["vctrl", "vlo", "vhi"])
+    levels = {}
+    for name in ("vlo", "vhi"):
+        rises = measure.crossings(window["time"], window[name], corner.vdd / 2, +1)
+        if rises.size != 1:
+            raise measure.MeasureError(f"{name} rises {rises.size} times on the window ramp, not once")
+        levels[name] = float(np.interp(rises[0], window["time"], window["vctrl"]))
+    admittance = []
+    for name in ("filter_low.dat", "filter_high.dat"):
+        row = np.loadtxt(folder / name, ndmin=2)
+        if row.shape[1] != 4:
+            raise spice.SimulationError(f"{name} has {row.shape[1]} columns")
+        admittance.append(complex(row[0, 1], row[0, 3]))
+    resistance, c1, c2 = solve_filter(1e3, admittance[0], 10e6, admittance[1])
+    return {"vref_v": vref, "vlo_v": levels["vlo"], "vhi_v": levels["vhi"],
+            "resistance_ohm": resistance, "c1_f": c1, "c2_f": c2}
+
+
+# pump
+
+def trim_params(trim):
+    t2, t1, t0 = bits(trim, 3)
+    return f"alterparam t2={t2}\nalterparam t1={t1}\nalterparam t0={t0}\n"
+
+
+def pump_currents(corner, trims=TRIMS, grid=PUMP_VCTRL):
+    """Up and down currents (magnitudes) against vctrl at each trim, with the replica loop at rest."""
+    step = round(grid[1] - grid[0], 6)
+    if not np.allclose(np.diff(grid), step):
+        raise ValueError("the pump grid must be even")
+    lines = []
+    for trim in trims:
+        for side, up, down in (("up", 1, 0), ("dn", 0, 1)):
+            lines.append(trim_params(trim) + f"alterparam upon={up}\nalterparam dnon={down}\nreset\n"
+                         f"dc vout {grid[0]} {grid[-1] + step / 2:.4f} {step}\nwrdata {side}_{trim}.dat i(vout)")
+    [folder] = corner.run([("pump_dc", corner.deck("model_pump.sp", "", "\n".join(lines)))])
+    up, down = [], []
+    for trim in trims:
+        rows = {}
+        for side in ("up", "dn"):
+            data = spice.table(folder / f"{side}_{trim}.dat", ["i"])
+            if data["time"].size != len(grid) or not np.allclose(data["time"], grid, atol=1e-6):
+                raise spice.SimulationError(f"pump sweep {side} at trim {trim} has points {data['time']}")
+            rows[side] = data["i"]
+        if np.any(rows["up"] <= 0) or np.any(rows["dn"] >= 0):
+            raise measure.MeasureError(f"pump current has the wrong sign at trim {trim}")
+        up.append([float(value) for value in rows["up"]])
+        down.append([float(-value) for value in rows["dn"]])
+    return {"trims": list(trims), "pump_vctrl_v": [float(value) for value in grid],
+            "up_current_a": up, "down_current_a": down}
+
+
+def pulse_stimulus(div_points=None):
+    edge = 100e-12
+    ref = f"vref_src ref_src 0 pulse(0 {{vdd}} 10n {edge} {edge} {PERIOD / 2 - edge} {PERIOD})"
+    if div_points is None:
+        div = f"vdiv_src div_src 0 pulse(0 {{vdd}} 10n {edge} {edge} {PERIOD / 2 - edge} {PERIOD})"
+    else:
+        div = f"vdiv_src div_src 0 {div_points}"
+    return ref + "\n" + div
+
+
+def pulse_widths(time_s, wave, level, after):
+    rises = measure.crossings(time_s, wave, level, +1)
+    falls = measure.crossings(time_s, wave, level, -1)
+    rises = rises[rises >= after]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.array(widths)
+
+
+def pump_charge(corner, currents, trims=TRIMS, grid=PUMP_VCTRL):
+    """Net charge per reference cycle with the PFD's in-phase pulses, and the reset pulse width.
+
+    The widths of up and dn are measured, and the charge is restated for equal widths of the reset pulse,
+    so that what the model adds to the DC currents is the switching charge alone.
+    """
+    stop = 10e-9 + (PULSE_EDGES - 1) * PERIOD + PERIOD - 5e-9
+    start = stop - PERIOD
+    jobs = []
+    for trim in trims:
+        # gear, because trap rings on the ammeter's current and spoils the charge integral
+        lines = ["option method=gear"]
+        for index, vctrl in enumerate(grid):
+            lines.append(trim_params(trim) + f"alterparam vc={vctrl}\nreset\ntran 20p {stop:.6g} 0 200p\n"
+                         f"wrdata pulse_{index}.dat i(vout) v(up) v(dn)")
+        jobs.append((f"pulse_trim{trim}", corner.deck("model_pulse.sp", pulse_stimulus(), "\n".join(lines))))
+    folders = corner.run(jobs)
+
+    net, widths = [], []
+    level = corner.vdd / 2
+    for trim_index, (trim, folder) in enumerate(zip(trims, folders)):
+        row = []
+        for index, vctrl in enumerate(grid):
+            data = spice.table(folder / f"pulse_{index}.dat", ["i", "up", "dn"])
+            t = data["time"]
+            inside = (t >= start) & (t <= stop)
+            grid_t = np.union1d(t[inside], [start, stop])
+            charge = float(np.trapezoid(np.interp(grid_t, t, data["i"]), grid_t))
+            up_width = pulse_widths(t, data["up"], level, start)
+            dn_width = pulse_widths(t, data["dn"], level, start)
+            if up_width.size != 1 or dn_width.size != 1:
+                raise measure.MeasureError(f"trim {trim}, {vctrl} V: {up_width.size} up and {dn_width.size} dn "
+                                           "pulses in the measured cycle")
+            i_up = currents["up_current_a"][trim_index][index]
+            i_dn = currents["down_current_a"][trim_index][index]
+            switching = charge - i_up * up_width[0] + i_dn * dn_width[0]
+            widths.append((up_width[0], dn_width[0]))
+            row.append((switching, i_up - i_dn))
+        net.append(row)
+    reset = float(np.mean(widths))
+    if not 0.5e-9 < reset < 10e-9:
+        raise measure.MeasureError(f"in-phase pulse of {reset * 1e9:.2f} ns")
+    charges = [[switching + difference * reset for switching, difference in row] for row in net]
+    return {"net_charge_c": charges, "reset_pulse_s": reset,
+            "pulse_skew_s": float(max(abs(a - b) for a, b in widths))}
+
+
+def pherr_threshold(corner, vref):
+    """Least phase error, either way, that sets pherr, from the flags at a ladder of phase errors.
+
+    The lock window of the model is the reset pulse plus this threshold.
+    """
+    offsets = [0.0, 0.0] + [float(value) for value in OFFSETS_NS] + [-float(value) for value in OFFSETS_NS]
+    edge = 100e-12
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(offsets):
+        rise = 10e-9 + cycle * PERIOD + offset * 1e-9
+        points += [(rise, 0.0), (rise + edge, corner.vdd), (rise + PERIOD / 2, corner.vdd),
+                   (rise + PERIOD / 2 + edge, 0.0)]
+    stop = 10e-9 + len(offsets) * PERIOD
+    stimulus = pulse_stimulus(pwl(points))
+    control = trim_params(3) + f"alterparam vc={vref:.4f}\nreset\ntran 20p {stop:.6g} 0 200p\n" \
+        "wrdata window.dat v(ref) v(div) v(pherr)"
+    [folder] = corner.run([("window", corner.deck("model_pulse.sp", stimulus, control))])
+    data = spice.table(folder / "window.dat", ["ref", "div", "pherr"])
+    t = data["time"]
+    level = corner.vdd / 2
+    ref_edges = measure.crossings(t, data["ref"], level, +1)
+    div_edges = measure.crossings(t, data["div"], level, +1)
+    if ref_edges.size < len(offsets) or div_edges.size < len(offsets):
+        raise measure.MeasureError("window run lost edges")
+    errors = measure.phase_errors(ref_edges[:len(offsets)], div_edges)
+    flags = np.interp(ref_edges[:len(offsets)] + PERIOD / 2, t, data["pherr"]) > level
+    if flags[:2].any():
+        raise measure.MeasureError("pherr flags in phase")
+    thresholds = []
+    for sign in (+1, -1):
+        keep = np.arange(len(offsets)) >= 2
+        keep &= (np.sign(errors) == sign)
+        size, flagged = np.abs(errors[keep]), flags[keep]
+        order = np.argsort(size)
+        size, flagged = size[order], flagged[order]
+        if not flagged.any() or flagged.all():
+            raise measure.MeasureError(f"pherr does not change between {size[0] * 1e9:.2f} and {size[-1] * 1e9:.2f} ns")
+        first = int(np.argmax(flagged))
+        if not flagged[first:].all():
+            raise measure.MeasureError("pherr is not monotonic in the phase error")
+        thresholds.append((size[first - 1] + size[first]) / 2)
+    return float(min(thresholds))
+
+
+def power_up(corner, currents, vref):
+    """Bias generator and pump replica from a 1 us supply ramp, with both pump sources on at trim 3.
+
+    cal follows the controller: high until the loop closes. Returns the bias settling time, the replica's,
+    and the pump's imbalance as a share of its up current until it settles.
+    """
+    close = CLOSE_CYCLES * PERIOD
+    stimulus = f"vcal_ramp cal_src 0 pwl(0 0 1u {{vdd}} {close:.6g} {{vdd}} {close + 1e-10:.6g} 0)"
+    control = trim_params(3) + f"alterparam upon=1\nalterparam dnon=1\nalterparam vc={vref:.4f}\n" \
+        "option method=gear\nreset\n" \
+        f"tran 10n {POWER_UP:.6g} 0 50n uic\n" \
+        "wrdata powerup.dat i(vout) v(vref) i(vmcp) i(vmop) i(vmvco) i(vmcmp)"
+    replace = (("vdd vdd 0 {vdd}", "vdd vdd 0 pwl(0 0 1u {vdd})"),
+               ("vbench vbench 0 {vdd}", "vbench vbench 0 pwl(0 0 1u {vdd})"),
+               ("vcal cal_src 0 0\n", ""))
+    deck = corner.deck("model_pump.sp", stimulus, control, replace=replace)
+    [folder] = corner.run([("powerup", deck)])
+    data = spice.table(folder / "powerup.dat", ["net", "vref", "cp", "op", "vco", "cmp"])
+    t = data["time"]
+    tail = t >= t[-1] - 1e-6
+
+    # the pump's own bias inputs move with its replica loop, so the bias is judged on the fixed loads
+    bias = 0.0
+    for name in ("vref", "vco", "cmp"):
+        final = float(np.mean(data[name][tail]))
+        if abs(final) < 1e-9:
+            raise measure.MeasureError(f"bias output {name} is zero after power-up")
+        outside = np.nonzero(np.abs(data[name] - final) > BIAS_TOLERANCE * abs(final))[0]
+        if outside.size:
+            bias = max(bias, float(t[min(outside[-1] + 1, t.size - 1)]))
+
+    up = float(np.interp(0.85, currents["pump_vctrl_v"], currents["up_current_a"][currents["trims"].index(3)]))
+    final = float(np.mean(data["net"][tail]))
+    deviation = (data["net"] - final) / up
+    outside = np.nonzero(np.abs(deviation) > REPLICA_TOLERANCE)[0]
+    replica = float(t[min(outside[-1] + 1, t.size - 1)]) if outside.size else 0.0
+    settled = replica < t[-1] - 1e-6
+    samples = np.arange(0.0, replica + 0.25e-6, 0.25e-6)
+    imbalance = [[float(when), float(np.interp(when, t, deviation))] for when in samples] if replica > 0 else []
+    return {"bias_settle_s": bias, "replica_settle_s": replica if settled else float(t[-1]),
+            "replica_settled": settled, "replica_imbalance": imbalance}
+
+
+# oscillator
+
+def settled_frequency(time_s, wave, level, start, stop):
+    """Mean frequency over the rising edges from start to stop, which must agree between the two halves."""
+    edges = measure.crossings(time_s, wave, level, +1)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 4:
+        raise measure.MeasureError(f"only {edges.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    half = edges.size // 2
+    first, second = measure.frequency(edges[:half + 1]), measure.frequency(edges[half:])
+    if abs(second / first - 1) > SETTLE_TOLERANCE:
+        raise measure.MeasureError(f"still settling: {first / 1e6:.1f} then {second / 1e6:.1f} MHz")
+    return measure.frequency(edges)
+
+
+def guess_hz(band, level, vref):
+    """A rough frequency for the step size and the measuring window, from the bank's planned range."""
+    hertz = GUESS_TOP_HZ * (GUESS_BOTTOM_HZ / GUESS_TOP_HZ) ** (band / 15)
+    return hertz * (1 + GUESS_GAIN * (level - vref))
+
+
+def oscillator_settling(corner, vref, temperatures=TEMPERATURES):
+    """Time from the ring's start until its frequency stays within PROBE_TOLERANCE of its final value,
+    the longest of band 8 at 0.4 V and vref at both ends of the temperature range."""
+    points = [(8, temperature, level) for temperature in (temperatures[0], temperatures[-1])
+              for level in (GRID_VCTRL[0], vref)]
+    waves = oscillator_points(corner, points, vref, settle=None)
+    longest = 0.0
+    for (band, temperature, level), (time_s, wave) in waves.items():
+        edges = measure.crossings(time_s, wave, corner.vdd / 2, +1)
+        if edges.size < 12:
+            raise measure.MeasureError(f"band {band} at {level:.3f} V, {temperature:g} C: {edges.size} edges in "
+                                       f"{PROBE_STOP * 1e9:.0f} ns")
+        # three-cycle means, since single cycles wander by a few tenths of a percent
+        hertz = np.convolve(1 / np.diff(edges), np.ones(3) / 3, mode="valid")
+        final = np.mean(hertz[-8:])
+        outside = np.nonzero(np.abs(hertz / final - 1) > PROBE_TOLERANCE)[0]
+        if outside.size and outside[-1] >= hertz.size - 8:
+            raise measure.MeasureError(f"band {band} at {level:.3f} V, {temperature:g} C has not settled in "
+                                       f"{PROBE_STOP * 1e9:.0f} ns")
+        if outside.size:
+            longest = max(longest, float(edges[outside[-1] + 3]))
+    return longest
+
+
+def oscillator_points(corner, points, vref, known=None, settle=SETTLE):
+    """Frequency of the oscillator at each (band, temperature, vctrl), each its own transient.
+
+    Each point starts from the operating point with pd low and one stage of the ring held apart, which
+    starts the ring at once with its bias already near its final level. A point's step and window follow
+    its frequency: the known value at the preset when there is one, else a guess from the bank's planned
+    range. Nothing is measured before settle. With settle None each point runs to PROBE_STOP and its
+    waveform is returned.
+    """
+    known = known or {}
+    vco = spice.subcircuits(corner.netlist.read_text()).get("vco", "")
+    if not all(re.search(rf"\s{net}\s", vco) for net in RING_START):
+        raise spice.SimulationError(f"the oscillator has no nets {', '.join(RING_START)} to start the ring from")
+    kick = " ".join(f"v(xvco.{net})={level * corner.vdd:.4g}" for net, level in RING_START.items())
+    stimulus = "\n".join([
+        ".param b3=0 b2=0 b1=0 b0=0 vc=0.85",
+        "vvctrl vctrl 0 {vc}",
+        "vpd pd_src 0 0",
+        f".ic {kick}",
+        "vband3 band3_src 0 {b3*vdd}",
+        "vband2 band2_src 0 {b2*vdd}",
+        "vband1 band1_src 0 {b1*vdd}",
+        "vband0 band0_src 0 {b0*vdd}",
+    ])
+    temperatures = sorted({temperature for _, temperature, _ in points})
+    jobs, stops = [], {}
+    for temperature in temperatures:
+        lines = []
+        for index, (band, at, level) in enumerate(points):
+            if at != temperature:
+                continue
+            if (band, at) in known:
+                hertz = known[band, at] * (1 + GUESS_GAIN * (level - vref))
+                margin = KNOWN_MARGIN
+            else:
+                hertz = guess_hz(band, level, vref)
+                margin = GUESS_MARGIN
+            period = 1 / hertz
+            stop = PROBE_STOP if settle is None else settle + max(MEASURE_PERIODS * period * margin, 2e-9)
+            stops[index] = stop
+            step = period / STEPS_PER_CYCLE / KNOWN_MARGIN
+            b3, b2, b1, b0 = bits(band, 4)
+            lines += [f"alterparam b3={b3}", f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}",
+                      f"alterparam vc={level:.4f}", "reset", f"tran {step:.3e} {stop:.6g} 0 {step:.3e}",
+                      f"wrdata point{index}.dat v(out)"]
+        name = f"oscillator_{temperature:g}_{len(points)}" + ("_probe" if settle is None else "")
+        jobs.append((name, corner.deck("model_vco.sp", stimulus + f"\n.temp {temperature:g}", "\n".join(lines))))
+    folders = dict(zip(temperatures, corner.run(jobs)))
+    result = {}
+    for index, (band, temperature, level) in enumerate(points):
+        data = spice.table(folders[temperature] / f"point{index}.dat", ["out"])
+        if settle is None:
+            result[band, temperature, level] = (data["time"], data["out"])
+            continue
+        try:
+            result[band, temperature, level] = settled_frequency(data["time"], data["out"], corner.vdd / 2,
+                                                                 settle, stops[index])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"band {band} at {level:.3f} V, {temperature:g} C: {error}") from None
+    return result
+
+
+# band search as the controller runs it, branching wherever a count could go either way
+
+def expected_count(hertz, divide):
+    return hertz / divide * COUNT_CYCLES * PERIOD
+
+
+def reachable_bands(preset, divide, margin=0.4):
+    """Bands that the search can end on for one ratio, given each band's frequency at the preset.
+
+    A trial keeps its bit when the count exceeds 64. Counts within margin of a decision take both ways,
+    and so does NEAREST when the two distances to 64 lie within a count of each other.
+    """
+    ends = set()
+
+    def search(band, bit):
+        if bit == 0:
+            pair = [band, min(band + 1, 15)]
+            distance = [abs(expected_count(preset[code], divide) - COUNT_CYCLES) for code in pair]
+            if abs(distance[0] - distance[1]) <= 1 + margin:
+                ends.update(pair)
+            else:
+                ends.add(pair[int(np.argmin(distance))])
+            return
+        trial = band | bit
+        count = expected_count(preset[trial], divide)
+        if count >= COUNT_CYCLES + 1 + margin:
+            search(trial, bit >> 1)
+        elif count <= COUNT_CYCLES - margin:
+            search(band, bit >> 1)
+        else:
+            search(trial, bit >> 1)
+            search(band, bit >> 1)
+
+    search(0, 8)
+    return ends
+
+
+# subset for the loop bench's step comparison
+
+def step_blocks(corner):
+    """The blocks a phase-step comparison needs at one corner: pump at trim 3, in-phase charge and reset
+    pulse, filter, vref and the window thresholds, and the PFD's lock window.
+
+    corner is a Corner (header, netlist, folder and vdd of the run). Returns a dict of Parameters fields,
+    to be completed with the oscillator by step_parameters.
+    """
+    bias, currents = in_parallel(lambda: bias_filter_window(corner), lambda: pump_currents(corner, trims=(3,)))
+    charge, threshold = in_parallel(lambda: pump_charge(corner, currents, trims=(3,)),
+                                    lambda: pherr_threshold(corner, bias["vref_v"]))
+    fields = {key: bias[key] for key in ("vref_v", "vlo_v", "vhi_v", "resistance_ohm", "c1_f", "c2_f")}
+    fields |= currents
+    fields |= {"net_charge_c": charge["net_charge_c"], "reset_pulse_s": charge["reset_pulse_s"],
+               "pherr_window_s": charge["reset_pulse_s"] + threshold}
+    return fields
+
+
+def step_parameters(fields, band, temperature_c, vctrl_v, frequency_hz, corner, source):
+    """Parameters for step_response from step_blocks' fields and one band's tuning curve.
+
+    vctrl_v and frequency_hz are the loop bench's own fit of the oscillator at temperature_c. The bias and
+    replica settling times are set to 0, since a step response starts long after power-up.
+    """
+    from .parameters import Parameters
+
+    return Parameters(temperatures_c=[float(temperature_c)], vctrl_v=[float(value) for value in vctrl_v],
+                      bands=[int(band)], frequency_hz=[[[float(value) for value in frequency_hz]]],
+                      bias_settle_s=0.0, replica_settle_s=0.0, corner=corner, source=source, **fields)
+
+
+def in_parallel(*calls):
+    """Run independent measurements at once; the corner's semaphore keeps ngspice to its workers."""
+    results, errors = [None] * len(calls), []
+
+    def one(index, call):
+        try:
+            results[index] = call()
+        except Exception as error:  # noqa: BLE001, re-raised below in the calling thread
+            errors.append(error)
+
+    threads = [threading.Thread(target=one, args=(index, call)) for index, call in enumerate(calls)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[0]
+    return results
