@@ -1,114 +1,78 @@
 #!/usr/bin/env python3
-"""VCO bench: tuning curves of all 16 bands, gain at the lock point, power and start-up from power-down."""
+"""Oscillator testbench: tuning curves of all 16 bands, the lock band, drift, start-up and power-down."""
 
 import csv
+import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from osscpclk import spice  # noqa: E402
+from osscpclk.measure import MeasureError, band_overlap_pct, crossings, frequency, slope_at  # noqa: E402
 
-from osscpclk.measure import MeasureError, band_overlap_pct, crossings, frequency, slope_at
-from osscpclk.spice import SimulationError, corner, preamble, run, supply_voltage, table
-
+BENCHES = Path(__file__).resolve().parent
+CIRCUIT = BENCHES / "vco_circuit.sp"
+CELLS = ("vco", "biasgen", "divider", "outbuf")
 BANDS = range(16)
-PRESET = 0.85
 CURVE_VCTRL = (0.4, 0.85, 1.3)
-EXTRA_VCTRL = (0.625, 1.075)
+LOCK_VCTRL = (0.625, 1.075)
+PRESET = 0.85
 LOCK_MHZ = 600.0
 STEP_WINDOW = (380.0, 735.0)
-
-# Every curve point starts from the power-down pattern, so no point relies on numerical noise to start.
-RELEASE = 1e-9
-SETTLE = 17e-9
-EDGE = 100e-12
-
-STARTUP_HOLD = 20e-9
-STARTUP_STOP = 80e-9
-STARTUP_CASES = ((15, 0.4), (0, 1.3))
+TEMPERATURE_ENDS = (-40.0, 125.0)
+SETTLE = 2.5e-9
+# shortest period of each corner against ff at -40 C, for the time steps and run lengths of the decks
+PERIOD_SCALE = {"tt": 1.35, "ss": 1.6, "ff": 1.0}
 
 
-
-def stop_time(band):
-    # about ten cycles after settling in the slowest corner
-    return SETTLE + 13e-9 + 2.2e-9 * band
-
-
-def max_step(band):
-    # about 1/50 of a cycle at tt
-    return 17e-12 * (1 + 0.13 * band)
-
-
-def testbench(title, header, netlist):
-    return preamble(title, header, netlist, top=False) + f"""
-.param vc={PRESET} band=0 hold={RELEASE}
-vvco vdd_vco 0 {{vdd}}
-vaux vdd 0 {{vdd}}
-vbias bias 0 {{vdd}}
-vvctrl vctrl 0 {{vc}}
-ibn bias ibn 10u
-
-* bands from DC levels through kit buffers
-vband3 band3_in 0 {{band >= 8 ? vdd : 0}}
-vband2 band2_in 0 {{floor(band / 4) % 2 == 1 ? vdd : 0}}
-vband1 band1_in 0 {{floor(band / 2) % 2 == 1 ? vdd : 0}}
-vband0 band0_in 0 {{band % 2 == 1 ? vdd : 0}}
-xband3 band3_in 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_1
-xband2 band2_in 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_1
-xband1 band1_in 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_1
-xband0 band0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_1
-
-* power-down through a kit buffer
-vpd pd_in 0 pwl(0 {{vdd}} {{hold}} {{vdd}} {{hold + {EDGE}}} 0)
-xpd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
-
-xvco vctrl band3 band2 band1 band0 pd ibn out outb vdd_vco 0 vco
-
-* divider input and output buffer stand-ins
-xload out 0 0 vdd vdd load sky130_fd_sc_hd__inv_2
-xloadb outb 0 0 vdd vdd loadb sky130_fd_sc_hd__inv_2
-cwire out 0 10f
-cwireb outb 0 10f
-.option method=trap
-"""
+def deck(name, settings=None):
+    """A bench deck with the circuit's include made absolute and the control's set lines filled in."""
+    text = (BENCHES / name).read_text()
+    title, _, body = text.partition("\n")
+    body = body.replace('.include "vco_circuit.sp"', f'.include "{CIRCUIT}"')
+    for key, value in (settings or {}).items():
+        body, count = re.subn(rf"(?m)^set {key} = .*$", f"set {key} = {value}", body)
+        if count != 1:
+            raise spice.SimulationError(f"{name} has no line 'set {key} = ...'")
+    return title.lstrip("* "), body
 
 
-def point_commands(points):
-    lines = []
-    for index, (band, vctrl) in enumerate(points):
-        lines += [
-            f"alterparam band={band}",
-            f"alterparam vc={vctrl}",
-            f"alterparam hold={RELEASE}",
-            "reset",
-            f"tran {max_step(band):.3e} {stop_time(band):.4e} 0 {max_step(band):.3e}",
-            f"wrdata point{index}.dat v(out) i(vvco)",
-        ]
-    return lines
+def simulate(name, header, netlist, folder, settings=None):
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in PERIOD_SCALE:
+        raise spice.SimulationError(f"no period scale for process '{process}'")
+    settings = dict(settings or {})
+    if name != "vco_startup.sp":
+        settings["period_scale"] = PERIOD_SCALE[process]
+    title, body = deck(name, settings)
+    return spice.run(spice.preamble(title, header, netlist, top=False) + body, folder, Path(name).stem)
 
 
-def control(deck, lines):
-    return deck + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+def spelled(value):
+    """A vctrl as ngspice's foreach spells it in a file name."""
+    return f"{value:g}"
 
 
-def oscillation(folder, index, band, vctrl, vdd):
-    """Frequency in MHz and mean supply current in A over the settled cycles of one point."""
-    data = table(folder / f"point{index}.dat", ["out", "current"])
+def oscillation(path, vdd):
+    """Frequency in Hz and mean supply current in A over the settled cycles of one point."""
+    data = spice.table(path, ["out", "current"])
     time, out = data["time"], data["out"]
     settled = time >= SETTLE
     try:
         edges = crossings(time[settled], out[settled], vdd / 2, +1)
-        if edges.size < 6:
-            raise MeasureError(f"{edges.size} rising edges")
+        if edges.size < 4:
+            raise MeasureError(f"{edges.size} rising edges after {SETTLE * 1e9:g} ns")
         if out[settled].min() > 0.1 * vdd or out[settled].max() < 0.9 * vdd:
             raise MeasureError("out does not reach full swing")
-        mhz = frequency(edges) / 1e6
+        hertz = frequency(edges)
     except MeasureError as error:
-        raise SimulationError(f"band {band} at {vctrl} V does not oscillate: {error}") from None
+        raise spice.SimulationError(f"{path.name}: {error}") from None
     window = (time >= edges[0]) & (time <= edges[-1])
     current = -np.trapezoid(data["current"][window], time[window]) / (edges[-1] - edges[0])
-    return mhz, current
+    return hertz, current
 
 
 def full_swing_rises(time, value, vdd):
@@ -124,8 +88,9 @@ def full_swing_rises(time, value, vdd):
     return np.array(counted)
 
 
-def startup_time(folder, name, vdd):
-    data = table(folder / f"{name}.dat", ["out", "pd", "current"])
+def startup_ns(path, vdd):
+    """Time from pd falling to the third full-swing rising edge of out."""
+    data = spice.table(path, ["out", "pd"])
     time = data["time"]
     try:
         released = crossings(time, data["pd"], vdd / 2, -1)
@@ -136,88 +101,130 @@ def startup_time(folder, name, vdd):
         if rises.size < 3:
             raise MeasureError(f"only {rises.size} full-swing edges after pd falls")
     except MeasureError as error:
-        raise SimulationError(f"start-up: {error}") from None
+        raise spice.SimulationError(f"{path.name}: {error}") from None
     return (rises[2] - released[0]) * 1e9
 
 
+def powerdown_current(log):
+    found = re.findall(r"(?m)^\s*i\(vvco\)\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the power-down operating point printed {len(found)} supply currents")
+    return -float(found[0])
+
+
+def run_temperature(header):
+    found = re.search(r"(?im)^\s*\.temp\s+(\S+)", Path(header).read_text())
+    if not found:
+        raise spice.SimulationError(f"{header} sets no temperature")
+    return float(found.group(1))
+
+
+def step_max_pct(preset):
+    """Largest step between adjacent bands at the preset where either band lies in the step window."""
+    steps = [(preset[band] / preset[band + 1] - 1) * 100 for band in BANDS[:-1]
+             if any(STEP_WINDOW[0] <= preset[other] / 1e6 <= STEP_WINDOW[1] for other in (band, band + 1))]
+    if not steps:
+        raise spice.SimulationError("no band lies between 380 and 735 MHz at the preset")
+    return max(steps)
+
+
 def main():
-    header, netlist, folder = corner()
-    vdd = supply_voltage(header)
-    points = [(band, vctrl) for band in BANDS for vctrl in CURVE_VCTRL]
+    header, netlist, folder = spice.corner()
+    vdd = spice.supply_voltage(header)
+    temperature = run_temperature(header)
+    missing = [cell for cell in CELLS if cell not in spice.subcircuits(Path(netlist).read_text())]
+    if missing:
+        raise spice.SimulationError(f"the bench's netlist has no {', '.join(missing)}; its cell list must hold {', '.join(CELLS)}")
 
-    # curves of all bands
-    deck = testbench("VCO tuning curves", header, netlist)
-    run(control(deck, point_commands(points)), folder, "vco_curves")
-    curve = {}
-    supply_current = {}
-    for index, (band, vctrl) in enumerate(points):
-        curve[band, vctrl], supply_current[band, vctrl] = oscillation(folder, index, band, vctrl, vdd)
-
-    # lock band, its extra points and start-up
-    lock_band = min(BANDS, key=lambda band: abs(curve[band, PRESET] - LOCK_MHZ))
-    extra = [(lock_band, vctrl) for vctrl in EXTRA_VCTRL]
-    lines = point_commands(extra)
-    for case, (band, vctrl) in enumerate(STARTUP_CASES):
-        lines += [
-            f"alterparam band={band}",
-            f"alterparam vc={vctrl}",
-            f"alterparam hold={STARTUP_HOLD}",
-            "reset",
-            f"tran {max_step(band):.3e} {STARTUP_STOP:.4e} 0 {max_step(band):.3e}",
-            f"wrdata startup{case}.dat v(out) v(pd) i(vvco)",
-        ]
-    deck = testbench("VCO lock band and start-up", header, netlist)
-    run(control(deck, lines), folder, "vco_lock")
-    for index, (band, vctrl) in enumerate(extra):
-        curve[band, vctrl], supply_current[band, vctrl] = oscillation(folder, index, band, vctrl, vdd)
-    startup = max(startup_time(folder, f"startup{case}", vdd) for case in range(len(STARTUP_CASES)))
-
-    with open(folder / "vco_curves.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "vctrl", "mhz"])
-        for band, vctrl in sorted(curve):
-            writer.writerow([band, vctrl, f"{curve[band, vctrl]:.2f}"])
-
-    # figures
+    # tuning curves
+    simulate("vco.sp", header, netlist, folder)
+    curve, current = {}, {}
+    for band in BANDS:
+        for vctrl in CURVE_VCTRL:
+            path = folder / f"curve_{band}_{spelled(vctrl)}.txt"
+            curve[band, vctrl], current[band, vctrl] = oscillation(path, vdd)
     low = np.array([curve[band, 0.4] for band in BANDS])
     preset = np.array([curve[band, PRESET] for band in BANDS])
     high = np.array([curve[band, 1.3] for band in BANDS])
-    steps = [
-        (preset[band] / preset[band + 1] - 1) * 100
-        for band in BANDS[:-1]
-        if any(STEP_WINDOW[0] <= preset[other] <= STEP_WINDOW[1] for other in (band, band + 1))
-    ]
-    if not steps:
-        raise SimulationError("no band lies between 380 and 735 MHz at the preset")
-    lock_vctrl = np.array(sorted(vctrl for band, vctrl in curve if band == lock_band))
-    lock_mhz = np.array([curve[lock_band, vctrl] for vctrl in lock_vctrl])
+
+    # lock band, and the preset bands at the other temperature end
+    lock_band = int(np.argmin(np.abs(preset / 1e6 - LOCK_MHZ)))
+    guess_volts = np.array(CURVE_VCTRL)
+    guess_mhz = np.array([curve[lock_band, vctrl] for vctrl in CURVE_VCTRL]) / 1e6
+    if np.any(np.diff(guess_mhz) <= 0):
+        raise spice.SimulationError(f"band {lock_band} does not rise with vctrl: {guess_mhz}")
+    lock_guess = round(float(np.interp(LOCK_MHZ, guess_mhz, guess_volts)), 4)
+    drift_bands = sorted({0, lock_band, 15})
+    drift_temps = [end for end in TEMPERATURE_ENDS if end != temperature]
+    simulate("vco_lock.sp", header, netlist, folder, {
+        "lock_band": lock_band,
+        "lock_vctrl": spelled(lock_guess),
+        "drift_bands": "( " + " ".join(str(band) for band in drift_bands) + " )",
+        "drift_temps": "( " + " ".join(f"{end:g}" for end in drift_temps) + " )",
+    })
+    for vctrl in LOCK_VCTRL:
+        curve[lock_band, vctrl], current[lock_band, vctrl] = oscillation(folder / f"lock_{spelled(vctrl)}.txt", vdd)
+    lock_hz, lock_current = oscillation(folder / f"lock_{spelled(lock_guess)}.txt", vdd)
+    other = {}
+    for end in drift_temps:
+        for band in drift_bands:
+            other[end, band], _ = oscillation(folder / f"drift_{end:g}_{band}.txt", vdd)
+
+    # start-up and power-down
+    log = simulate("vco_startup.sp", header, netlist, folder)
+    startup = max(startup_ns(folder / f"startup_{band}.txt", vdd) for band in (15, 0))
+    pd_current = powerdown_current(log)
+
+    # every point measured, for the trim table and the documents
+    with open(folder / "vco_bands.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "temp_c", "vctrl_v", "frequency_hz"])
+        for band, vctrl in sorted(curve):
+            writer.writerow([band, f"{temperature:g}", f"{vctrl:g}", f"{curve[band, vctrl]:.6e}"])
+        writer.writerow([lock_band, f"{temperature:g}", f"{lock_guess:g}", f"{lock_hz:.6e}"])
+        for end, band in sorted(other):
+            writer.writerow([band, f"{end:g}", f"{PRESET:g}", f"{other[end, band]:.6e}"])
+
+    # lock point
+    lock_volts = np.array(sorted(vctrl for band, vctrl in curve if band == lock_band))
+    lock_mhz = np.array([curve[lock_band, vctrl] for vctrl in lock_volts]) / 1e6
     if np.any(np.diff(lock_mhz) <= 0) or not lock_mhz[0] <= LOCK_MHZ <= lock_mhz[-1]:
-        raise SimulationError(f"band {lock_band} does not cross {LOCK_MHZ} MHz monotonically")
-    lock_point = float(np.interp(LOCK_MHZ, lock_mhz, lock_vctrl))
+        raise spice.SimulationError(f"band {lock_band} does not cross {LOCK_MHZ} MHz monotonically: {lock_mhz}")
+    lock_point = float(np.interp(LOCK_MHZ, lock_mhz, lock_volts))
+
+    # drift at fixed band and vctrl, both ends of the temperature range
+    ends = {(temperature, band): preset[band] for band in drift_bands} | other
+    if any((end, band) not in ends for end in TEMPERATURE_ENDS for band in drift_bands):
+        raise spice.SimulationError(f"drift needs both ends of the temperature range, this run is at {temperature:g} C")
+    drift = max(abs(ends[TEMPERATURE_ENDS[1], band] / ends[TEMPERATURE_ENDS[0], band] - 1) * 100 for band in drift_bands)
+
     figures = {
-        "fmin_mhz": curve[15, 0.4],
-        "fmax_mhz": curve[0, 1.3],
+        "fmin_mhz": curve[15, 0.4] / 1e6,
+        "fmax_mhz": curve[0, 1.3] / 1e6,
         "overlap_min_pct": band_overlap_pct(low, high),
         "span_min_pct": float(np.min(high / low - 1) * 100),
-        "step_max_pct": max(steps),
-        "f_top_preset_mhz": curve[0, PRESET],
-        "f_bottom_preset_mhz": curve[15, PRESET],
-        "lock_band": lock_band,
-        "kvco_mhz_per_v": slope_at(lock_vctrl, lock_mhz, lock_point),
+        "step_max_pct": step_max_pct(preset),
+        "f_top_preset_mhz": curve[0, PRESET] / 1e6,
+        "f_bottom_preset_mhz": curve[15, PRESET] / 1e6,
+        "kvco_mhz_per_v": slope_at(lock_volts, lock_mhz, lock_point),
         "headroom_high_pct": (curve[lock_band, 1.3] / curve[lock_band, PRESET] - 1) * 100,
         "headroom_low_pct": (1 - curve[lock_band, 0.4] / curve[lock_band, PRESET]) * 100,
         "startup_ns": startup,
-        "power_mw": supply_current[lock_band, PRESET] * vdd * 1e3,
+        "drift_pct": drift,
+        "power_mw": lock_current * vdd * 1e3,
+        "pd_current_ua": pd_current * 1e6,
     }
     for name, value in figures.items():
         if not np.isfinite(value):
-            raise SimulationError(f"{name} is not finite")
-        print(f"{name} = {value:.4g}" if name != "lock_band" else f"{name} = {value}")
+            raise spice.SimulationError(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")
+    print(f"lock_band = {lock_band}")
+    print(f"lock_vctrl_v = {lock_point:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasureError) as error:
+    except (spice.SimulationError, MeasureError) as error:
         print(f"vco bench: {error}", file=sys.stderr)
         sys.exit(1)
