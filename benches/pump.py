@@ -1,248 +1,306 @@
 #!/usr/bin/env python3
-"""Charge pump bench at one corner."""
+"""Charge pump bench at one corner, on the decks benches/pump_dc.sp and benches/pump_tran.sp."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from osscpclk import measure, spice  # noqa: E402
 
 TRIMS = (0, 3, 7)
-VCTRL = np.round(np.union1d(np.arange(0.3, 1.41, 0.1), [0.85]), 2)
 PULSE_VCTRL = (0.4, 0.85, 1.3)
+PULSE_POINTS = [(3, 0.4), (3, 0.85), (3, 1.3), (0, 0.85), (7, 0.85)]
+NARROW = (0.4, 1.3)
 
-# the replica loop takes up to 60 us from power-up at ss and 125 C
-START = 60e-6
-STEP = 8e-6
-AVERAGE = 0.5e-6
-SLEW = 50e-9
-EDGE = 100e-12
+# pulse timing of benches/pump_fixture.sp
+FIRST = 20e-9
 PERIOD = 40e-9
-WIDTH = 2.5e-9
-PULSES = 3
-SETTLE = 8e-6
+LEAD = 10e-9
+UP_PERIOD, DOWN_PERIOD, BOTH_PERIOD = 7, 9, 6
 
-DEVICE_VTH = {
-    "vbp": "@m.xpump.xreplica.xmpba.msky130_fd_pr__pfet_01v8[vth]",
-    "vbn": "@m.xpump.xreplica.xmnba.msky130_fd_pr__nfet_01v8[vth]",
-}
+# power-up run of benches/pump_tran.sp
+CAL_FALL = 8e-6
+SETTLE_SHARE = 0.01
 
+# nominal loop filter, to turn the in-phase pulse's 25 MHz current into ripple on vctrl
+FILTER_R = 33e3
+FILTER_C1 = 24e-12
+FILTER_C2 = 1.0e-12
 
-def pwl(points):
-    return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
-
-
-class Timeline:
-    """Piecewise-linear levels for the ammeter and the four control lines."""
-
-    def __init__(self, vdd):
-        self.vdd = vdd
-        self.time = 0.0
-        self.vctrl = [(0.0, float(VCTRL[0]))]
-        self.up = [(0.0, 0.0)]
-        self.dn = [(0.0, 0.0)]
-        self.samples = []
-        self.windows = []
-
-    def hold(self, duration):
-        self.time += duration
-
-    def set_level(self, wave, value, ramp):
-        last = wave[-1][1]
-        if last != value:
-            wave.append((self.time, last))
-            wave.append((self.time + ramp, value))
-
-    def dc_point(self, side, vctrl):
-        self.set_level(self.vctrl, vctrl, SLEW)
-        self.hold(STEP)
-        self.samples.append((side, vctrl, self.time - AVERAGE, self.time))
-
-    def pulses(self, side, vctrl):
-        # Only the last of the pulses is measured, so the bias reservoirs sit at their pulsing level.
-        wave = self.up if side == "up" else self.dn
-        for index in range(PULSES):
-            start = self.time + 5e-9
-            wave += [(start, 0.0), (start + EDGE, self.vdd), (start + EDGE + WIDTH, self.vdd),
-                     (start + 2 * EDGE + WIDTH, 0.0)]
-            if index == PULSES - 1:
-                self.windows.append((side, vctrl, self.time, self.time + PERIOD, start))
-            self.hold(PERIOD)
+DC_COLUMNS = ["iout", "fb", "ivdd"]
+PULSE_COLUMNS = ["iout", "up", "dn", "vbp", "vbn", "gp", "gn"]
 
 
-def build_timeline(vdd):
-    timeline = Timeline(vdd)
-    timeline.hold(START)
-
-    # DC, up side then down side
-    timeline.set_level(timeline.up, vdd, EDGE)
-    for vctrl in VCTRL:
-        timeline.dc_point("up", vctrl)
-    timeline.set_level(timeline.up, 0.0, EDGE)
-    timeline.set_level(timeline.dn, vdd, EDGE)
-    for vctrl in VCTRL[::-1]:
-        timeline.dc_point("dn", vctrl)
-    timeline.set_level(timeline.dn, 0.0, EDGE)
-
-    # single pulses at three points
-    for vctrl in PULSE_VCTRL:
-        timeline.set_level(timeline.vctrl, vctrl, SLEW)
-        timeline.hold(SETTLE)
-        timeline.pulses("up", vctrl)
-        timeline.hold(2 * PERIOD)
-        timeline.pulses("dn", vctrl)
-        timeline.hold(PERIOD)
-    return timeline
+def deck_text(name, header, netlist, sample=False):
+    """A deck of benches/ with the corner's models and cells included after its title."""
+    text = (ROOT / "benches" / name).read_text()
+    title, _, body = text.partition("\n")
+    body = re.sub(r'(?m)^\.include\s+"([^"/]+)"', lambda m: f'.include "{ROOT / "benches" / m.group(1)}"', body)
+    if sample:
+        body, count = re.subn(r"(?m)^\.param sample=0$", ".param sample=1", body)
+        if count != 1:
+            raise spice.SimulationError(f"{name} has no sample parameter")
+    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
 
 
-def deck(header, netlist, vdd, trim, timeline, data):
-    bits = [(trim >> bit) & 1 for bit in (2, 1, 0)]
-    up_wave = pwl(timeline.up)
-    dn_wave = pwl(timeline.dn)
-    inverted_up = pwl([(time, vdd - value) for time, value in timeline.up])
-    inverted_dn = pwl([(time, vdd - value) for time, value in timeline.dn])
-    lines = [
-        spice.preamble(f"pump bench, trim {trim}", header, netlist, top=False),
-        "vpump vdd 0 {vdd}",
-        "vlogic vlogic 0 {vdd}",
-        "vbias vbias 0 {vdd}",
-        "",
-        "* bias currents from the biasgen side",
-        "iibn vbias ibn pwl(0 0 1u 10u)",
-        "iibp ibp 0 pwl(0 0 1u 2u)",
-        "",
-        "* controls through kit inverters, trim through kit buffers",
-        f"vup_in up_in 0 pwl({inverted_up})",
-        f"vupb_in upb_in 0 pwl({up_wave})",
-        f"vdn_in dn_in 0 pwl({inverted_dn})",
-        f"vdnb_in dnb_in 0 pwl({dn_wave})",
-        "xdrive_up up_in 0 0 vlogic vlogic up sky130_fd_sc_hd__inv_2",
-        "xdrive_upb upb_in 0 0 vlogic vlogic upb sky130_fd_sc_hd__inv_2",
-        "xdrive_dn dn_in 0 0 vlogic vlogic dn sky130_fd_sc_hd__inv_2",
-        "xdrive_dnb dnb_in 0 0 vlogic vlogic dnb sky130_fd_sc_hd__inv_2",
-    ]
-    for name, bit in zip(("trim2", "trim1", "trim0"), bits):
-        lines += [f"v{name}_in {name}_in 0 {vdd * bit:.4g}",
-                  f"xbuffer_{name} {name}_in 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_1"]
-    lines += [
-        "",
-        "* ammeter holding vctrl",
-        f"vout out 0 pwl({pwl(timeline.vctrl)})",
-        "",
-        "xpump up upb dn dnb trim2 trim1 trim0 ibn ibp out vdd 0 chargepump",
-        "",
-        # Gear, because trap rings on the ammeter current and spoils the charge integral.
-        ".option method=gear maxord=2",
-        ".control",
-        f"save i(vout) i(vpump) xpump.fb xpump.vbp xpump.vbn {DEVICE_VTH['vbp']} {DEVICE_VTH['vbn']}",
-        f"tran 50n {timeline.time:.9g}",
-        f"wrdata {data} i(vout) i(vpump) v(xpump.fb) v(xpump.vbp) v(xpump.vbn)"
-        f" {DEVICE_VTH['vbp']} {DEVICE_VTH['vbn']}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def window(period):
+    start = FIRST + period * PERIOD - LEAD
+    return start, start + PERIOD
 
 
-def window_mean(wave, time, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        grid = np.linspace(start, stop, 5)
-        return float(np.mean(np.interp(grid, time, wave)))
-    return float(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
-def charge(wave, time, start, stop):
+def cumulative_charge(time, current, start, stop):
+    """Time grid and running charge of a current from start to stop (trapezoids on the simulator's own points)."""
+    time, current = measure._waveform(time, current)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise measure.MeasureError(f"window {start:.3g} to {stop:.3g} s lies outside the waveform")
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    return float(np.trapezoid(np.interp(grid, time, wave), grid))
+    values = np.interp(grid, time, current)
+    steps = np.diff(grid) * (values[1:] + values[:-1]) / 2
+    return grid, np.concatenate([[0.0], np.cumsum(steps)])
 
 
-def run_trim(header, netlist, folder, vdd, trim, timeline):
-    name = f"pump_trim{trim}"
-    data = f"{name}.dat"
-    log = spice.run(deck(header, netlist, vdd, trim, timeline, data), folder, name)
-    columns = ["iout", "ivdd", "fb", "vbp", "vbn", "vth_vbp", "vth_vbn"]
-    wave = spice.table(Path(folder) / data, columns)
-    time = wave["time"]
-    result = {"dc": {}, "charge": {}, "fb_error": 0.0, "dip": {"vbp": 0.0, "vbn": 0.0}}
-    for side, vctrl, start, stop in timeline.samples:
-        current = window_mean(wave["iout"], time, start, stop)
-        result["dc"][(side, vctrl)] = current
-        error = abs(window_mean(wave["fb"], time, start, stop) - vctrl)
-        result["fb_error"] = max(result["fb_error"], error)
+def charge(time, current, start, stop):
+    return float(cumulative_charge(time, current, start, stop)[1][-1])
 
-    # bias dip per edge as a share of the replica's overdrive
-    overdrive = {}
-    for bias, path in DEVICE_VTH.items():
-        quiet = (time > START - 1e-6) & (time < START)
-        threshold = abs(np.median(wave["vth_" + bias][quiet]))
-        level = np.median(wave[bias][quiet])
-        overdrive[bias] = (vdd - level if bias == "vbp" else level) - threshold
-        if overdrive[bias] <= 0:
-            raise spice.SimulationError(f"{bias} overdrive is {overdrive[bias]:.3f} V at trim {trim}")
-    for side, vctrl, start, stop, edge in timeline.windows:
-        result["charge"][(side, vctrl)] = charge(wave["iout"], time, start, stop)
-        bias = "vbp" if side == "up" else "vbn"
-        inside = (time >= start) & (time <= stop)
-        before = window_mean(wave[bias], time, start, edge)
-        swing = np.max(np.abs(wave[bias][inside] - before))
-        result["dip"][bias] = max(result["dip"][bias], swing / overdrive[bias] * 100)
 
-    result["power"] = -window_mean(wave["ivdd"], time, START - 1e-6, START - 0.1e-6) * vdd
+def fundamental(time, current, start, period):
+    """Complex amplitude of the first harmonic of a current over one period from start."""
+    grid, _ = cumulative_charge(time, current, start, start + period)
+    values = np.interp(grid, time, current) * np.exp(-2j * np.pi * (grid - start) / period)
+    return complex(2 / period * np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2))
+
+
+def filter_impedance(hertz):
+    s = 2j * np.pi * hertz
+    return 1 / (s * FILTER_C2 + 1 / (FILTER_R + 1 / (s * FILTER_C1)))
+
+
+def edge_excursion(time, current, edge, span, sign):
+    """Charge thrown onto out within span after an edge: the running charge's extreme of the given sign."""
+    grid, running = cumulative_charge(time, current, edge - 0.2e-9, edge + span)
+    extreme = np.max(running) if sign > 0 else np.min(running)
+    return float(extreme)
+
+
+def settle_delay(time, control, gate, level, start, stop):
+    """From the control's rising crossing of level to the gate's last entry into 10% of its swing."""
+    inside = (time >= start) & (time <= stop)
+    rises = measure.crossings(time[inside], control[inside], level, +1)
+    if rises.size == 0:
+        raise measure.MeasureError("control never rises in the window")
+    before = float(np.interp(rises[0], time, gate))
+    falls = measure.crossings(time[inside], control[inside], level, -1)
+    if falls.size == 0:
+        raise measure.MeasureError("control never falls in the window")
+    after = float(np.interp(falls[0], time, gate))
+    swing = after - before
+    if abs(swing) < 1e-3:
+        raise measure.MeasureError("gate does not move with its control")
+    span = (time >= rises[0]) & (time <= falls[0])
+    distance = np.abs(gate[span] - after) > 0.1 * abs(swing)
+    if not distance.any():
+        return 0.0
+    last = time[span][np.nonzero(distance)[0][-1]]
+    return float(last - rises[0])
+
+
+def bias_dip(time, bias, start, edge, stop):
+    """Largest departure of a bias net from its level just before the edge, within the window."""
+    before = float(np.interp(edge - 1e-9, time, bias))
+    inside = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(bias[inside] - before)))
+
+
+def settle_time(time, balance, reference, share, stop):
+    """Last time before stop when the balance lies outside share * reference of its value at stop."""
+    time, balance = measure._waveform(time, balance)
+    if reference <= 0:
+        raise measure.MeasureError("reference current must be positive")
+    keep = time <= stop
+    final = float(np.interp(stop, time, balance))
+    outside = np.abs(balance[keep] - final) > share * reference
+    if not outside.any():
+        return 0.0
+    return float(time[keep][np.nonzero(outside)[0][-1]])
+
+
+def read_dc(folder, log):
+    currents = {}
+    for trim in TRIMS:
+        for side in (1, 2):
+            data = spice.table(Path(folder) / f"dc_{trim}_{side}.txt", DC_COLUMNS)
+            currents[(trim, side)] = data
+    off = {}
+    for line in log.splitlines():
+        if line.startswith("off_point"):
+            fields = line.split()
+            if len(fields) != 12:
+                raise measure.MeasureError(f"garbled line: {line}")
+            trim, vctrl = int(fields[1]), float(fields[2])
+            off[(trim, vctrl)] = dict(zip(
+                ["up_off", "dn_off", "vth_p", "vth_n", "vbp", "vbn", "vpoff", "vnoff", "supply"],
+                map(float, fields[3:])))
+    return currents, off
+
+
+def dc_figures(currents, off, vdd, sample):
+    figures = {}
+    narrow, wide, fb_error, rows = [], [], 0.0, ["trim,vctrl_v,iup_ua,idn_ua,mismatch_pct"]
+    icp = {}
+    for trim in TRIMS:
+        up, down = currents[(trim, 1)], currents[(trim, 2)]
+        vctrl = np.round(up["time"], 4)
+        if not np.array_equal(vctrl, np.round(down["time"], 4)):
+            raise measure.MeasureError(f"up and down sweeps differ at trim {trim}")
+        if np.any(up["iout"] <= 0) or np.any(down["iout"] >= 0):
+            raise measure.MeasureError(f"a pump current has the wrong sign at trim {trim}")
+        core = (vctrl >= NARROW[0] - 1e-9) & (vctrl <= NARROW[1] + 1e-9)
+        narrow.append(measure.mismatch_pct(up["iout"][core], down["iout"][core]))
+        wide.append(measure.mismatch_pct(up["iout"], down["iout"]))
+        for side in (up, down):
+            fb_error = max(fb_error, float(np.max(np.abs(side["fb"] - side["time"]))))
+        for point, iup, idn in zip(vctrl, up["iout"], down["iout"]):
+            share = measure.mismatch_pct([iup], [idn])
+            rows.append(f"{trim},{point:.2f},{iup * 1e6:.4f},{-idn * 1e6:.4f},{share:.4f}")
+        if not sample:
+            middle = np.nonzero(np.isclose(vctrl, 0.85))[0]
+            if middle.size != 1:
+                raise measure.MeasureError("the sweep misses 0.85 V")
+            icp[trim] = (up["iout"][middle[0]] - down["iout"][middle[0]]) / 2
+    figures["mismatch_pct"] = max(narrow)
+    if sample:
+        return figures, icp, rows
+    figures["mismatch_wide_pct"] = max(wide)
+    figures["icp_ua"] = icp[3] * 1e6
+    figures["icp_min_ua"] = icp[0] * 1e6
+    figures["icp_max_ua"] = icp[7] * 1e6
+    figures["fb_error_mv"] = fb_error * 1e3
+    missing = [(trim, v) for trim in TRIMS for v in PULSE_VCTRL if (trim, v) not in off]
+    if missing:
+        raise measure.MeasureError(f"no off point at trim {missing[0][0]}, {missing[0][1]} V")
+    figures["up_off_na"] = max(abs(point["up_off"]) for point in off.values()) * 1e9
+    figures["dn_off_na"] = max(abs(point["dn_off"]) for point in off.values()) * 1e9
+    margins = []
+    for point in off.values():
+        margins.append(abs(point["vth_p"]) - (vdd - point["vpoff"]))
+        margins.append(point["vth_n"] - point["vnoff"])
+    figures["off_margin_mv"] = min(margins) * 1e3
+    figures["power_mw"] = -off[(3, 0.85)]["supply"] * vdd * 1e3
+    return figures, icp, rows
+
+
+def overdrives(off, vdd, trim):
+    point = off[(trim, 0.85)]
+    vbp = (vdd - point["vbp"]) - abs(point["vth_p"])
+    vbn = point["vbn"] - point["vth_n"]
+    if vbp <= 0 or vbn <= 0:
+        raise measure.MeasureError(f"bias overdrive is not positive at trim {trim}")
+    return vbp, vbn
+
+
+def pulse_point(data, vdd, overdrive):
+    time, current = data["time"], data["iout"]
+    result = {}
+    (up_start, up_stop), (dn_start, dn_stop), (both_start, both_stop) = (
+        window(UP_PERIOD), window(DOWN_PERIOD), window(BOTH_PERIOD))
+    result["q_up"] = charge(time, current, up_start, up_stop)
+    result["q_dn"] = charge(time, current, dn_start, dn_stop)
+    result["q_net"] = charge(time, current, both_start, both_stop)
+    result["q_net_before"] = charge(time, current, *window(BOTH_PERIOD - 1))
+    if result["q_up"] <= 0 or result["q_dn"] >= 0:
+        raise measure.MeasureError("pulse charge has the wrong sign")
+    result["charge_mismatch"] = measure.mismatch_pct([result["q_up"]], [result["q_dn"]])
+    result["ripple"] = abs(fundamental(time, current, both_start, PERIOD) * filter_impedance(1 / PERIOD))
+
+    up_edge, dn_edge, both_edge = up_start + LEAD, dn_start + LEAD, both_start + LEAD
+    result["up_feedthrough"] = edge_excursion(time, current, up_edge, 1e-9, -1)
+    result["dn_feedthrough"] = edge_excursion(time, current, dn_edge, 1e-9, +1)
+    low = edge_excursion(time, current, both_edge, 3e-9, -1)
+    high = edge_excursion(time, current, both_edge, 3e-9, +1)
+    result["doublet"] = low if abs(low) > abs(high) else high
+    half = vdd / 2
+    result["up_on_delay"] = settle_delay(time, data["up"], data["gp"], half, up_start, up_stop)
+    result["dn_on_delay"] = settle_delay(time, data["dn"], data["gn"], half, dn_start, dn_stop)
+    rises = measure.crossings(time, data["up"], half, +1)
+    falls = measure.crossings(time, data["up"], half, -1)
+    result["width"] = float(falls[0] - rises[0])
+    result["vbp_dip"] = bias_dip(time, data["vbp"], up_start, up_edge, up_stop) / overdrive[0] * 100
+    result["vbn_dip"] = bias_dip(time, data["vbn"], dn_start, dn_edge, dn_stop) / overdrive[1] * 100
     return result
+
+
+def pulse_figures(folder, off, vdd):
+    points = {}
+    for trim, vctrl in PULSE_POINTS:
+        data = spice.table(Path(folder) / f"pulses_{trim}_{vctrl:g}.txt", PULSE_COLUMNS)
+        points[(trim, vctrl)] = pulse_point(data, vdd, overdrives(off, vdd, trim))
+    return points
+
+
+def powerup_figures(folder, icp):
+    data = spice.table(Path(folder) / "powerup.txt", ["iout", "ctl"])
+    time, balance = data["time"], data["iout"]
+    if time[-1] < CAL_FALL + 2e-6:
+        raise measure.MeasureError("the power-up run stops too early")
+    before = float(np.interp(CAL_FALL - 10e-9, time, balance))
+    after = (time >= CAL_FALL) & (time <= time[-1])
+    return {
+        "replica_settle_us": settle_time(time, balance, icp, SETTLE_SHARE, time[-1]) * 1e6,
+        "cal_step_pct": float(np.max(np.abs(balance[after] - before))) / icp * 100,
+        "balance_pct": abs(float(balance[-1])) / icp * 100,
+    }
 
 
 def main():
     header, netlist, folder = spice.corner()
-    if "SIGNOFF_VDD" not in os.environ:
+    if not os.environ.get("SIGNOFF_VDD"):
         raise spice.SimulationError("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    timeline = build_timeline(vdd)
-    results = {trim: run_trim(header, netlist, folder, vdd, trim, timeline) for trim in TRIMS}
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
 
-    # DC table
-    rows = ["trim,vctrl_v,iup_ua,idn_ua,mismatch_pct"]
-    narrow, wide = [], []
-    for trim in TRIMS:
-        up = np.array([results[trim]["dc"][("up", v)] for v in VCTRL])
-        down = np.array([results[trim]["dc"][("dn", v)] for v in VCTRL])
-        for vctrl, iup, idn in zip(VCTRL, up, down):
-            share = measure.mismatch_pct([iup], [idn])
-            rows.append(f"{trim},{vctrl:.2f},{iup * 1e6:.4f},{-idn * 1e6:.4f},{share:.4f}")
-        core = (VCTRL >= 0.4 - 1e-9) & (VCTRL <= 1.3 + 1e-9)
-        narrow.append(measure.mismatch_pct(up[core], down[core]))
-        wide.append(measure.mismatch_pct(up, down))
+    log = spice.run(deck_text("pump_dc.sp", header, netlist, sample), folder, "pump_dc")
+    currents, off = read_dc(folder, log)
+    figures, icp, rows = dc_figures(currents, off, vdd, sample)
     (Path(folder) / "pump_dc.csv").write_text("\n".join(rows) + "\n")
 
-    def icp(trim):
-        dc = results[trim]["dc"]
-        return (abs(dc[("up", 0.85)]) + abs(dc[("dn", 0.85)])) / 2 * 1e6
+    if not sample:
+        spice.run(deck_text("pump_tran.sp", header, netlist), folder, "pump_tran")
+        points = pulse_figures(folder, off, vdd)
+        powerup = powerup_figures(folder, icp[3])
 
-    charges = []
-    for trim in TRIMS:
+        # The power-up run reads the balance in a transient, which a stalled or unstable replica loop can't fake.
+        figures["mismatch_pct"] = max(figures["mismatch_pct"], powerup["balance_pct"])
+        figures["charge_mismatch_pct"] = max(point["charge_mismatch"] for point in points.values())
+        figures["vbp_dip_pct"] = max(point["vbp_dip"] for point in points.values())
+        figures["vbn_dip_pct"] = max(point["vbn_dip"] for point in points.values())
+        figures["up_feedthrough_fc"] = min(point["up_feedthrough"] for point in points.values()) * 1e15
+        figures["dn_feedthrough_fc"] = max(point["dn_feedthrough"] for point in points.values()) * 1e15
+        figures["doublet_fc"] = max((point["doublet"] for point in points.values()), key=abs) * 1e15
+        figures["up_on_delay_ps"] = max(point["up_on_delay"] for point in points.values()) * 1e12
+        figures["dn_on_delay_ps"] = max(point["dn_on_delay"] for point in points.values()) * 1e12
+        figures["ripple_mv"] = max(point["ripple"] for point in points.values()) * 1e3
+        figures["ripple_trim3_mv"] = max(points[(3, v)]["ripple"] for v in PULSE_VCTRL) * 1e3
+        figures["pulse_width_ns"] = points[(3, 0.85)]["width"] * 1e9
         for vctrl in PULSE_VCTRL:
-            q_up = results[trim]["charge"][("up", vctrl)]
-            q_dn = results[trim]["charge"][("dn", vctrl)]
-            if q_up <= 0 or q_dn >= 0:
-                raise measure.MeasureError(f"pulse charge has the wrong sign at trim {trim}, {vctrl} V")
-            charges.append(measure.mismatch_pct([q_up], [q_dn]))
+            figures[f"net_charge_fc_{vctrl:g}".replace(".", "p")] = points[(3, vctrl)]["q_net"] * 1e15
+        figures.update(powerup)
 
-    figures = {
-        "mismatch_pct": max(narrow),
-        "mismatch_wide_pct": max(wide),
-        "icp_ua": icp(3),
-        "icp_min_ua": icp(0),
-        "icp_max_ua": icp(7),
-        "charge_mismatch_pct": max(charges),
-        "power_mw": results[3]["power"] * 1e3,
-        "vbp_dip_pct": max(result["dip"]["vbp"] for result in results.values()),
-        "vbn_dip_pct": max(result["dip"]["vbn"] for result in results.values()),
-        "fb_error_mv": max(result["fb_error"] for result in results.values()) * 1e3,
-    }
+        table = ["trim,vctrl_v,q_up_fc,q_dn_fc,q_net_fc,q_net_before_fc,charge_mismatch_pct,ripple_mv,"
+                 "up_on_delay_ps,dn_on_delay_ps,vbp_dip_pct,vbn_dip_pct"]
+        for (trim, vctrl), point in sorted(points.items()):
+            table.append(f"{trim},{vctrl:.2f},{point['q_up'] * 1e15:.3f},{point['q_dn'] * 1e15:.3f},"
+                         f"{point['q_net'] * 1e15:.3f},{point['q_net_before'] * 1e15:.3f},"
+                         f"{point['charge_mismatch']:.3f},{point['ripple'] * 1e3:.3f},"
+                         f"{point['up_on_delay'] * 1e12:.1f},{point['dn_on_delay'] * 1e12:.1f},"
+                         f"{point['vbp_dip']:.3f},{point['vbn_dip']:.3f}")
+        (Path(folder) / "pump_net_charge.csv").write_text("\n".join(table) + "\n")
+
     for name, value in figures.items():
         if not np.isfinite(value):
             raise measure.MeasureError(f"{name} is not finite")

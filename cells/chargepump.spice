@@ -39,26 +39,29 @@ xtpn2 gp2 trim2 gp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32
 xtpp2 gp2 trim2b gp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtpo2 gp2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* up sources, 2.5 uA a unit at gm/Id about 7.5, sized for 0.6% sigma at trim 3
-xmpb out gp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4.8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmp0 out gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4.8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp1 out gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmp2 out gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4.8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* up sources, 2.5 uA a unit at gm/Id about 7.5
+* L is 3.8 so that the channel charge each source throws onto out at its edges matches the down sinks', which keeps the in-phase pulse free of a doublet.
+xmpb out gp vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=3.8 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xmp0 out gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.75 l=3.8 ad=1.378 as=1.378 pd=10.08 ps=10.08
+xmp1 out gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=3.8 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xmp2 out gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=3.8 ad=5.51 as=5.51 pd=38.58 ps=38.58
 
 * down gate switch
-xsdn gn dni vbn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* The nmos is lvt because a standard pair passing VBN near 0.8 V at ss, -40 C and 1.71 V is barely on, and the
+* sink gates then crept up for the whole pulse. The trim gates below use lvt nmos for the same reason.
+xsdn gn dni vbn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsdp gn dnbi vbn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsfn gn dnbi vnoff vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsfp gn dni vnoff vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * down trim gates
-xtnn0 gn0 trim0 gn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtnn0 gn0 trim0 gn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtnp0 gn0 trim0b gn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtno0 gn0 trim0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtnn1 gn1 trim1 gn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtnn1 gn1 trim1 gn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtnp1 gn1 trim1b gn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtno1 gn1 trim1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtnn2 gn2 trim2 gn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtnn2 gn2 trim2 gn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtnp2 gn2 trim2b gn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtno2 gn2 trim2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -111,14 +114,14 @@ xtnp2 gn2 trim2b vbn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=
 xtno2 gn2 trim2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * two copies of each core device, so model bins can't skew the ratio
-xmpba fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4.8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmpbb fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4.8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmp0a fb gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4.8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp0b fb gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4.8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp1a fb gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmp1b fb gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmp2a fb gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4.8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmp2b fb gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4.8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmpba fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=3.8 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xmpbb fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=3.8 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xmp0a fb gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.75 l=3.8 ad=1.378 as=1.378 pd=10.08 ps=10.08
+xmp0b fb gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.75 l=3.8 ad=1.378 as=1.378 pd=10.08 ps=10.08
+xmp1a fb gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=3.8 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xmp1b fb gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=3.8 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xmp2a fb gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=3.8 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xmp2b fb gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=3.8 ad=5.51 as=5.51 pd=38.58 ps=38.58
 xmnba fb vbn vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=6.5 ad=2.552 as=2.552 pd=18.18 ps=18.18
 xmnbb fb vbn vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=6.5 ad=2.552 as=2.552 pd=18.18 ps=18.18
 xmn0a fb gn0 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
@@ -140,7 +143,7 @@ cw_gn2 gn2 vss 3f
 .ends cp_replica
 
 * slow rail-to-rail transconductor, output current rises when inp is above inm
-.subckt cp_opamp inp inm out ibp vdd vss
+.subckt cp_opamp inp inm out ibp cal vdd vss
 
 * bias from ibp
 xmpd ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -177,6 +180,19 @@ xmn3o out d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 xrz out zc vss sky130_fd_pr__res_high_po w=0.35 l=320
 xcc zc vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 
+* integrator preset while cal is high
+* The switch holds the capacitor at a quarter-size copy of M_NBias and its degeneration, so the loop runs
+* proportional through the zero resistor during calibration and the capacitor needs no slewing when cal falls.
+xmppre pre ibp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnpre pre pre spre vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrpre spre vss vss sky130_fd_pr__res_high_po w=0.35 l=22
+* A full transmission gate, because with an nmos switch alone the whole loop's operating point failed to
+* converge in the loop bench's check run.
+xmicp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmicn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmspre zc cal pre vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsprep zc calb pre vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 cw_tailn tailn vss 2f
 cw_tailp tailp vss 2f
 cw_d1 d1 vss 2f
@@ -187,11 +203,15 @@ cw_x5 x5 vss 2f
 cw_x6 x6 vss 2f
 cw_nbias nbias vss 2f
 cw_zc zc vss 2f
+cw_pre pre vss 2f
+cw_calb calb vss 1f
+cw_spre spre vss 1f
 .ends cp_opamp
 
 * V_BiasP generator, about 0.1 mA through the diode
-.subckt cp_vbiasp ctl ibn vbp vdd vss
-xmpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=4.8 ad=69.6 as=69.6 pd=480.58 ps=480.58
+.subckt cp_vbiasp ctl ibn vbp vpoff vdd vss
+* diode at the sources' length and current density
+xmpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=3.8 ad=55.1 as=55.1 pd=380.58 ps=380.58
 
 * reservoir, MIM over a pmos gate
 xcres vbp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -212,6 +232,12 @@ xmnfix vbp ibn vss vss sky130_fd_pr__nfet_01v8 w=70.4 l=6.5 ad=20.416 as=20.416 
 xmnbias vbp ctl sdeg vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrdeg sdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5
 
+* pmos off level, an lvt follower above VBP at 40 uA, 280 mV or more beyond threshold
+* It follows VBP as the nmos level follows VBN, so both margins shrink together when the die heats. An lvt
+* diode from vdd kept a flat margin while the nmos margin halved, and single pulses then split by up to 16%.
+xmpo vpoff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=3.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
+xmpf vss vbp vpoff vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 cw_vbp vbp vss 10f
 cw_ctl ctl vss 3f
 cw_sdeg sdeg vss 2f
@@ -229,7 +255,7 @@ xmpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20
 xmpv vbn pm vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=2 ad=30.45 as=30.45 pd=210.58 ps=210.58
 xmnv vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=88 l=6.5 ad=25.52 as=25.52 pd=176.58 ps=176.58
 
-* reservoir, MIM over an nmos gate
+* reservoir, MIM over an nmos gate, twice the VBP side's MOS gate because the sinks' gates settle slower
 xcres vbn vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcmos1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
 xcmos2 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
@@ -239,16 +265,25 @@ xcmos5 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58
 xcmos6 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
 xcmos7 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
 xcmos8 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xcmos9 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xcmos10 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xcmos11 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xcmos12 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xcmos13 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xcmos14 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xcmos15 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xcmos16 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
 
-* off levels, 40 uA each, 0.45 to 0.7 V short of the on bias
-* A diode clamp near the nmos threshold leaked 0.8% of Icp, so the nmos off level is a narrow lvt follower below VBN.
-xmnf vdd vbn vnoff vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* nmos off level, an lvt follower below VBN at 40 uA, 187 mV or more beyond threshold
+* A diode clamp near the nmos threshold leaked 0.8% of Icp. A wider follower gives a smaller swing and less
+* dip on VBN, but at w=40 the level sat only 152 mV below threshold at ff and 125 C.
+xmnf vdd vbn vnoff vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmnk vnoff ibn vss vss sky130_fd_pr__nfet_01v8 w=35.2 l=6.5 ad=10.208 as=10.208 pd=70.98 ps=70.98
 xcnoff vnoff vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcmosn1 vdd vnoff vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
 xcmosn2 vdd vnoff vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
-xmns vpoff ibn vss vss sky130_fd_pr__nfet_01v8 w=35.2 l=6.5 ad=10.208 as=10.208 pd=70.98 ps=70.98
-xmpc vpoff vpoff vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* pmos off level reservoir
 xcpoff vpoff vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcmosp1 vss vpoff vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
 xcmosp2 vss vpoff vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
@@ -260,7 +295,7 @@ cw_vnoff vnoff vss 5f
 cw_vpoff vpoff vss 5f
 .ends cp_vbn
 
-.subckt chargepump up upb dn dnb trim2 trim1 trim0 ibn ibp out vdd vss
+.subckt chargepump up upb dn dnb trim2 trim1 trim0 ibn ibp cal out vdd vss
 
 * trim inverters
 xip0 trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -272,8 +307,8 @@ xin2 trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 xcore up upb dn dnb trim2 trim1 trim0 trim2b trim1b trim0b vbp vbn vpoff vnoff out vdd vss cp_core
 xreplica trim2 trim1 trim0 trim2b trim1b trim0b vbp vbn fb vdd vss cp_replica
-xopamp out fb ctl ibp vdd vss cp_opamp
-xvbiasp ctl ibn vbp vdd vss cp_vbiasp
+xopamp out fb ctl ibp cal vdd vss cp_opamp
+xvbiasp ctl ibn vbp vpoff vdd vss cp_vbiasp
 xvbn ibn vbn vpoff vnoff vdd vss cp_vbn
 
 cw_out out vss 20f

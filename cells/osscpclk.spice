@@ -7,7 +7,7 @@ xbias pd ibn_cp ibp_opamp ibn_vco ibn_cmp vref vdd vss biasgen
 
 * loop
 xpfd ref div pfd_en up upb dn dnb pherr vdd vss pfd
-xpump up upb dn dnb trim2 trim1 trim0 ibn_cp ibp_opamp vctrl vdd vss chargepump
+xpump up upb dn dnb trim2 trim1 trim0 ibn_cp ibp_opamp cal vctrl vdd vss chargepump
 xfilter vctrl cal vref vdd vss loopfilter
 xvco vctrl band3 band2 band1 band0 pd ibn_vco vco_out vco_outb vdd vss vco
 xdivider vco_out ratio3 ratio2 ratio1 ratio0 div vdd vss divider

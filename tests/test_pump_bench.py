@@ -1,0 +1,143 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from osscpclk import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("pump_bench", ROOT / "benches" / "pump.py")
+pump = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(pump)
+
+
+def pulse(start, width, amplitude, stop=40e-9, points=4001):
+    time = np.linspace(0, stop, points)
+    return time, np.where((time >= start) & (time < start + width), amplitude, 0.0)
+
+
+# charge
+
+def test_charge_of_a_known_pulse():
+    time, current = pulse(10e-9, 2.5e-9, 17.5e-6)
+    assert pump.charge(time, current, 0, 40e-9) == pytest.approx(43.75e-15, rel=1e-3)
+
+
+def test_charge_keeps_the_sign_of_a_down_pulse():
+    time, current = pulse(10e-9, 2.5e-9, -17.5e-6)
+    assert pump.charge(time, current, 0, 40e-9) == pytest.approx(-43.75e-15, rel=1e-3)
+
+
+def test_charge_outside_the_waveform_fails():
+    time, current = pulse(10e-9, 2.5e-9, 17.5e-6)
+    with pytest.raises(measure.MeasureError):
+        pump.charge(time, current, 0, 50e-9)
+
+
+def test_charge_of_a_garbled_waveform_fails():
+    time, current = pulse(10e-9, 2.5e-9, 17.5e-6)
+    current[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        pump.charge(time, current, 0, 40e-9)
+
+
+# ripple
+
+def test_fundamental_of_a_cosine():
+    time = np.linspace(0, 40e-9, 4001)
+    current = 0.3e-6 * np.cos(2 * np.pi * time / 40e-9)
+    assert abs(pump.fundamental(time, current, 0, 40e-9)) == pytest.approx(0.3e-6, rel=1e-3)
+
+
+def test_doublet_fundamental_grows_with_its_spacing():
+    time = np.linspace(0, 40e-9, 40001)
+    narrow = np.where((time > 10e-9) & (time < 10.5e-9), 1e-4, 0) - np.where((time > 12.5e-9) & (time < 13e-9), 1e-4, 0)
+    wide = np.where((time > 10e-9) & (time < 10.5e-9), 1e-4, 0) - np.where((time > 20e-9) & (time < 20.5e-9), 1e-4, 0)
+    assert abs(pump.fundamental(time, narrow, 0, 40e-9)) < abs(pump.fundamental(time, wide, 0, 40e-9))
+
+
+def test_filter_impedance_at_25_mhz():
+    # C2 alone would give 6.37 kohm, and R with C1 across it takes a little off
+    assert abs(pump.filter_impedance(25e6)) == pytest.approx(6.2e3, rel=0.03)
+
+
+# edges and bias
+
+def test_edge_excursion_picks_the_asked_sign():
+    time = np.linspace(0, 40e-9, 4001)
+    current = (np.where((time > 10e-9) & (time < 10.2e-9), -2e-4, 0)
+               + np.where((time > 10.4e-9) & (time < 10.5e-9), 1e-4, 0))
+    assert pump.edge_excursion(time, current, 10e-9, 1e-9, -1) == pytest.approx(-40e-15, rel=0.02)
+    assert pump.edge_excursion(time, current, 10e-9, 1e-9, +1) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_settle_delay_of_an_exponential_gate():
+    time = np.linspace(0, 40e-9, 40001)
+    control = np.where((time >= 10e-9) & (time < 12.5e-9), 1.8, 0.0)
+    gate = np.where(time < 10e-9, 1.0, 0.5 + 0.5 * np.exp(-(time - 10e-9) / 0.1e-9))
+    # 10% of the swing is left after ln(10) time constants
+    assert pump.settle_delay(time, control, gate, 0.9, 0, 40e-9) == pytest.approx(0.230e-9, abs=5e-12)
+
+
+def test_settle_delay_needs_a_pulse():
+    time = np.linspace(0, 40e-9, 4001)
+    with pytest.raises(measure.MeasureError):
+        pump.settle_delay(time, np.zeros_like(time), np.ones_like(time), 0.9, 0, 40e-9)
+
+
+def test_bias_dip_is_measured_from_the_level_before_the_edge():
+    time = np.linspace(0, 40e-9, 4001)
+    bias = 0.5 + np.where((time > 10e-9) & (time < 13e-9), 0.006, 0) - np.where(time > 30e-9, 0.002, 0)
+    assert pump.bias_dip(time, bias, 0, 10e-9, 25e-9) == pytest.approx(0.006, rel=1e-6)
+
+
+# replica settling
+
+def test_settle_time_of_an_exponential_balance():
+    time = np.linspace(0, 10e-6, 10001)
+    balance = 5e-6 * np.exp(-time / 1e-6)
+    # 1% of 17.5 uA is 0.175 uA, reached after ln(5 / 0.175) = 3.35 us
+    assert pump.settle_time(time, balance, 17.5e-6, 0.01, 10e-6) == pytest.approx(3.35e-6, rel=0.01)
+
+
+def test_settle_time_of_a_negative_balance_is_the_same():
+    time = np.linspace(0, 10e-6, 10001)
+    balance = -5e-6 * np.exp(-time / 1e-6)
+    assert pump.settle_time(time, balance, 17.5e-6, 0.01, 10e-6) == pytest.approx(3.35e-6, rel=0.01)
+
+
+def test_settle_time_refuses_a_zero_reference():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        pump.settle_time(time, np.zeros_like(time), 0.0, 0.01, 1e-6)
+
+
+# decks and logs
+
+def test_deck_takes_the_corner_after_its_title(tmp_path):
+    text = pump.deck_text("pump_dc.sp", tmp_path / "header.spice", tmp_path / "cells.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1] == f'.include "{tmp_path / "header.spice"}"'
+    assert lines[2] == f'.include "{tmp_path / "cells.spice"}"'
+    assert f'.include "{ROOT / "benches" / "pump_fixture.sp"}"' in text
+    assert ".param sample=0" in text
+
+
+def test_sample_deck_sets_its_parameter(tmp_path):
+    text = pump.deck_text("pump_dc.sp", tmp_path / "h", tmp_path / "c", sample=True)
+    assert ".param sample=1" in text and ".param sample=0" not in text
+
+
+def test_sample_deck_without_the_parameter_fails(tmp_path):
+    with pytest.raises(Exception):
+        pump.deck_text("pump_tran.sp", tmp_path / "h", tmp_path / "c", sample=True)
+
+
+def test_garbled_off_point_fails(tmp_path):
+    for trim in pump.TRIMS:
+        for side in (1, 2):
+            (tmp_path / f"dc_{trim}_{side}.txt").write_text("0.4 1e-5 0.4 -3e-4\n0.85 1e-5 0.85 -3e-4\n")
+    with pytest.raises(measure.MeasureError):
+        pump.read_dc(tmp_path, "off_point 3 0.85 1e-9 2e-9\n")
