@@ -23,17 +23,22 @@ def rows(path):
 
 
 def tuning_curves(run, label):
-    points = sorted(run.glob("spec/vco/*/vco_curves.csv"))
+    points = sorted(run.glob("spec/vco/*/vco_bands.csv"))
     if not points:
-        raise SystemExit(f"no vco_curves.csv under {run}/spec/vco")
+        raise SystemExit(f"no vco_bands.csv under {run}/spec/vco")
     figure, axes = plt.subplots(1, len(points), figsize=(3.2 * len(points), 3.4), sharey=True, squeeze=False)
     for axis, path in zip(axes[0], points):
+        corner = path.parent.name.split("_temp_")[0]
         table = rows(path)
+        temperature = {float(row["temp_c"]) for row in table}
+        own = float(path.parent.name.split("_temp_")[1]) if "_temp_" in path.parent.name else min(temperature)
         for band in sorted({int(row["band"]) for row in table}):
-            curve = sorted((float(row["vctrl"]), float(row["mhz"])) for row in table if int(row["band"]) == band)
-            axis.plot([x for x, _ in curve], [y for _, y in curve], color=plt.cm.viridis(band / 15), linewidth=1)
+            curve = sorted((float(row["vctrl_v"]), float(row["frequency_hz"]) / 1e6) for row in table
+                           if int(row["band"]) == band and float(row["temp_c"]) == own)
+            if len(curve) > 1:
+                axis.plot([x for x, _ in curve], [y for _, y in curve], color=plt.cm.viridis(band / 15), linewidth=1)
         axis.axhspan(400, 700, color="0.9", zorder=0)
-        axis.set_title(path.parent.name.replace("_temp_", " ") + " °C", fontsize=9)
+        axis.set_title(f"{corner} {own:g} °C", fontsize=9)
         axis.set_xlabel("vctrl (V)")
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("frequency (MHz)")
