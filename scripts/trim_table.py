@@ -187,9 +187,16 @@ def main():
     parser.add_argument("--output", type=Path, default=OUTPUT)
     arguments = parser.parse_args()
 
+    # Each input is one corner and temperature, so its curves are kept apart from the others'.
     points = []
-    for argument in arguments.inputs:
-        points += read_points(argument)
+    for index, argument in enumerate(arguments.inputs):
+        found = read_points(argument)
+        counts = defaultdict(int)
+        for _, temperature, _, _ in found:
+            counts[temperature] += 1
+        own = max(counts, key=counts.get)
+        points += [(band, (index, own), vctrl, frequency) for band, temperature, vctrl, frequency in found
+                   if temperature == own]
     table, temperatures = curves(points)
     chosen = operating_points(table, temperatures)
 
