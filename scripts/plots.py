@@ -26,8 +26,10 @@ def tuning_curves(run, label):
     points = sorted(run.glob("spec/vco/*/vco_bands.csv"))
     if not points:
         raise SystemExit(f"no vco_bands.csv under {run}/spec/vco")
-    figure, axes = plt.subplots(1, len(points), figsize=(3.2 * len(points), 3.4), sharey=True, squeeze=False)
-    for axis, path in zip(axes[0], points):
+    columns = min(len(points), 3)
+    lines = -(-len(points) // columns)
+    figure, axes = plt.subplots(lines, columns, figsize=(3.2 * columns, 2.9 * lines), sharey=True, squeeze=False)
+    for axis, path in zip(axes.flat, points):
         corner = path.parent.name.split("_temp_")[0]
         table = rows(path)
         temperature = {float(row["temp_c"]) for row in table}
@@ -41,8 +43,9 @@ def tuning_curves(run, label):
         axis.set_title(f"{corner} {own:g} °C", fontsize=9)
         axis.set_xlabel("vctrl (V)")
         axis.grid(alpha=0.3)
-    axes[0][0].set_ylabel("frequency (MHz)")
-    figure.suptitle(f"VCO tuning curves, 16 bands, schematic, {label}", fontsize=10)
+    for axis in axes[:, 0]:
+        axis.set_ylabel("frequency (MHz)")
+    figure.suptitle(f"VCO tuning curves, 16 bands, schematic\n{label}", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/plots/tuning_curves.png", dpi=90)
 
@@ -57,7 +60,13 @@ def lock_transient(run, label):
     error = [float(row["phase_error_s"]) * 1e9 for row in table]
     vctrl = [float(row["vctrl_v"]) for row in table]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(time, error, marker=".", linewidth=1)
+    top.plot(time, error, marker=".", linewidth=1, label="transistors (settling run)")
+    model = path.with_name("model_cycles.csv")
+    if model.is_file():
+        twin = rows(model)
+        top.plot([float(row["time_s"]) * 1e6 for row in twin],
+                 [float(row["model_phase_error_s"]) * 1e9 for row in twin], linewidth=1, label="model")
+        top.legend(fontsize=8)
     top.axhspan(-0.2, 0.2, color="0.85", zorder=0)
     top.set_ylabel("div − ref (ns)")
     top.grid(alpha=0.3)
@@ -65,7 +74,7 @@ def lock_transient(run, label):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after PFD enable (µs)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Settling run from a 5 ns phase error, N = 24, tt, schematic, {label}", fontsize=10)
+    figure.suptitle(f"Settling from a 5 ns phase error, N = 24, tt, schematic and model\n{label}", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/plots/lock_transient.png", dpi=90)
 
