@@ -20,6 +20,12 @@ from osscpclk import measure, spice  # noqa: E402
 TRIM_TABLE = ROOT / "rtl/pll_ctrl_trim.svh"
 CONTROLLER = ROOT / "rtl/pll_ctrl.sv"
 RATIOS = list(range(13))
+# band 0 is the controller's reset code, and 13 to 15 lie below 400 MHz at tt and ss; the bench adds any
+# other band the search can read
+SCAN_BANDS = list(range(13))
+# counts of room, each way, for the middle temperature's preset before it is measured
+SHAPE_MARGIN = 1.0
+REPEAT_LIMIT = 0.005
 
 
 class BenchError(RuntimeError):
@@ -41,41 +47,72 @@ def measure_blocks(corner, temperature):
     bias, currents = blocks.in_parallel(lambda: blocks.bias_filter_window(corner),
                                         lambda: blocks.pump_currents(corner))
     vref = bias["vref_v"]
-    settle = blocks.SETTLE_MARGIN * blocks.oscillator_settling(corner, vref) + 2e-9
+    cold, middle, hot = blocks.TEMPERATURES
+    calibrations = sorted({temperature, cold, hot})
 
-    # every band at the preset where a search can start: the corner's temperature and both ramp starts
-    calibrations = sorted({temperature, blocks.TEMPERATURES[0], blocks.TEMPERATURES[-1]})
-    scan_points = [(band, at, vref) for at in calibrations for band in range(16)]
+    # the bands a search can read, at the preset at both ends, where the ramps start
+    def scan_at_ends(bands):
+        return blocks.oscillator_points(corner, [(band, at, vref) for at in (cold, hot) for band in bands], vref)
+
     charge, threshold, power, scan = blocks.in_parallel(
         lambda: blocks.pump_charge(corner, currents),
         lambda: blocks.pherr_threshold(corner, vref),
         lambda: blocks.power_up(corner, currents, vref),
-        lambda: blocks.oscillator_points(corner, scan_points, vref, settle=settle),
+        lambda: scan_at_ends(SCAN_BANDS),
     )
     window = threshold + charge["reset_pulse_s"]
+    while True:
+        ends = {(band, at): hertz for (band, at, _), hertz in scan.items()}
+        scanned = sorted({band for band, _ in ends})
+        rough = dict(ends)
+        share = (middle - cold) / (hot - cold)
+        rough.update({(band, middle): ends[band, cold] + share * (ends[band, hot] - ends[band, cold])
+                      for band in scanned})
+        wide, visited = set(), set()
+        for at in calibrations:
+            preset = {band: rough[band, at] for band in scanned}
+            for ratio in RATIOS:
+                try:
+                    wide |= blocks.reachable_bands(preset, 16 + ratio, margin=SHAPE_MARGIN, visited=visited)
+                except KeyError:
+                    visited.update(range(16))
+        missing = sorted(visited - set(scanned))
+        if not missing:
+            break
+        print(f"# the search can read bands {missing} too, so they are scanned as well")
+        scan.update(scan_at_ends(missing))
 
-    # bands that any ratio can end on, and their whole tuning table
+    # two shape bands around every band a ratio can end on, with room for the middle's interpolation
+    edges = blocks.shape_bands(min(wide), max(wide))
+    shape_points = []
+    known = {}
+    for at in blocks.TEMPERATURES:
+        # every run starts at vref, which at the ends repeats the scanned points
+        shape_points += [(band, at, vref) for band in edges]
+        shape_points += [(band, at, level) for level in sorted(blocks.GRID_VCTRL, reverse=True) for band in edges]
+        nearest = min((cold, hot), key=lambda other: abs(other - at))
+        known.update({(band, at): ends[band, nearest] for band in edges})
+    shape = blocks.oscillator_points(corner, shape_points, vref, known)
+    repeat = max(abs(shape[band, at, vref] / ends[band, at] - 1) for band in edges for at in (cold, hot))
+    if repeat > REPEAT_LIMIT:
+        raise BenchError(f"the shape bands at vref read up to {repeat * 100:.2f}% apart in the scan and the repeat")
+    between, interpolation = blocks.preset_between(ends, {band: shape[band, middle, vref] for band in edges},
+                                                   middle)
+    presets = dict(ends)
+    presets.update({(band, middle): hertz for band, hertz in between.items()})
+
+    # bands that any ratio can end on, from the search on the preset at each calibration temperature
     reachable = {}
     for at in calibrations:
-        preset = {band: scan[band, at, vref] for band in range(16)}
+        preset = {band: presets[band, at] for band in scanned}
         for ratio in RATIOS:
             reachable[ratio, at] = blocks.reachable_bands(preset, 16 + ratio)
     swept = sorted(set().union(*reachable.values()))
     levels = sorted(list(blocks.GRID_VCTRL) + [vref])
-    known = {}
-    for band in range(16):
-        for at in blocks.TEMPERATURES:
-            nearest = min(calibrations, key=lambda other: abs(other - at))
-            known[band, at] = scan[band, nearest, vref]
-    grid_points = [(band, at, level) for band in swept for at in blocks.TEMPERATURES for level in levels
-                   if (band, at, level) not in scan]
-    points = dict(scan)
-    points.update(blocks.oscillator_points(corner, grid_points, vref, known, settle))
+    table = blocks.tuning_table(presets, shape, swept, list(blocks.TEMPERATURES), levels, vref, scanned)
 
-    table = [[[points.get((band, at, level)) for level in levels] for at in blocks.TEMPERATURES]
-             for band in range(16)]
     parameters = Parameters(
-        temperatures_c=list(blocks.TEMPERATURES), vctrl_v=levels, bands=list(range(16)), frequency_hz=table,
+        temperatures_c=list(blocks.TEMPERATURES), vctrl_v=levels, bands=scanned, frequency_hz=table,
         trims=currents["trims"], pump_vctrl_v=currents["pump_vctrl_v"], up_current_a=currents["up_current_a"],
         down_current_a=currents["down_current_a"], net_charge_c=charge["net_charge_c"],
         resistance_ohm=bias["resistance_ohm"], c1_f=bias["c1_f"], c2_f=bias["c2_f"],
@@ -85,7 +122,9 @@ def measure_blocks(corner, temperature):
         source=f"benches/model.py at {os.environ.get('SIGNOFF_CORNER', 'unknown')}, schematic",
         replica_imbalance=power["replica_imbalance"],
     )
-    notes = {"settle_ns": settle * 1e9, "swept_bands": len(swept), "oscillator_points": len(points), "replica_settled": power["replica_settled"]}
+    notes = {"swept_bands": len(swept), "shape_bands": edges, "oscillator_points": len(scan) + len(shape),
+             "interpolation_pct": interpolation * 100, "repeat_pct": repeat * 100,
+             "replica_settled": power["replica_settled"]}
     return parameters, reachable, notes
 
 
@@ -175,8 +214,11 @@ def main():
     print(f"pherr_window_ns = {parameters.pherr_window_s * 1e9:.3f}")
     print(f"bias_settle_us = {parameters.bias_settle_s * 1e6:.3f}")
     print(f"replica_settle_us = {parameters.replica_settle_s * 1e6:.3f}")
-    print(f"oscillator_settle_ns = {notes['settle_ns']:.1f}")
     print(f"swept_bands = {notes['swept_bands']}")
+    print(f"shape_band_low = {notes['shape_bands'][0]}")
+    print(f"shape_band_high = {notes['shape_bands'][1]}")
+    print(f"middle_preset_correction_pct = {notes['interpolation_pct']:.3f}")
+    print(f"oscillator_repeat_pct = {notes['repeat_pct']:.3f}")
     print(f"oscillator_points = {notes['oscillator_points']}")
     if not notes["replica_settled"]:
         print(f"# the replica loop had not settled by the end of the {blocks.POWER_UP * 1e6:.0f} us power-up run")

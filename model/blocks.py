@@ -21,24 +21,26 @@ GRID_VCTRL = (0.4, 0.625, 1.075, 1.3)
 CLOSE_CYCLES = 100 + 4 * 84 + 84 + 2
 COUNT_CYCLES = 64
 
-# oscillator: every point its own transient, measured once the ring's supply has settled
-SETTLE = 21e-9
-PROBE_STOP = 50e-9
+# oscillator: every point its own transient, started near the supply level of the first point
+SETTLE_FIRST = 16e-9
+SETTLE_CHAINED = 7e-9
+# the supply starts at its vref level, so a point further from vref settles for longer
+SETTLE_PER_VOLT = 24e-9
 RING_START = {"ring1": 0, "ring1b": 1}
-PROBE_TOLERANCE = 0.008
-SETTLE_MARGIN = 1.2
+SUPPLY_START = {"vring": ("ring_supply", 0.84), "pbias": ("mirror_gate", 0.75)}
 MEASURE_PERIODS = 5
 SETTLE_TOLERANCE = 0.015
 STEPS_PER_CYCLE = 25
 GUESS_TOP_HZ = 1.2e9
 GUESS_BOTTOM_HZ = 0.3e9
 GUESS_GAIN = 0.6
-GUESS_MARGIN = 2.0
+GUESS_MARGIN = 1.6
 KNOWN_MARGIN = 1.3
+INTERPOLATION_LIMIT = 0.01
 
 # pump
 PULSE_EDGES = 2
-OFFSETS_NS = np.round(np.arange(1.0, 4.01, 0.25), 3)
+OFFSETS_NS = np.round(np.arange(1.25, 3.51, 0.25), 3)
 POWER_UP = 45e-6
 BIAS_TOLERANCE = 0.02
 REPLICA_TOLERANCE = 0.01
@@ -247,22 +249,20 @@ def pump_charge(corner, currents, trims=TRIMS, grid=PUMP_VCTRL):
     """
     stop = 10e-9 + (PULSE_EDGES - 1) * PERIOD + PERIOD - 5e-9
     start = stop - PERIOD
-    jobs = []
+    # gear, because trap rings on the ammeter's current and spoils the charge integral
+    lines = ["option method=gear"]
     for trim in trims:
-        # gear, because trap rings on the ammeter's current and spoils the charge integral
-        lines = ["option method=gear"]
         for index, vctrl in enumerate(grid):
             lines.append(trim_params(trim) + f"alterparam vc={vctrl}\nreset\ntran 20p {stop:.6g} 0 200p\n"
-                         f"wrdata pulse_{index}.dat i(vout) v(up) v(dn)")
-        jobs.append((f"pulse_trim{trim}", corner.deck("model_pulse.sp", pulse_stimulus(), "\n".join(lines))))
-    folders = corner.run(jobs)
+                         f"wrdata pulse_{trim}_{index}.dat i(vout) v(up) v(dn)")
+    [folder] = corner.run([("pulse", corner.deck("model_pulse.sp", pulse_stimulus(), "\n".join(lines)))])
 
     net, widths = [], []
     level = corner.vdd / 2
-    for trim_index, (trim, folder) in enumerate(zip(trims, folders)):
+    for trim_index, trim in enumerate(trims):
         row = []
         for index, vctrl in enumerate(grid):
-            data = spice.table(folder / f"pulse_{index}.dat", ["i", "up", "dn"])
+            data = spice.table(folder / f"pulse_{trim}_{index}.dat", ["i", "up", "dn"])
             t = data["time"]
             inside = (t >= start) & (t <= stop)
             grid_t = np.union1d(t[inside], [start, stop])
@@ -394,61 +394,44 @@ def guess_hz(band, level, vref):
     return hertz * (1 + GUESS_GAIN * (level - vref))
 
 
-def oscillator_settling(corner, vref, temperatures=TEMPERATURES):
-    """Time from the ring's start until its frequency stays within PROBE_TOLERANCE of its final value,
-    the longest of band 8 at 0.4 V and vref at both ends of the temperature range."""
-    points = [(8, temperature, level) for temperature in (temperatures[0], temperatures[-1])
-              for level in (GRID_VCTRL[0], vref)]
-    waves = oscillator_points(corner, points, vref, settle=None)
-    longest = 0.0
-    for (band, temperature, level), (time_s, wave) in waves.items():
-        edges = measure.crossings(time_s, wave, corner.vdd / 2, +1)
-        if edges.size < 12:
-            raise measure.MeasureError(f"band {band} at {level:.3f} V, {temperature:g} C: {edges.size} edges in "
-                                       f"{PROBE_STOP * 1e9:.0f} ns")
-        # three-cycle means, since single cycles wander by a few tenths of a percent
-        hertz = np.convolve(1 / np.diff(edges), np.ones(3) / 3, mode="valid")
-        final = np.mean(hertz[-8:])
-        outside = np.nonzero(np.abs(hertz / final - 1) > PROBE_TOLERANCE)[0]
-        if outside.size and outside[-1] >= hertz.size - 8:
-            raise measure.MeasureError(f"band {band} at {level:.3f} V, {temperature:g} C has not settled in "
-                                       f"{PROBE_STOP * 1e9:.0f} ns")
-        if outside.size:
-            longest = max(longest, float(edges[outside[-1] + 3]))
-    return longest
-
-
-def oscillator_points(corner, points, vref, known=None, settle=SETTLE):
+def oscillator_points(corner, points, vref, known=None):
     """Frequency of the oscillator at each (band, temperature, vctrl), each its own transient.
 
-    Each point starts from the operating point with pd low and one stage of the ring held apart, which
-    starts the ring at once with its bias already near its final level. A point's step and window follow
-    its frequency: the known value at the preset when there is one, else a guess from the bank's planned
-    range. Nothing is measured before settle. With settle None each point runs to PROBE_STOP and its
-    waveform is returned.
+    The points of one temperature run in the order given, in one ngspice process, and the first must be
+    at vref. Every point starts from the operating point with pd low, one stage of the ring held apart,
+    and the ring's supply and mirror gate held at the levels that the first point averaged. The first point
+    needs SETTLE_FIRST, later ones SETTLE_CHAINED and SETTLE_PER_VOLT for each volt they lie from vref.
+    A point's step and window follow its frequency: the known value at the preset when there is one, else
+    a guess from the bank's planned range.
     """
     known = known or {}
     vco = spice.subcircuits(corner.netlist.read_text()).get("vco", "")
-    if not all(re.search(rf"\s{net}\s", vco) for net in RING_START):
-        raise spice.SimulationError(f"the oscillator has no nets {', '.join(RING_START)} to start the ring from")
-    kick = " ".join(f"v(xvco.{net})={level * corner.vdd:.4g}" for net, level in RING_START.items())
+    nets = list(RING_START) + list(SUPPLY_START)
+    if not all(re.search(rf"\s{net}\s", vco) for net in nets):
+        raise spice.SimulationError(f"the oscillator has no nets {', '.join(nets)} to start the ring from")
+    kick = [f"v(xvco.{net})={level * corner.vdd:.4g}" for net, level in RING_START.items()]
+    kick += [f"v(xvco.{net})={{{name}}}" for net, (name, _) in SUPPLY_START.items()]
+    guesses = " ".join(f"{name}={share * corner.vdd:.4g}" for name, share in SUPPLY_START.values())
     stimulus = "\n".join([
-        ".param b3=0 b2=0 b1=0 b0=0 vc=0.85",
-        "vvctrl vctrl 0 {vc}",
+        f".param {guesses}",
+        f"vvctrl vctrl 0 {vref:.4f}",
         "vpd pd_src 0 0",
-        f".ic {kick}",
-        "vband3 band3_src 0 {b3*vdd}",
-        "vband2 band2_src 0 {b2*vdd}",
-        "vband1 band1_src 0 {b1*vdd}",
-        "vband0 band0_src 0 {b0*vdd}",
+        f".ic {' '.join(kick)}",
+        "vband3 band3_src 0 0",
+        "vband2 band2_src 0 0",
+        "vband1 band1_src 0 0",
+        "vband0 band0_src 0 0",
     ])
     temperatures = sorted({temperature for _, temperature, _ in points})
-    jobs, stops = [], {}
+    jobs, windows = [], {}
     for temperature in temperatures:
         lines = []
         for index, (band, at, level) in enumerate(points):
             if at != temperature:
                 continue
+            first = not lines
+            if first and level != vref:
+                raise ValueError(f"the first oscillator point at {temperature:g} C must be at vref")
             if (band, at) in known:
                 hertz = known[band, at] * (1 + GUESS_GAIN * (level - vref))
                 margin = KNOWN_MARGIN
@@ -456,28 +439,102 @@ def oscillator_points(corner, points, vref, known=None, settle=SETTLE):
                 hertz = guess_hz(band, level, vref)
                 margin = GUESS_MARGIN
             period = 1 / hertz
-            stop = PROBE_STOP if settle is None else settle + max(MEASURE_PERIODS * period * margin, 2e-9)
-            stops[index] = stop
+            settle = SETTLE_FIRST if first else SETTLE_CHAINED + SETTLE_PER_VOLT * abs(level - vref)
+            stop = settle + max(MEASURE_PERIODS * period * margin, 2e-9)
+            windows[index] = (settle, stop)
             step = period / STEPS_PER_CYCLE / KNOWN_MARGIN
-            b3, b2, b1, b0 = bits(band, 4)
-            lines += [f"alterparam b3={b3}", f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}",
-                      f"alterparam vc={level:.4f}", "reset", f"tran {step:.3e} {stop:.6g} 0 {step:.3e}",
+            # alter, since alterparam needs a reset, which parses the whole netlist again (1.5 s)
+            codes = zip((3, 2, 1, 0), bits(band, 4))
+            lines += [f"alter vband{bit} dc={value * corner.vdd:.4g}" for bit, value in codes]
+            lines += [f"alter vvctrl dc={level:.4f}", f"tran {step:.3e} {stop:.6g} 0 {step:.3e}",
                       f"wrdata point{index}.dat v(out)"]
-        name = f"oscillator_{temperature:g}_{len(points)}" + ("_probe" if settle is None else "")
+            if first:
+                for net, (name, _) in SUPPLY_START.items():
+                    lines += [f"meas tran {name}_mean avg v(xvco.{net}) from={settle:.6g} to={stop:.6g}",
+                              f"alterparam {name}=$&{name}_mean"]
+                lines.append("reset")
+        name = f"oscillator_{temperature:g}_{len(points)}"
         jobs.append((name, corner.deck("model_vco.sp", stimulus + f"\n.temp {temperature:g}", "\n".join(lines))))
     folders = dict(zip(temperatures, corner.run(jobs)))
     result = {}
     for index, (band, temperature, level) in enumerate(points):
         data = spice.table(folders[temperature] / f"point{index}.dat", ["out"])
-        if settle is None:
-            result[band, temperature, level] = (data["time"], data["out"])
-            continue
         try:
             result[band, temperature, level] = settled_frequency(data["time"], data["out"], corner.vdd / 2,
-                                                                 settle, stops[index])
+                                                                 *windows[index])
         except measure.MeasureError as error:
             raise measure.MeasureError(f"band {band} at {level:.3f} V, {temperature:g} C: {error}") from None
     return result
+
+
+def shape_bands(lowest, highest):
+    return (lowest, highest) if highest > lowest else (lowest, min(lowest + 1, 15))
+
+
+def band_weight(band, bands):
+    low, high = bands
+    return min(max((band - low) / (high - low), 0.0), 1.0)
+
+
+def preset_between(ends, measured, temperature):
+    """Every band at the preset at a temperature between the two ends.
+
+    ends maps (band, end temperature) to Hz and measured maps the two shape bands to their Hz at temperature.
+    Each band is interpolated linearly between the ends, then scaled by the shape bands' own ratio of
+    measured to interpolated, linear in band between them. Raises when that ratio is more than
+    INTERPOLATION_LIMIT from 1, where a straight line in temperature is no longer a fair start.
+    """
+    cold, hot = sorted({at for _, at in ends})
+    share = (temperature - cold) / (hot - cold)
+    straight = {band: ends[band, cold] + share * (ends[band, hot] - ends[band, cold])
+                for band in sorted({band for band, _ in ends})}
+    bands = tuple(sorted(measured))
+    ratios = {band: measured[band] / straight[band] for band in bands}
+    worst = max(abs(ratio - 1) for ratio in ratios.values())
+    if worst > INTERPOLATION_LIMIT:
+        raise measure.MeasureError(f"the preset at {temperature:g} C lies {worst * 100:.2f}% off the straight line "
+                                   f"between {cold:g} and {hot:g} C")
+    result = {}
+    for band, hertz in straight.items():
+        weight = band_weight(band, bands)
+        result[band] = hertz * (ratios[bands[0]] * (1 - weight) + ratios[bands[-1]] * weight)
+    return result, worst
+
+
+def tuning_table(preset, shape, swept, temperatures, levels, vref, scanned=range(16)):
+    """Frequency table [band][temperature][level] of the scanned bands, from their preset values and two
+    bands' curves.
+
+    preset maps (band, temperature) to Hz at vref. shape maps (band, temperature, level) to Hz for the two
+    shape bands at every level, vref included. The curve of a swept band is its preset value times the
+    shape bands' curves relative to their own vref values, taken linearly in band between them. The
+    relative curves come from one run, because a point's step follows its expected frequency and the
+    ring's frequency moves by a few tenths of a percent with the step. The other scanned bands keep their
+    preset value alone.
+    """
+    bands = tuple(sorted({band for band, _, _ in shape}))
+    if len(bands) != 2:
+        raise ValueError(f"the tuning curves need two shape bands, not {list(bands)}")
+    outside = [band for band in swept if not bands[0] <= band <= bands[1]]
+    if outside:
+        raise ValueError(f"bands {outside} lie outside the shape bands {list(bands)}")
+    table = []
+    for band in scanned:
+        weight = band_weight(band, bands)
+        rows = []
+        for temperature in temperatures:
+            row = []
+            for level in levels:
+                if level == vref:
+                    row.append(preset[band, temperature])
+                elif band in swept:
+                    relative = [shape[edge, temperature, level] / shape[edge, temperature, vref] for edge in bands]
+                    row.append(preset[band, temperature] * (relative[0] * (1 - weight) + relative[1] * weight))
+                else:
+                    row.append(None)
+            rows.append(row)
+        table.append(rows)
+    return table
 
 
 # band search as the controller runs it, branching wherever a count could go either way
@@ -486,17 +543,20 @@ def expected_count(hertz, divide):
     return hertz / divide * COUNT_CYCLES * PERIOD
 
 
-def reachable_bands(preset, divide, margin=0.4):
+def reachable_bands(preset, divide, margin=0.4, visited=None):
     """Bands that the search can end on for one ratio, given each band's frequency at the preset.
 
     A trial keeps its bit when the count exceeds 64. Counts within margin of a decision take both ways,
-    and so does NEAREST when the two distances to 64 lie within a count of each other.
+    and so does NEAREST when the two distances to 64 lie within a count of each other. Every band whose
+    count the search reads is added to visited when it is given.
     """
     ends = set()
+    seen = set() if visited is None else visited
 
     def search(band, bit):
         if bit == 0:
             pair = [band, min(band + 1, 15)]
+            seen.update(pair)
             distance = [abs(expected_count(preset[code], divide) - COUNT_CYCLES) for code in pair]
             if abs(distance[0] - distance[1]) <= 1 + margin:
                 ends.update(pair)
@@ -504,6 +564,7 @@ def reachable_bands(preset, divide, margin=0.4):
                 ends.add(pair[int(np.argmin(distance))])
             return
         trial = band | bit
+        seen.add(trial)
         count = expected_count(preset[trial], divide)
         if count >= COUNT_CYCLES + 1 + margin:
             search(trial, bit >> 1)

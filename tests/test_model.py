@@ -250,6 +250,53 @@ def test_pulse_widths_of_known_pulses():
     assert widths == pytest.approx([3e-9], abs=2e-12)
 
 
+# tuning table from the preset scan and two shape bands
+
+def separable(band, temperature, level):
+    """A bank whose curves share one shape, bowed in temperature, with a slope that grows with the band."""
+    preset = 735e6 * 0.955 ** band * (1 - 4e-4 * (temperature - 27) + 5e-7 * (temperature - 27) ** 2)
+    return preset * (1 + (0.3 + 0.004 * band) * (level - 0.85))
+
+
+def test_middle_preset_follows_the_measured_shape_bands():
+    ends = {(band, at): separable(band, at, 0.85) for band in range(16) for at in (-40.0, 125.0)}
+    measured = {band: separable(band, 27.0, 0.85) for band in (3, 10)}
+    between, correction = blocks.preset_between(ends, measured, 27.0)
+    straight = ends[6, -40.0] + (67 / 165) * (ends[6, 125.0] - ends[6, -40.0])
+    assert between[6] == pytest.approx(separable(6, 27.0, 0.85), rel=1e-9)
+    assert between[6] != pytest.approx(straight, rel=1e-3)
+    assert between[15] == pytest.approx(separable(15, 27.0, 0.85), rel=1e-9)
+    # the bow at 27 C is 5e-7 (67 * 98) below the line, the same share for every band
+    assert correction == pytest.approx(5e-7 * 67 * 98 / (separable(0, 27.0, 0.85) / 735e6 + 5e-7 * 67 * 98), rel=1e-6)
+
+
+def test_middle_preset_far_off_the_line_fails():
+    ends = {(band, at): separable(band, at, 0.85) for band in range(16) for at in (-40.0, 125.0)}
+    measured = {3: separable(3, 27.0, 0.85) * 1.02, 10: separable(10, 27.0, 0.85)}
+    with pytest.raises(blocks.measure.MeasureError, match="straight line"):
+        blocks.preset_between(ends, measured, 27.0)
+
+
+def test_tuning_table_rebuilds_curves_between_the_shape_bands():
+    temperatures, levels = [-40.0, 27.0, 125.0], [0.4, 0.625, 0.85, 1.075, 1.3]
+    preset = {(band, at): separable(band, at, 0.85) for band in range(16) for at in temperatures}
+    shape = {(band, at, level): separable(band, at, level) for band in (3, 10) for at in temperatures
+             for level in levels}
+    table = blocks.tuning_table(preset, shape, [4, 6, 9], temperatures, levels, 0.85)
+    assert table[6][2][0] == pytest.approx(separable(6, 125.0, 0.4), rel=1e-9)
+    assert table[9][0][4] == pytest.approx(separable(9, -40.0, 1.3), rel=1e-9)
+    assert table[5][1] == [None, None, separable(5, 27.0, 0.85), None, None]
+    # a run that reads 0.3% high throughout leaves the relative curves as they were
+    offset = blocks.tuning_table(preset, {key: value * 1.003 for key, value in shape.items()}, [4, 6, 9],
+                                 temperatures, levels, 0.85)
+    assert offset[6][2][0] == pytest.approx(table[6][2][0], rel=1e-12)
+    with pytest.raises(ValueError, match="outside"):
+        blocks.tuning_table(preset, shape, [2, 6], temperatures, levels, 0.85)
+    with pytest.raises(KeyError):
+        blocks.tuning_table(preset, {key: value for key, value in shape.items() if key[2] != 1.3}, [6],
+                            temperatures, levels, 0.85)
+
+
 # band search
 
 def test_reachable_bands_follow_the_search():
@@ -258,6 +305,15 @@ def test_reachable_bands_follow_the_search():
         target = (16 + ratio) * 25e6
         nearest = min(range(16), key=lambda band: abs(preset[band] - target))
         assert nearest in blocks.reachable_bands(preset, 16 + ratio)
+    # a bank like the ring at tt, 27 C: the search starts at band 8, and with band 12 under 400 MHz it
+    # never reads 13 to 15
+    ring = dict(enumerate(value * 1e6 for value in (914, 835, 777, 724, 673, 610, 563, 520, 481, 434, 399, 368,
+                                                     340, 306, 281, 259)))
+    visited = set()
+    for ratio in range(13):
+        blocks.reachable_bands(ring, 16 + ratio, visited=visited)
+    assert {8, 4, 12} <= visited
+    assert visited.isdisjoint({0, 13, 14, 15})
     # a target exactly between two bands may end on either
     between = math.sqrt(preset[6] * preset[7])
     assert blocks.reachable_bands({**preset}, round(between / 25e6)) <= {5, 6, 7, 8}
