@@ -21,10 +21,10 @@ Before the bias has settled the oscillator is stopped and the pump is off. Befor
 | pump pulses | `model_pulse.sp` | net charge per cycle with ref and div in phase through the PFD, at the same trims and vctrl, and the in-phase reset pulse; the charge is restated for equal up and dn widths |
 | lock window | `model_pulse.sp` | pherr at a ladder of phase errors from 1 to 4 ns either way, which gives the window |
 | power-up | `model_pump.sp` | bias settling (vref and the oscillator's and window's currents within 2%) and the replica's settling (net current within 1% of the up current) from the start of a 1 µs supply ramp, with both pump sources on at trim 3 and cal high until the loop closes |
-| preset scan | `model_vco.sp` | all 16 bands at vref, at the corner's temperature and at −40 and 125 °C |
-| tuning grid | `model_vco.sp` | the bands that any ratio can end on, at 0.4, 0.625, vref, 1.075 and 1.3 V and at −40, 27 and 125 °C |
+| preset scan | `model_vco.sp` | bands 0 to 12 at vref at −40 and 125 °C, and any other band the search could read |
+| shape bands | `model_vco.sp` | the lowest and highest band any ratio can end on, at 0.4, 0.625, vref, 1.075 and 1.3 V and at −40, 27 and 125 °C, from which the other bands' curves are built |
 
-The oscillator runs on the bias generator and drives the divider, as in the loop. Every oscillator point is its own transient, started from the operating point with pd low and the first ring stage held apart by an initial condition, because the ring's supply node settles slowly after any change (see the note on the oscillator's settling). The bench first runs band 8 at 0.4 V and at vref for 50 ns at −40 and 125 °C, takes the time after which its three-cycle mean stays within 0.8% of its final value, and measures every other point from 1.2 times that plus 2 ns on (16.5 ns at tt). A point whose frequency differs by more than 1.5% between the two halves of its window fails the bench. Single cycles wander by up to 0.8% in these runs, while a point that is still settling moves by several percent. The set of bands for the tuning grid comes from the search run on the preset scan at the corner's temperature and at both ramp starts, and the search takes both ways wherever a count lies within 0.4 of a decision. Bands outside that set keep only their preset values, and the model raises if it is ever asked for anything else of them.
+The oscillator runs on the bias generator and drives the divider, as in the loop. The note on the bench's CPU time describes how its points are started, settled and checked, and how the other bands' curves are built from the two shape bands. Bands outside the searched set keep only their preset values, and the model raises if it is ever asked for anything else of them.
 
 ## Figures
 
@@ -37,17 +37,17 @@ The oscillator runs on the bias generator and drives the divider, as in the loop
 
 ## Results
 
-Schematic, model bench through `signoff sim` on 2026-12-22 (tt at 04:29, ss at 03:53, ff at 04:04 UTC). The oscillator cell changed between these runs, so the corners saw slightly different rings.
+Schematic, model bench through `signoff sim` on 2026-12-22 (tt at 05:20, ss at 05:24, ff at 05:29 UTC), with the trim table made from every corner of the oscillator bench.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `pm_min_deg` | 50 or more | 58.93 (band 4, trim 1, N = 28) | 54.4 (band 8, trim 3, N = 16) | 52.96 (band 9, trim 2, N = 24) |
-| `lock_time_us` | 40 or less | 24.24 | 25.04 | 24.08 |
+| `pm_min_deg` | 50 or more | 50.75 (band 7, trim 7, N = 20) | 45.01 (band 7, trim 7, N = 16), missed | 54.00 (band 9, trim 7, N = 24) |
+| `lock_time_us` | 40 or less | 24.00 | 24.64 | 23.72 |
 | `ramp_lol_cycles` | 0 | 0 | 0 | 0 |
-| `ramp_vctrl_min_v` | 0.4 or more | 0.734 | 0.691 | 0.635 |
-| `ramp_vctrl_max_v` | 1.3 or less | 1.027 | 0.989 | 0.966 |
-| R, C1, C2 | | 33.0 kΩ, 24.0 pF, 0.80 pF | 39.4 kΩ, 26.9 pF, 0.90 pF | 27.6 kΩ, 21.3 pF, 0.71 pF |
-| bias and replica settling from power-up | | 1.17 and 3.40 µs | 1.20 and 4.32 µs | 1.08 and 2.69 µs |
+| `ramp_vctrl_min_v` | 0.4 or more | 0.732 | 0.665 | 0.683 |
+| `ramp_vctrl_max_v` | 1.3 or less | 1.033 | 1.158 | 1.092 |
+
+The margin misses at ss because the oscillator's gain at the lock point moves by about 2 times within one band over corner and temperature, so the one trim that a band gets leaves the loop gain between about 0.55 and 1.8 times nominal (see the note on the trim table).
 
 With the filter resistor drawn ten times short (the fault `filter_resistor_short`, 3.64 kΩ measured) the least phase margin at tt falls to 7°.
 

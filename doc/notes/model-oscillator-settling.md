@@ -18,6 +18,6 @@ After pd falls the ring takes about 12 ns to reach full swing and then settles w
 
 Every oscillator point now runs as its own transient. Started from pd release, the reworked ring of 03:04 UTC spent its first 30 ns with pbias climbing from ground (pd now pulls pbias down), so a point needed 80 ns or more. The bench therefore starts each point from the operating point with pd low and the first ring stage held apart by an initial condition (`.ic` on ring1 and ring1b), which starts the ring at once with its bias near its final level. Band 8 at −40 °C then settles within about 12 ns (370, 370, 370 MHz at 0.4 V from 13 ns on). The bench measures that settling time itself on band 8 at both temperature ends, measures every point after 1.2 times it plus 2 ns, and fails a point whose two half windows differ by more than 1.5% (single cycles wander by up to 0.8% at ss, −40 °C, and an unsettled point moves by several percent).
 
-The oscillator's points are still most of the bench's CPU time (see the note on the bench's CPU time).
+The settling probe on band 8 has since gone. Each process now settles its first point at vref for 16 ns and starts every later point from that point's ring-supply and mirror-gate levels (see the note on the bench's CPU time), and the oscillator's points are still most of the bench's CPU time.
 
 The slow supply node is also a pole of the oscillator seen from vctrl, near 60 MHz (2.5 ns), which costs under 1° at the 1 MHz crossover. The linear twin leaves it out.
