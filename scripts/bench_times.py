@@ -7,7 +7,7 @@ from pathlib import Path
 
 
 def main(root):
-    logs = sorted(Path(root).glob("*/spec/*/*/command.log"))
+    logs = sorted(Path(root).glob("*/spec/*/*/command.log")) + sorted(Path(root).glob("*/faults/*/run/spec/*/*/command.log"))
     if not logs:
         print(f"no bench runs under {root}", file=sys.stderr)
         return 1
@@ -19,7 +19,10 @@ def main(root):
         if not started.is_file() or not used.is_file():
             missing.append(str(log.parent))
             continue
-        key = f"{log.parts[-5]} {log.parts[-3]}"
+        if log.parts[-5] == "run":
+            key = f"{log.parts[-8]} fault {log.parts[-6]}"
+        else:
+            key = f"{log.parts[-5]} {log.parts[-3]}"
         seconds = float(used.read_text())
         cpu[key] += seconds
         wall[key] += log.stat().st_mtime - started.stat().st_mtime
