@@ -1,26 +1,26 @@
 # osscpclk
 
-osscpclk is a clock-generator PLL for SoC chips on SKY130. It makes 400 to 700 MHz from a 25 MHz reference, runs from 1.8 V ± 5% over −40 to 125 °C, and is meant to hold lock while the die drifts across that range. It is an integer-N charge-pump PLL with a banded ring oscillator. Its charge pump matches its up and down currents with a replica branch and a slow op-amp that steers a separate V_BiasP generator, after "A Low-Voltage PLL with a Current Mismatch Compensated Charge Pump" (Kim, Rhim, Kwon, Kim and Choi, International SoC Design Conference 2015, section II.B).
+osscpclk is a clock-generator PLL for SoC chips on SKY130. It makes 400 to 700 MHz from a 25 MHz reference, runs from 1.8 V ± 5% over −40 to 125 °C, and holds lock while the die drifts across that range. It is an integer-N charge-pump PLL with a banded ring oscillator. Its charge pump matches its up and down currents with a replica branch and a slow op-amp that steers a separate V_BiasP generator, after "A Low-Voltage PLL with a Current Mismatch Compensated Charge Pump" (Kim, Rhim, Kwon, Kim and Choi, International SoC Design Conference 2015, section II.B).
 
-The analog core is hand-written SPICE on the kit's 1.8 V devices, one block a file in `cells/`, sized by hand calculation as a first cut. The loop locks at N = 24 (600 MHz) at the typical and fast corners, and at the slow corner with a static phase error of about 350 ps. A SystemVerilog controller and an edge-by-edge Python model are planned and not built yet (see [Status](#status)).
+The analog core is hand-written SPICE on the kit's 1.8 V devices, one block a file in `cells/`. A SystemVerilog controller (`rtl/pll_ctrl.sv`) settles the bias, finds the band, loads the pump trim, closes the loop and watches it. An edge-by-edge Python model (`model/`) takes its parameters from block simulations at each corner, and cocotb runs the controller in Icarus around it for lock time, the temperature ramps and the failure cases.
 
 ## Block diagram
 
 ```
-ref --> pfd --(up, dn)--> chargepump --> vctrl --+--> vco --(out)--> divider --(div)--> pfd, controller
-         |                  ^ trim               +--> loopfilter (R, C1, C2, preset to vref while cal)
-         +--(pherr)--> controller                +--> window --(vlo, vhi)--> controller
+ref --> pfd --(up, dn)--> chargepump --> vctrl --+--> vco --(out)--> divider --(div)--> pfd, pll_ctrl
+         |                  ^ trim, cal          +--> loopfilter (R, C1, C2, preset to vref while cal)
+         +--(pherr)--> pll_ctrl                  +--> window --(vlo, vhi)--> pll_ctrl
 vco outb, ref --> outbuf (glitch-free switch on sel_vco) --> clk_out into 500 fF
-biasgen --> every block
+pll_ctrl --> band, trim, ratio, cal, pfd_en, pd, sel_vco          biasgen --> every block
 ```
 
 | cell | function |
 |---|---|
 | `biasgen` | Beta multiplier with start-up. The pump's reference current is a voltage across a res_high_po matched to the filter's R, so Icp·R tracks over corners. Also gives `vref` for the preset and the window. |
-| `pfd` | Two kit flip-flops with a reset delay, an enable, and the `pherr` lock-window flag. |
-| `chargepump` | Two-stack gate-switched pump with 3-bit trim, always-on replica, slow complementary op-amp, V_BiasP and VBN generators. |
-| `loopfilter` | R = 33 kΩ, C1 = 24 pF, C2 = 0.8 pF, with a transmission gate that presets vctrl to `vref` while `cal` is high. |
-| `vco` | V-to-I into a four-stage pseudo-differential ring with cross-coupled latches, a 4-bit capacitor band bank and a level restorer. |
+| `pfd` | Two kit flip-flops with a reset delay of kit delay cells, an enable, and the `pherr` lock-window flag. |
+| `chargepump` | Two-stack gate-switched pump with 3-bit trim, always-on replica, slow complementary op-amp, V_BiasP and VBN generators. While `cal` is high the op-amp's integrator is held at its operating point, so the replica loop is balanced before the loop closes. |
+| `loopfilter` | R = 33 kΩ, C1 = 24 pF, C2 = 0.8 pF, with transmission gates that preset vctrl and C1 to `vref` while `cal` is high. |
+| `vco` | V-to-I into a four-stage pseudo-differential ring with cross-coupled latches, a 4-bit band code decoded to 15 graded thermometer units of MIM on every ring node, and a level restorer. The ring's NMOS are at twice the minimum length. |
 | `divider` | Four 2/3 cells, the first E-TSPC and the rest TSPC, N = 16 + ratio. |
 | `window` | Two comparators that flag vctrl below 0.4 V and above 1.3 V. |
 | `outbuf` | Glitch-free switch between the VCO and the reference, and the driver into 500 fF. |
@@ -28,50 +28,98 @@ biasgen --> every block
 
 ## Loop
 
-The loop is type II and third order: R = 33 kΩ in series with C1 = 24 pF, and C2 = 0.8 pF across them, with Icp = 2.5 µA × (4 + trim) and the 600 MHz lock point on the band nearest the 0.85 V preset. The controller is not built yet, so every run starts from the codes that its search would leave: band from a sweep of all 16 bands at the preset, trim 3 (17.5 µA), ratio 8 (N = 24).
+The loop is type II and third order: R = 33 kΩ in series with C1 = 24 pF, and C2 = 0.8 pF across them, with Icp = 2.5 µA × (4 + trim). The controller searches the band with vctrl held at the 0.85 V preset, keeps the band whose count of `div` over 64 reference cycles lies nearest 64, and loads the band's trim from a 16-entry table (`rtl/pll_ctrl_trim.svh`, written by `scripts/trim_table.py` from the oscillator bench's tuning points), which keeps Icp·Kvco/N near its nominal value over the ratios that end on that band.
 
 The whole transistor loop takes about 45 minutes of CPU a corner for a 3 µs settle, over the 30 minutes a corner that CI allows, so the loop bench uses the specification's two-run form:
 
 | run | what is transistors | what it shows | figures |
 |---|---|---|---|
-| settling | bias generator, PFD, pump, filter, window | 3 µs from a 5 ns phase error, with the oscillator and divider fitted to the oscillator's transistor curve on the chosen band at that corner | `lock_error_ps`, `freq_error_ppm` |
-| check | every block, from the top level | ten reference cycles from the lock point with the divider placed about 1 ns late: the divider counts 24 ring cycles in every period and the first pulses move vctrl the way that cancels the error | `check_count_errors`, `check_correction`, `power_mw` |
+| settling | bias generator, PFD, pump, filter, window | 3 µs from a 5 ns phase error at N = 24, with the oscillator and divider fitted to the ring's own points on the chosen band at that corner | `lock_error_ps`, `freq_error_ppm` |
+| check | every block, from the top level | ten reference cycles started in lock with the divider about 1 ns late: every period holds 24 ring cycles, and the first pulses move vctrl the way that cancels the error | `check_count_errors`, `check_correction`, `power_mw` |
+| model | none | the loop model from the same state, with the pump and filter measured by the bench at that corner | `step_error_pct` |
 
-The check run starts with the PFD off for 150 ns, at the vctrl where the ring, fed by the bias generator and loaded by the divider, runs at 600 MHz on its own. `make loop-whole CORNER=tt` runs the one whole transistor loop instead.
+## Controller
+
+`rtl/pll_ctrl.sv` is clocked by the reference with an asynchronous active-low reset. After reset it runs BIAS (100 cycles), SEARCH (four binary steps of 84 cycles from the MSB), NEAREST (the next slower band, keeping the count nearer 64), VERIFY, TRIM and CLOSE, and reports lock after 64 cycles with `pherr` low. Four cycles in a row with `pherr` high are a loss of lock, which returns the output to the reference. A calibration whose best count misses by more than half the largest band step plus two counts parks in FAIL with `cal_fail` set and the output on the reference. Every exit from LOCKED passes through HANDOVER, which drops `sel_vco` four cycles before `pd`, `cal`, band or ratio move. The counter of `div` runs in the `div` domain, with its window synchronised in and a done flag brought back through two reference flip-flops, and a stopped `div` times out to a count of 0.
+
+The register map and the testbench's cases are in `tb/README.md`. The reference clock port is `ref_clk`, because `ref` is a SystemVerilog keyword.
+
+## Model
+
+The model steps from edge to edge. Between edges it updates the filter's two capacitor voltages in closed form, integrates the oscillator's phase from its measured f(band, vctrl, T), and lets the divider count N cycles. The pump delivers its measured DC up and down currents while each side is on, plus the measured net charge of each in-phase pulse pair, and the PFD's measured reset pulse and lock window set `pherr`. Before the bias and the replica loop have settled (times from a power-up run) the oscillator is stopped and the pump is off or unbalanced. A linear twin of the same parameters, with the reference's half-period sampling delay, gives the phase margin. `doc/notes/model-design.md` lists every block simulation that the model bench runs.
+
+| figure | definition |
+|---|---|
+| `model.pm_min_deg` | least phase margin of the linear twin over every band that any ratio from 16 to 28 can end on, at its lock point at each temperature, with its trim from the controller's table |
+| `model.lock_time_us` | reset released to the lock flag, with the controller in Icarus and the analog powering up at reset, the longest over N = 16 to 28 |
+| `model.ramp_lol_cycles` | reference cycles with loss of lock over 165 °C ramps in 1 ms, −40 to 125 °C and back, at every ratio, each from the band chosen at its start |
+| `model.ramp_vctrl_min_v`, `ramp_vctrl_max_v` | extremes of vctrl over those ramps |
+| `loop.step_error_pct` | largest difference between the model's and the transistor settling run's per-cycle phase error after the 5 ns step, as a share of the step |
+
+During a ramp the oscillator's table moves with temperature, while the pump, PFD, filter and window stay as measured at the corner's own temperature.
+
+## Spur bench
+
+The spur bench holds the bias generator, PFD, pump, filter and window as transistors, with the oscillator's input as a MIM of its measured input capacitance. It finds the offset between `ref` and `div` at which the pump delivers no net charge per cycle at the 600 MHz lock point, lets the filter run free there, and takes the 25 MHz component A of vctrl. With the oscillator's gain Kvco, measured by the same bench on the chosen band, the spur is 20·log10(Kvco·A / (2 × 25 MHz)) dBc. The offset itself is the static phase error. The same figures with the op-amp's output cut and the V_BiasP generator's gate held at the level the closed loop gives at the 0.85 V preset show what the replica loop buys.
 
 ## Results
 
-All figures below are schematic: no block is drawn yet, so none is extracted. They come from the CI sign-off run of commit a52de5b on 2026-12-22 (`signoff run signoff/osscpclk.toml`, whose tables are `build/signoff/osscpclk/spec/table.md` and `values.csv`), except where a row says otherwise. Where a bench runs at −40 and 125 °C, the column gives the worse of the two.
+Every figure below comes from the clean-clone CI run of commit 203f7c7 on 2026-12-22 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml`, whose tables are `build/signoff/osscpclk/spec/table.md` and `values.csv`). No block is drawn yet, so none is extracted: figures marked schematic are transistor simulations of the SPICE netlists with estimated wire loads, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two. The verdict of that run is SIGNOFF OPEN, with every failing item on the pending list.
 
-| figure | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| lowest frequency, band 15 at 0.4 V | ≤ 400 MHz | 238 | 184 | 315 | vco |
-| highest frequency, band 0 at 1.3 V | ≥ 700 MHz | 1208 | 996 | 1434 | vco |
-| least overlap of adjacent bands | ≥ 15% | 60.8 | 56.4 | 67.1 | vco |
-| largest step between bands at the preset | ≤ 6% (not met) | 13.9 | 20.5 | 9.5 | vco |
-| least band span f(1.3 V)/f(0.4 V) − 1 | ≥ 48% (not met) | 42.1 | 36.1 | 41.3 | vco |
-| oscillator gain at the 600 MHz lock point | 215 to 320 MHz/V (not met) | 260 to 448 | 304 to 327 | 269 to 384 | vco |
-| start-up from pd with no initial condition | ≤ 50 ns | 27.4 | 31.4 | 22.7 | vco |
-| oscillator power at the lock point | budget 3 mW | 1.94 | 1.62 | 2.39 | vco |
-| up/down current mismatch, 0.4 to 1.3 V, trim 0, 3, 7 | ≤ 3% | 0.16 | 0.40 | 0.11 | pump |
-| the same in 20 mismatch samples at tt (worst) | ≤ 3% | 2.06 | | | pump |
-| charge per up against per down pulse | ≤ 3% (not met) | 10.4 | 11.4 | 11.9 | pump |
-| Icp at trim 3, 0.85 V | 17.5 µA nominal | 16.5 to 17.1 | 16.2 to 16.9 | 16.7 to 17.3 | pump |
-| vref | 0.85 V ± 30 mV | 0.845 to 0.846 | 0.832 to 0.840 | 0.853 to 0.869 | bias |
-| Icp reference times filter R | 0.33 V ± 15% | 0.329 to 0.333 | 0.326 | 0.332 to 0.343 | bias |
-| in-phase PFD reset pulse | 2 to 3 ns (not met at ff) | 2.70 | 2.39 | 1.95 | pfd |
-| divider, highest input that counts right | ≥ 1.6 GHz | 2.0 | 1.6 | 2.0 | divider |
-| output 20 to 80% rise into 500 fF | ≤ 150 ps | 86 | 103 | 72 | outbuf |
-| output duty cycle | 45 to 55% | 51.4 | 51.2 | 51.5 | outbuf |
-| runts while switching, and in power-down | 0 | 0 | 0 | 0 | outbuf |
-| lock error, last 10 cycles (settling run) | ≤ 200 ps (not met at ss) | 99.5 | 351 | 25.4 | loop |
-| frequency error, last 10 cycles (settling run) | ≤ 500 ppm | 16.9 | 63.7 | 29.6 | loop |
-| ten-cycle transistor check: periods not holding 24 ring cycles | 0 | 0 | 0 | 0 | loop |
-| ten-cycle transistor check: first vctrl step against the first error | cancels it | +8.6 mV for +0.94 ns | +8.7 mV for +1.10 ns | −13.9 mV for −1.97 ns | loop |
-| supply power of the locked loop with the 500 fF load (check run) | ≤ 30 mW | 4.19 | 3.68 | 4.81 | loop |
+| figure | limit | tt | ss | ff | from | bench |
+|---|---|---|---|---|---|---|
+| lowest frequency, slowest band at 0.4 V | ≤ 400 MHz | 228.3 | 162.7 | 322.6 | schematic | vco |
+| highest frequency, fastest band at 1.3 V | ≥ 700 MHz | 988.4 | 836.6 | 1,148 | schematic | vco |
+| least overlap of adjacent bands | ≥ 15 % | 63.22 | 67.47 | 47.6 | schematic | vco |
+| band 0 at the 0.85 V preset | ≥ 735 MHz | 898.6 | 747.7 | 1,083 | schematic | vco |
+| band 15 at the 0.85 V preset | ≤ 380 MHz | 263.4 | 196 | 360.4 | schematic | vco |
+| largest step between bands at the preset | ≤ 6 % (not met) | 10.93 | 12.23 | 10.73 | schematic | vco |
+| least band span f(1.3 V)/f(0.4 V) − 1 | ≥ 48 % (not met) | 25.76 | 31.9 | 16.98 | schematic | vco |
+| headroom above the preset, band nearest 600 MHz | ≥ 16 % (not met) | 12.01 | 14.19 | 7.27 | schematic | vco |
+| headroom below the preset, band nearest 600 MHz | ≥ 16 % (not met) | 13.27 | 15.71 | 10.32 | schematic | vco |
+| oscillator gain at the 600 MHz lock point, least | ≥ 215 MHz/V (not met) | 201.3 | 229.1 | 109.1 | schematic | vco |
+| oscillator gain at the 600 MHz lock point, greatest | ≤ 320 MHz/V (not met) | 358.7 | 420.4 | 295.1 | schematic | vco |
+| start-up from pd with no initial condition | ≤ 50 ns | 30.01 | 43.87 | 19.5 | schematic | vco |
+| up/down current mismatch, 0.4 to 1.3 V, trim 0, 3, 7 | ≤ 3 % | 0.0901 | 0.168 | 0.157 | schematic | pump |
+| the same in 20 mismatch samples at tt (worst) | ≤ 3 % | 1.63 |  |  | schematic | pump |
+| charge per up against per down pulse | ≤ 3 % (not met) | 13.37 | 15.24 | 7.57 | schematic | pump |
+| 25 MHz ripple of the in-phase pulse pair, nominal filter | ≤ 1.5 mV | 0.966 | 0.772 | 1.29 | schematic | pump |
+| off level beyond threshold | ≥ 170 mV | 210.6 | 234 | 187.2 | schematic | pump |
+| replica loop settling from power-up | ≤ 5 µs | 3.05 | 3.87 | 2.37 | schematic | pump |
+| reference spur (stretch −35 dBc) | ≤ −32 dBc | −54.3 | −60.1 | −49.3 | schematic | spur |
+| static phase error at zero net charge (stretch) | ≤ 50 ps | 46.5 | 27.5 | 33.8 | schematic | spur |
+| least phase margin over bands, ratios and temperatures | ≥ 50° (not met) | 50.75 | 45.01 | 54 | model | model |
+| reset to lock flag, longest over N = 16 to 28 | ≤ 40 µs | 24 | 24.64 | 23.72 | model | model |
+| cycles with loss of lock in the 165 °C ramps | 0 cycles | 0 | 0 | 0 | model | model |
+| lowest vctrl in the ramps | ≥ 0.4 V | 0.732 | 0.665 | 0.683 | model | model |
+| highest vctrl in the ramps | ≤ 1.3 V | 1.03 | 1.16 | 1.09 | model | model |
+| lock error, last 10 cycles (settling run) | ≤ 200 ps | 13.19 | 108.4 | 9.28 | schematic | loop |
+| frequency error, last 10 cycles (settling run) | ≤ 500 ppm | 28.6 | 33.9 | 36 | schematic | loop |
+| model against transistors after the 5 ns step | ≤ 20 % | 6.74 | 5.97 | 5.61 | model and schematic | loop |
+| ten-cycle check: periods not holding 24 ring cycles | 0 | 0 | 0 | 0 | schematic | loop |
+| ten-cycle check: first vctrl step cancels the error | 1 | 1 | 1 | 1 | schematic | loop |
+| supply power of the locked loop with the 500 fF load | ≤ 30 mW | 4.1 |  |  | schematic | loop |
+| vref | 0.82 to 0.88 V | 0.845 to 0.846 | 0.832 to 0.840 | 0.853 to 0.869 | schematic | bias |
+| Icp reference times filter R | 0.28 to 0.38 V | 0.329 to 0.332 | 0.326 | 0.332 to 0.342 | schematic | bias |
+| in-phase PFD reset pulse | 2 to 3 ns | 2.86 | 2.65 | 2.08 | schematic | pfd |
+| divider, highest input that counts right | ≥ 1.6 GHz | 2 | 2 | 2 | schematic | divider |
+| output 20 to 80% rise into 500 fF | ≤ 150 ps | 86.48 | 103.2 | 71.83 | schematic | outbuf |
+| output duty cycle | 45 to 55 % | 51.42 | 51.17 | 51.49 | schematic | outbuf |
+| runts while switching | 0 | 0 | 0 | 0 | schematic | outbuf |
+| controller cases failed | 0 | 0 |  |  | RTL and model | logic |
+| controller outputs unknown after reset | 0 | 0 |  |  | RTL | logic |
 
-The check row was judged in that CI run as "vctrl rises", which the ff run failed because its probe placed the divider 2 ns early rather than 1 ns late. The row now asks that vctrl move the way that cancels the first error, and, recomputed from that run's saved waveforms, it is 1 at every corner. The phase error drifts over the ten cycles of the check (to −0.44, −3.7 and +0.62 ns at tt, ss and ff) because the ring in the whole loop does not run exactly as it does alone at the same vctrl, so the check starts near, not at, lock.
-The whole transistor loop in one run (`benches/loop.py` with `OSSCPCLK_LOOP=whole`, an earlier form of the bench with a 2.5 µs settle and a start at the ring's lock point under an ideal 10 µA bias, run outside CI on 2026-12-21) locked at tt with a lock error of 138 ps, a frequency error of 182 ppm and 4.17 mW, and at ff with 24 ps, 76 ppm and 4.85 mW. At ss it was still falling through −160 ps at the end of the run, toward the static phase error of the settling run. It took 35, 30 and 48 minutes at tt, ss and ff.
+The in-phase reset pulse is 2.08 ns at ff and 2.86 ns at tt, and the duty cycle 51.2 to 51.5%. The power row is the whole transistor loop of the ten-cycle check, with the 500 fF output load, at tt.
+
+The replica loop buys most of its value in the static phase error. The spur bench runs the same lock twice, once with the op-amp's output cut and the V_BiasP generator's gate held at the level the closed loop gives at the 0.85 V preset (schematic, same run):
+
+| corner | spur, loop closed | spur, loop opened | static phase error, closed | static phase error, opened |
+|---|---|---|---|---|
+| tt | −54.3 dBc | −49.9 dBc | 46.5 ps | 197.7 ps |
+| ss | −60.1 dBc | −60.5 dBc | 27.5 ps | 180.5 ps |
+| ff | −49.3 dBc | −47.3 dBc | 33.8 ps | 130.8 ps |
+
+The ten-cycle transistor check starts in lock, with the divider placed 0.95 to 1.00 ns late, and ends the ten cycles within 9 to 66 ps (same run). Its vctrl and the divider's phase come from the ring as it runs in the whole loop, measured over the check's own ten cycles.
 
 The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/plots.py` from the same CI run).
 
@@ -79,39 +127,50 @@ The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/p
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
+## CI time
+
+In the CI run of commit 203f7c7 on this 8-core machine the sign-off took 1,850 s of wall time and 8,949 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 2,446, oscillator 1,854, model 1,092 and its fault 986, output buffer 764, spur 608, pump 553 with its 20 samples, divider 217, pump fault 166, PFD 106, bias 91, controller 20 and its fault 22. The longest single run is the loop bench at ff (945 CPU-seconds). On a 2-core machine the same run needs at least 4,500 s, under the 7,200 s that CI allows.
+
+## Status
+
+Every block is on transistors, the controller and the loop model are built, and the loop locks on transistors at every corner. What is still open is in `signoff/pending`, which `.ci/run` prints. The misses that matter most for the design are these.
+
+- The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, where the ring supply runs out of headroom. So its gain at the lock point runs from 109 to 420 MHz/V over corners and temperatures (budget 215 to 320), and span and headroom miss at 125 °C. The band step is 10 to 12% against 6%, because one band moves 1.56 to 1.86 times between ss and ff and 6% needs 1.18; three attempts are recorded in `doc/notes/vco-step-attempts.md`.
+- With that gain spread one trim per band can't hold the loop gain, and the model's phase margin is 45° at ss (50.8° at tt, 54.0° at ff) against 50°. The filter fault can't catch anything while that row misses.
+- Single up and down pulses of the pump differ by 2.9 to 15.2% in charge. The in-phase pair nets within 1.8 fC, so lock (108 ps at ss) and the spur hold, but the single-pulse row misses.
+- At the crossings of the specification's ranges (`doc/notes/crossings.md`), vref is 0.8185 V at ff devices with high R and C, the oscillator's gain is 122 MHz/V at ss devices with low R and C, and the oscillator bench stops at the two fast crossings because its run length scales with process alone.
+- The jitter estimate, the controller's OpenROAD flow, the drawn pump and the datasheet are not built yet.
+
 ## Running it
 
-The project needs these tools on the machine: ngspice 45, the sky130A kit under `$PDK_ROOT`, the kit's standard-cell netlists, Python 3.11 with pip, GNU make, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Until every open item is closed its last line is SIGNOFF OPEN, with the open items in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45, the sky130A kit under `$PDK_ROOT` with its standard-cell netlists, Icarus Verilog 13 (`iverilog`, `vvp`), Python 3.11 with pip, GNU make and patch, and `signoff`, the project's sign-off command. The Python packages (numpy, numba, cocotb and pytest) come from `requirements.txt`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Until every open item is closed its last line is SIGNOFF OPEN, with the open items in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages and runs the whole transistor loop at the typical corner |
-| `make test` | installs the Python packages and runs the tests of the measurement code (pytest) |
-| `make signoff` | runs every bench at every corner through `signoff run signoff/osscpclk.toml` |
-| `make vco CORNER=ss` | one bench at one corner, for design work (also `pump`, `loop`, `bias`, `pfd`, `divider`, `outbuf`) |
+| `make` | installs the Python packages and runs the loop bench's two runs (settling run and ten-cycle transistor check, then the model's step comparison) at tt |
+| `make test` | installs the Python packages and runs the tests of the measurement code, the model and the generators (pytest) |
+| `make signoff` | runs every bench at every corner and the planted faults through `signoff run signoff/osscpclk.toml` |
+| `make vco CORNER=ss` | one bench at one corner, for design work (also `pump`, `spur`, `model`, `loop`, `bias`, `pfd`, `divider`, `outbuf`) |
+| `make logic` | the controller's cocotb cases and reset test, once |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`benches/crossings.toml`) |
+| `make loop-whole CORNER=tt` | the whole transistor loop in one run from a 5 ns error, outside CI (not run since the loop bench was reworked) |
 | `make plots RUN=build/signoff/osscpclk LABEL="..."` | redraws the plots in `doc/plots` from a run's bench folders, LABEL naming the run |
 
-CI runs `.ci/run`, which runs the tests, then `signoff run` on every configuration in `signoff/`, then prints the time each bench took and the open items.
-
-In the CI run of commit a52de5b on this 8-core machine the sign-off took 2,026 s (34 minutes), over the 30-minute aim. The benches took 10,845 s of run time in all (loop 4,435 s with its longest corner at 1,678 s, outbuf 1,793 s, divider 1,460 s, pump with its 20 samples 1,391 s, vco 977 s, pfd 552 s, bias 237 s), and the fault run 59 s more. On a 2-core machine that is about 95 minutes, under the 120 minutes that CI allows.
+CI runs `.ci/run`, which runs the tests, then `signoff run` on every configuration in `signoff/`, then prints the CPU time of the whole sign-off and of each bench, and the open items.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top level |
-| `benches/` | the benches, each a Python script that writes and runs ngspice decks at the corner that signoff gives |
-| `osscpclk/` | measurement code (edges, phase error, frequency, mismatch, band edges) and the ngspice runner |
-| `tests/` | pytest cases of the measurement code, and `tests/faults/` with the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits (a copy, never edited) and the open items |
+| `rtl/` | the controller and its generated trim table |
+| `model/` | the edge-by-edge loop model, its linear twin and the block simulations it takes its parameters from |
+| `benches/` | the benches: plain ngspice decks and the Python scripts that run and measure them at the corner that signoff gives |
+| `tb/` | the controller's cocotb harness, cases and reset test |
+| `osscpclk/` | measurement code (edges, phase error, frequency, mismatch, band edges, spur) and the ngspice runner |
+| `scripts/` | the trim-table generator, the plots and the bench times |
+| `tests/` | pytest cases, `tests/cases/` with the controller's case list and band tables, and `tests/faults/` with the planted faults |
+| `signoff/` | the sign-off configuration, the locked limits (copies, never edited) and the open items |
 | `doc/` | design review table, design notes, plots |
-
-## Status
-
-This is the first landing: every block exists as first-cut transistors and the loop closes at every corner, but several figures still miss, and the controller, the loop model, the spur and jitter benches, the drawn pump and the datasheet are not built yet. `signoff/pending` lists each open item with its reason, and `.ci/run` prints it. The misses that matter most for the design are these.
-
-- The pump's charge per up pulse and per down pulse differ by 4.6 to 11.9% (row 3%), because the gate charge of the switched sources dips VBP and VBN by several percent of their overdrive. At ss this leaves a static phase error of about −350 ps in lock, so the `lock` row is met at tt and ff only.
-- The binary capacitor bank makes the period linear in the band code, so the step between adjacent bands is 8.8 to 20.5% at the fast end against the 6% budget, and the tuning curve is S-shaped, so the span and the gain at the lock point miss their budgets at some corners and temperatures. A graded bank or a fifth bit is the known remedy.
-- The first 2/3 cell of the divider is TSPC, not E-TSPC. It counts right to 1.6 GHz at ss.
 
 Design notes, one per failure met on the way with its cause and fix, are in `doc/notes/`. The review of the plan and the cases found later are in `doc/design_review.rst`.
