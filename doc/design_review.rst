@@ -24,7 +24,7 @@ the test comes with a part that is not built yet and stands on the pending list 
      - high
      - The end bands are budgeted at the preset: band 0 at 735 MHz or more and band 15 at 380 MHz or less at
        every corner and both temperature ends.
-     - Present: rows ``vco_top_at_preset`` and ``vco_bottom_at_preset`` on the oscillator bench. With its part:
+     - Present: rows ``vco_top_at_preset`` and ``vco_bottom_at_preset`` on the oscillator bench, and
        controller cases of the search at N = 16 and 28 on ff-cold and ss-hot tuning curves.
    * - 2
      - Keeping a band bit while the count exceeds 64 leaves the lock point 1.6 to 7.7% above target, so a
@@ -34,7 +34,7 @@ the test comes with a part that is not built yet and stands on the pending list 
        of the preset must cover drift, half a step and one count (16%). Kvco floor 215 MHz/V, span 48% or more,
        step 6% or less.
      - Present: rows ``vco_headroom_low``, ``vco_headroom_high``, ``vco_span``, ``vco_step``, ``vco_gain_low``
-       and ``vco_gain_high``. With its part: the ramp rows at every corner and a controller case with the target
+       and ``vco_gain_high``, the ramp rows at every corner and a controller case with the target
        in the top quarter of a band.
    * - 3
      - Four pseudo-differential stages give the common mode an even loop, so a symmetric state can latch, and a
@@ -49,7 +49,7 @@ the test comes with a part that is not built yet and stands on the pending list 
      - high
      - ``outbuf`` is a glitch-free switch with each select retimed in its own clock's domain. The output is the
        reference outside LOCKED and in power-down.
-     - Present: the output buffer bench (runts at random switching phases). With its part: controller cases that
+     - Present: the output buffer bench (runts at random switching phases), and controller cases that
        ``sel_vco`` is low outside LOCKED.
    * - 5
      - The count is read while the divided-clock counter may still step, so a read on a carry returns anything
@@ -57,14 +57,14 @@ the test comes with a part that is not built yet and stands on the pending list 
      - medium
      - A done flag returns through two reference flip-flops and the count is held until read. A dead divided
        clock times out to a count of 0.
-     - With its part: controller cases with the divided clock at random phase and stopped.
+     - Present: controller cases with the divided clock at random phase and stopped.
    * - 6
      - A beta multiplier's current goes as 1/(µR²), so at ss and 125 °C Icp·R rises by 1.35 to 1.45 while the
        zero and pole fall, which costs 5 to 10° of phase margin.
      - high
      - The pump's reference current is a voltage across a res_high_po matched to the filter's R, Kvco at the lock
        point is capped at 320 MHz/V, and the linear model uses each corner's measured R, C and Icp.
-     - Present: the bias bench prints Icp·R at each corner, and row ``vco_gain_high``. With its part: the
+     - Present: the bias bench prints Icp·R at each corner, row ``vco_gain_high``, and the
        ``phase_margin`` row.
    * - 7
      - The gate-switched sources carry 0.5 to 1.3 pF of gate, so each edge moves more charge than a weak bias can
@@ -72,7 +72,7 @@ the test comes with a part that is not built yet and stands on the pending list 
      - high
      - A low-impedance VBN generator, off levels clamped near threshold, MIM reservoirs on VBP and VBN, a reset
        delay of 2 to 3 ns, and a model that takes charge per pulse.
-     - Present: row ``pump_charge_mismatch``. With their parts: the ``ref_spur`` and ``model_agreement`` rows.
+     - Present: row ``pump_charge_mismatch``. Rows ``ref_spur`` and ``model_agreement``.
    * - 8
      - At ss, −40 °C and 1.71 V a complementary pair of standard devices leaves a dead band near 0.55 to 0.6 V,
        so the replica loop opens and VBP runs to a rail.
@@ -108,7 +108,7 @@ the test comes with a part that is not built yet and stands on the pending list 
      - high
      - ``pd`` clears the VCO-side select asynchronously, so the reference takes over. The controller drops
        ``sel_vco`` and waits four reference cycles before it changes ``pd``, ``cal``, band or ratio.
-     - Present: the output buffer bench raises ``pd`` and stops the VCO with it selected. With its part:
+     - Present: the output buffer bench raises ``pd`` and stops the VCO with it selected, and
        controller cases of leaving LOCKED.
    * - 13
      - A binary capacitor bank makes the period linear in the band code, so the fractional step is largest at the
@@ -117,7 +117,7 @@ the test comes with a part that is not built yet and stands on the pending list 
      - medium
      - Steps are derived from the linear period and the measured corner spread. Graded weights or wider cover on
        each side of the preset are the remedies. The ramps run at every ratio from 16 to 28.
-     - Present: row ``vco_step`` on the oscillator bench. With its part: the ramp rows at every ratio.
+     - Present: row ``vco_step`` on the oscillator bench, and the ramp rows at every ratio.
    * - 14
      - In lock both sides of the pump switch on together for the reset pulse, and vctrl fell by 22 to 48 mV for
        the whole pulse in every cycle of the first settling runs. Its 25 MHz component was 2.6 to 5.0 mV, about
