@@ -48,3 +48,36 @@ def test_garbled_and_missing_inputs_fail(tmp_path):
     falling = [(0, 27.0, v, f) for v, f in ((0.4, 600e6), (0.85, 500e6), (1.3, 400e6))]
     with pytest.raises(trim_table.TableError):
         trim_table.curves(falling)
+
+
+def test_margin_mode_takes_the_trim_with_the_largest_least_margin():
+    from model import linear
+    from model.parameters import ParameterError
+
+    case = Path(__file__).resolve().parent / "cases" / "bands_typical.json"
+    rows = trim_table.margin_rows([case])
+    assert [row[0] for row in rows] == list(range(16))
+    band, trim, _, _, least = next(row for row in rows if row[4] is not None)
+
+    from model.parameters import Parameters
+    parameters = Parameters.from_json(case)
+
+    def least_margin(candidate):
+        found = []
+        for ratio in trim_table.RATIOS:
+            for temperature in parameters.temperatures_c:
+                try:
+                    found.append(linear.band_margin(parameters, band, candidate, ratio - 16, temperature)["margin_deg"])
+                except ParameterError:
+                    pass
+        return min(found)
+
+    assert least == pytest.approx(least_margin(trim))
+    assert all(least_margin(other) <= least + 1e-9 for other in trim_table.TRIMS)
+
+
+def test_margin_mode_fails_on_a_missing_parameter_file(tmp_path):
+    from model.parameters import ParameterError
+
+    with pytest.raises(ParameterError):
+        trim_table.margin_rows([tmp_path / "none.json"])
