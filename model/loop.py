@@ -14,6 +14,7 @@ MAX_EDGES = 8
 # pump and phase integration pieces, short against the filter's 30 ns time constant
 PUMP_PIECE = 2e-9
 SIMPSON_PIECE = 2e-9
+ON_LEVEL = 1e-6
 
 # float state
 TIME, VCTRL, VC1, PHASE, UP_START, DN_START, RESET_END, LAST_DIV, TEMPERATURE, RATE, STOP = range(11)
@@ -67,11 +68,12 @@ def _interp_clamped(x, xs, ys):
 @numba.njit(cache=False)
 def _frequency(v, vgrid, curve):
     # Linear beyond the grid, from the end segments. A gap (nan) in the segment used gives nan, except
-    # exactly on a measured level, which a band measured only at the preset is asked for.
+    # on a measured level, which a band measured only at the preset is asked for. The filter's closed
+    # form returns the held preset with rounding, so "on" allows a microvolt.
     k = _segment(v, vgrid)
-    if v == vgrid[k]:
+    if abs(v - vgrid[k]) < ON_LEVEL:
         return curve[k]
-    if v == vgrid[k + 1]:
+    if abs(v - vgrid[k + 1]) < ON_LEVEL:
         return curve[k + 1]
     return max(_interp(v, vgrid, curve), 0.0)
 

@@ -64,7 +64,7 @@ The spur bench holds the bias generator, PFD, pump, filter and window as transis
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 203f7c7 on 2026-12-22 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml`, whose tables are `build/signoff/osscpclk/spec/table.md` and `values.csv`). No block is drawn yet, so none is extracted: figures marked schematic are transistor simulations of the SPICE netlists with estimated wire loads, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two. The verdict of that run is SIGNOFF OPEN, with every failing item on the pending list.
+Every figure below comes from the clean-clone CI run of commit 772acc7 on 2026-12-22 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml`, whose tables are `build/signoff/osscpclk/spec/table.md` and `values.csv`). No block is drawn yet, so none is extracted: figures marked schematic are transistor simulations of the SPICE netlists with estimated wire loads, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two. That run's spec check ended OPEN, with every failing row on the pending list, but its verdict was SIGNOFF FAIL on one fault: with the filter resistor drawn short, the model bench stopped at ff, because the model asked a band measured only at the preset for a vctrl that the filter's closed form had rounded off the preset, so the row gave no value there. The model now allows a microvolt on a measured level. With that change the faulted model bench at ff gives a phase margin of 4.98° (`signoff sim` on a patched copy, 2026-12-22, outside CI), and the whole sign-off was not run again.
 
 | figure | limit | tt | ss | ff | from | bench |
 |---|---|---|---|---|---|---|
@@ -88,8 +88,8 @@ Every figure below comes from the clean-clone CI run of commit 203f7c7 on 2026-1
 | replica loop settling from power-up | ≤ 5 µs | 3.05 | 3.87 | 2.37 | schematic | pump |
 | reference spur (stretch −35 dBc) | ≤ −32 dBc | −54.3 | −60.1 | −49.3 | schematic | spur |
 | static phase error at zero net charge (stretch) | ≤ 50 ps | 46.5 | 27.5 | 33.8 | schematic | spur |
-| least phase margin over bands, ratios and temperatures | ≥ 50° (not met) | 50.75 | 45.01 | 54 | model | model |
-| reset to lock flag, longest over N = 16 to 28 | ≤ 40 µs | 24 | 24.64 | 23.72 | model | model |
+| least phase margin over bands, ratios and temperatures | ≥ 50° | 53.13 | 53.33 | 52.58 | model | model |
+| reset to lock flag, longest over N = 16 to 28 | ≤ 40 µs | 24.28 | 25.32 | 23.8 | model | model |
 | cycles with loss of lock in the 165 °C ramps | 0 cycles | 0 | 0 | 0 | model | model |
 | lowest vctrl in the ramps | ≥ 0.4 V | 0.732 | 0.665 | 0.683 | model | model |
 | highest vctrl in the ramps | ≤ 1.3 V | 1.03 | 1.16 | 1.09 | model | model |
@@ -129,14 +129,14 @@ The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/p
 
 ## CI time
 
-In the CI run of commit 203f7c7 on this 8-core machine the sign-off took 1,850 s of wall time and 8,949 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 2,446, oscillator 1,854, model 1,092 and its fault 986, output buffer 764, spur 608, pump 553 with its 20 samples, divider 217, pump fault 166, PFD 106, bias 91, controller 20 and its fault 22. The longest single run is the loop bench at ff (945 CPU-seconds). On a 2-core machine the same run needs at least 4,500 s, under the 7,200 s that CI allows.
+In the CI run of commit 772acc7 on this 8-core machine the sign-off took 1,671 s of wall time and 8,264 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 2,343, oscillator 1,554, model 1,019 and its fault 897, output buffer 824, spur 543, pump 478 with its 20 samples, divider 212, pump fault 143, PFD 106, bias 87, controller 18 and its fault 20. The longest single run is the loop bench at ff (863 CPU-seconds). On a 2-core machine the same run needs at least 4,150 s, under the 7,200 s that CI allows.
 
 ## Status
 
 Every block is on transistors, the controller and the loop model are built, and the loop locks on transistors at every corner. What is still open is in `signoff/pending`, which `.ci/run` prints. The misses that matter most for the design are these.
 
 - The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, where the ring supply runs out of headroom. So its gain at the lock point runs from 109 to 420 MHz/V over corners and temperatures (budget 215 to 320), and span and headroom miss at 125 °C. The band step is 10 to 12% against 6%, because one band moves 1.56 to 1.86 times between ss and ff and 6% needs 1.18; three attempts are recorded in `doc/notes/vco-step-attempts.md`.
-- With that gain spread one trim per band can't hold the loop gain, and the model's phase margin is 45° at ss (50.8° at tt, 54.0° at ff) against 50°. The filter fault can't catch anything while that row misses.
+- With that gain spread one trim per band can't hold the loop gain near nominal. The trim table is therefore chosen for the largest least phase margin over every corner (52.6 to 53.3° in the model), which leaves the loop gain at tt and N = 24 at about 0.87 times nominal.
 - Single up and down pulses of the pump differ by 2.9 to 15.2% in charge. The in-phase pair nets within 1.8 fC, so lock (108 ps at ss) and the spur hold, but the single-pulse row misses.
 - At the crossings of the specification's ranges (`doc/notes/crossings.md`), vref is 0.8185 V at ff devices with high R and C, the oscillator's gain is 122 MHz/V at ss devices with low R and C, and the oscillator bench stops at the two fast crossings because its run length scales with process alone.
 - The jitter estimate, the controller's OpenROAD flow, the drawn pump and the datasheet are not built yet.
