@@ -63,19 +63,42 @@ class Ring:
         self.known = {}
 
     def __call__(self, band, volts, window=SHORT):
-        key = (band, round(volts, 4), window)
-        if key not in self.known:
-            name = f"ring_{band}_{volts:.4f}_{window[1] * 1e9:.0f}"
-            text = deck("loop_oscillator", self.header, self.netlist, vtune=f"{volts:.4f}", stop=f"{window[1]:.4g}",
-                        **code_params("band", band, 4), **code_params("ratio", RATIO, 4))
-            spice.run(text, self.folder, name)
-            data = spice.table(self.folder / "oscillator.txt", ["out"])
+        return self.points(band, [volts], window)[0]
+
+    def points(self, band, voltages, window=SHORT):
+        wanted = [round(volts, 4) for volts in voltages]
+        new = list(dict.fromkeys(volts for volts in wanted if (band, volts, window) not in self.known))
+        if new:
+            self.run(band, new, window)
+        return [self.known[(band, volts, window)] for volts in wanted]
+
+    def run(self, band, voltages, window):
+        # The points of one call share an ngspice run, because parsing the deck costs nearly as much as a short
+        # point. Each tran still starts from its own operating point with the ring split, but a later one can
+        # reach it by another gmin path than a fresh run, which moved a point by about 1 ppm at tt.
+        name = "_".join(["ring", str(band)] + [f"{volts:.4f}" for volts in voltages[::max(1, len(voltages) - 1)]]
+                        + [f"{window[1] * 1e9:.0f}"])
+        text = deck("loop_oscillator", self.header, self.netlist, vtune=f"{voltages[0]:.4f}", stop=f"{window[1]:.4g}",
+                    **code_params("band", band, 4), **code_params("ratio", RATIO, 4))
+        marker = "* further points at this band\n"
+        further = "".join(f"alter vtune = {volts:.4f}\ntran $&step $&stop\nwrdata oscillator_{index}.txt v(vco_out)\n"
+                          for index, volts in enumerate(voltages[1:], 1))
+        if text.count(marker) != 1:
+            raise spice.SimulationError("loop_oscillator.sp has no line for further points")
+        text = text.replace(marker, marker + further)
+        for old in self.folder.glob("oscillator_*.txt"):
+            old.unlink()
+        spice.run(text, self.folder, name)
+
+        for index, volts in enumerate(voltages):
+            data = spice.table(self.folder / f"oscillator_{index}.txt", ["out"])
+            if data["time"][-1] < window[1] * (1 - 1e-6):
+                raise spice.SimulationError(f"{name}: the run at {volts:.4f} V stopped at {data['time'][-1]:.4g} s")
             edges = measure.crossings(data["time"], data["out"], self.vdd / 2)
             edges = edges[(edges >= window[0]) & (edges <= window[1])]
             if edges.size < 4:
-                raise spice.SimulationError(f"{name}: the ring gave {edges.size} edges in its window")
-            self.known[key] = measure.frequency(edges)
-        return self.known[key]
+                raise spice.SimulationError(f"{name}: the ring gave {edges.size} edges at {volts:.4f} V in its window")
+            self.known[(band, volts, window)] = measure.frequency(edges)
 
 
 def search(ring):
@@ -91,7 +114,7 @@ def search(ring):
 def lock_point(ring, band):
     """Oscillator table and its own lock point for the settling run, and the lock vctrl of the ring as it runs
     over the check's ten cycles."""
-    curve = np.array([ring(band, volts) for volts in CURVE_V])
+    curve = np.array(ring.points(band, CURVE_V))
     if np.any(np.diff(curve) <= 0):
         raise spice.SimulationError(f"band {band} does not rise with vctrl: {curve}")
     if not curve[0] < TARGET_HZ < curve[-1]:
@@ -100,7 +123,7 @@ def lock_point(ring, band):
     # two close points, and the table with them in place of the curve point nearest the lock point
     guess = float(np.interp(TARGET_HZ, curve, CURVE_V))
     close = [round(guess - CLOSE_V, 4), round(guess + CLOSE_V, 4)]
-    near = np.array([ring(band, volts) for volts in close])
+    near = np.array(ring.points(band, close))
     nearest = int(np.argmin(np.abs(np.array(CURVE_V) - guess)))
     volts = np.array([v for index, v in enumerate(CURVE_V) if index != nearest] + close)
     hertz = np.array([f for index, f in enumerate(curve) if index != nearest] + list(near))

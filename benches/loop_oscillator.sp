@@ -1,6 +1,8 @@
 * osscpclk loop bench, ring frequency at one band and vctrl as the ring runs in the loop
 .param band3=0 band2=1 band1=0 band0=0 ratio3=1 ratio2=0 ratio1=0 ratio0=0
 .param vtune=0.85 step=33p stop=45n
+.csparam step={step}
+.csparam stop={stop}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -50,9 +52,11 @@ xload_div div 0 0 vdd vdd div_load sky130_fd_sc_hd__inv_1
 .tran {step} {stop}
 .control
 save v(vco_out)
-run
 set wr_singlescale
-wrdata oscillator.txt v(vco_out)
+run
+wrdata oscillator_0.txt v(vco_out)
+
+* further points at this band
 quit
 .endc
 .end

@@ -20,6 +20,9 @@ LOAD = "500f"
 REF_PULSE = REF_PERIOD / 4
 RUNT = 0.4 * VCO_PERIOD
 
+# Going to the VCO takes at most two reference and two VCO periods, going back half a reference period more.
+TO_VCO_WAIT = 90e-9
+TO_REF_WAIT = 110e-9
 
 
 def pwl(points):
@@ -54,7 +57,7 @@ def step_points(edges, vdd, start_level=0):
     return points
 
 
-def deck(title, header, netlist, vco, sel, pd, stop, step, probes, name):
+def deck(title, header, netlist, vco, sel, pd, stop, step, probes, name, options=""):
     """Outbuf with kit drivers on every input and 500 fF on its output."""
     ref = f"pulse(0 {{vdd}} 1n {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE} {REF_PERIOD})"
     return preamble(title, header, netlist, top=False) + f"""
@@ -74,7 +77,7 @@ xpddriver pd_source 0 0 vddbench vddbench pd sky130_fd_sc_hd__buf_1
 xdut vco ref sel_vco pd out vdd 0 outbuf
 cload out 0 {LOAD}
 
-.option method=trap
+.option method=trap {options}
 .tran {step} {stop} 0 {step}
 .control
 run
@@ -118,7 +121,9 @@ def runts(time, out, vdd, start):
 
 def steady(header, netlist, folder, vdd):
     """VCO selected from the start; figures over the last 24 cycles."""
-    stop = 200e-9
+    # Some corners start up with the reference selected, and the VCO then takes over after the second falling ref
+    # edge (61 ns). The stop is a whole number of reference periods, so the window holds one ref rise and fall.
+    stop = 160e-9
     vco = f"pulse(0 {{vdd}} 0.2n {EDGE} {EDGE} {VCO_PERIOD / 2 - EDGE} {VCO_PERIOD})"
     text = deck("outbuf steady 600 MHz", header, netlist, vco, "dc {vdd}", "dc 0", stop, 10e-12,
                 ["v(out)", "i(vdd)"], "steady")
@@ -168,15 +173,30 @@ def switching(header, netlist, folder, vdd):
     """sel_vco toggled twelve times, each edge at its own phase to both clocks."""
     count = 12
     span = 260e-9
-    edges = []
+    rises, falls = [], []
     for k in range(count):
         rise = 100e-9 + k * span + k / count * REF_PERIOD + ((5 * k) % count + 0.5) / count * VCO_PERIOD
         fall = rise + 110e-9 + ((7 * k) % count) / count * REF_PERIOD + ((11 * k) % count + 0.25) / count * VCO_PERIOD
-        edges += [rise, fall]
+        rises.append(rise)
+        falls.append(fall)
+
+    # order and pack the edges
+    # An edge can move by whole reference periods, which are also whole VCO periods, and keep its phase to both
+    # clocks. After each switch we take the pending phase that can come soonest once the switch is done.
+    edges = [rises.pop(0)]
+    while falls:
+        pending, wait = (falls, TO_VCO_WAIT) if len(edges) % 2 else (rises, TO_REF_WAIT)
+        delays = [wait + (phase - edges[-1] - wait) % REF_PERIOD for phase in pending]
+        best = int(np.argmin(delays))
+        pending.pop(best)
+        edges.append(edges[-1] + delays[best])
     stop = edges[-1] + 130e-9
+
+    # Merging the breakpoints at both ends of each 60 ps source edge saves a fifth of the time points and moves the
+    # switch times by under 20 ps.
     vco = f"pulse(0 {{vdd}} 0.2n {EDGE} {EDGE} {VCO_PERIOD / 2 - EDGE} {VCO_PERIOD})"
     text = deck("outbuf switching", header, netlist, vco, pwl(step_points(edges, vdd)), "dc 0", stop, 40e-12,
-                ["v(out)", "v(sel_vco)"], "switching")
+                ["v(out)", "v(sel_vco)"], "switching", options="minbreak=70p")
     run(text, folder, "switching")
     data = table(folder / "switching.dat", ["out", "sel"])
     time, out = data["time"], data["out"]
@@ -211,12 +231,13 @@ def switching(header, netlist, folder, vdd):
 def power_down(header, netlist, folder, vdd, hold_high):
     """VCO selected, then pd rises as the VCO stops; returns cycles until out follows ref, and runts."""
     level = "high" if hold_high else "low"
-    moment = 150.35e-9 + (0 if hold_high else VCO_PERIOD / 2)
-    stop = moment + 8 * REF_PERIOD
+    # pd comes 45 ns after the latest VCO take-over at start-up, and the run still reads up to 4.9 ref cycles after it
+    moment = 110.35e-9 + (0 if hold_high else VCO_PERIOD / 2)
+    stop = moment + 7 * REF_PERIOD
     vco = pwl(clock_points(VCO_PERIOD, moment, hold_high, vdd))
     pd = pwl(step_points([moment], vdd))
     name = f"powerdown_{level}"
-    text = deck(f"outbuf power-down, VCO stopped {level}", header, netlist, vco, "dc {vdd}", pd, stop, 40e-12,
+    text = deck(f"outbuf power-down, VCO stopped {level}", header, netlist, vco, "dc {vdd}", pd, stop, 60e-12,
                 ["v(out)", "v(pd)"], name)
     run(text, folder, name)
     data = table(folder / f"{name}.dat", ["out", "pd"])

@@ -230,7 +230,7 @@ def warm_start(header, netlist, folder, vctrl, input_capacitance):
                          "quit", ".endc"])
     deck = pump_deck(header, netlist, folder, "warm", vctrl, input_capacitance, [0.0] * WARM_CYCLES, control,
                      step=WARM_STEP)
-    log = spice.run(deck.replace(" chgtol=1e-16", ""), folder, "warm")
+    log = spice.run(default_tolerance(deck, "warm"), folder, "warm")
     operating_point(log, "warm")
     data = spice.table(folder / "warm.txt", nodes)
     return {node: float(data[node][-1]) for node in nodes}
@@ -284,6 +284,13 @@ def pump_deck(header, netlist, folder, name, vctrl, input_capacitance, offsets, 
     (folder / f"{name}_sources.spice").write_text("\n".join(lines) + "\n")
     return compose("spur_pump", header, netlist, control, vlock=f"{vctrl:.5f}", vco_input=f"{input_capacitance:.4e}",
                    stop=f"{cycle_start(len(offsets)):.6e}", step=step or PUMP_STEP)
+
+
+def default_tolerance(deck, name):
+    deck, count = re.subn(r"(?m)^(\.options\b.*) chgtol=\S+", r"\1", deck)
+    if count != 1:
+        raise spice.SimulationError(f"{name}: the deck does not set its charge tolerance once")
+    return deck
 
 
 def cycle_start(cycle):

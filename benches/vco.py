@@ -23,7 +23,8 @@ PRESET = 0.85
 LOCK_MHZ = 600.0
 STEP_WINDOW = (380.0, 735.0)
 TEMPERATURE_ENDS = (-40.0, 125.0)
-SETTLE = 2.5e-9
+# largest change between the two halves of a point's count
+SETTLED = 0.01
 # shortest period of each corner against ff at -40 C, for the time steps and run lengths of the decks
 PERIOD_SCALE = {"tt": 1.35, "ss": 1.6, "ff": 1.0}
 
@@ -56,18 +57,29 @@ def spelled(value):
     return f"{value:g}"
 
 
-def oscillation(path, vdd):
-    """Frequency in Hz and mean supply current in A over the settled cycles of one point."""
+def held_points(log):
+    """Table, band, vctrl and counting window of every point that a deck reports."""
+    points = re.findall(r"(?m)^point (\S+) (\d+) (\S+) (\S+) (\S+)\s*$", log)
+    return [(table, int(band), float(vctrl), float(start), float(end)) for table, band, vctrl, start, end in points]
+
+
+def oscillation(path, vdd, start, end):
+    """Frequency in Hz and mean supply current in A over the rising edges of out from start to end."""
     data = spice.table(path, ["out", "current"])
     time, out = data["time"], data["out"]
-    settled = time >= SETTLE
+    # The decks print a window to six digits, so a picosecond either side keeps its end samples.
+    held = (time >= start - 1e-12) & (time <= end + 1e-12)
     try:
-        edges = crossings(time[settled], out[settled], vdd / 2, +1)
+        edges = crossings(time[held], out[held], vdd / 2, +1)
         if edges.size < 4:
-            raise MeasureError(f"{edges.size} rising edges after {SETTLE * 1e9:g} ns")
-        if out[settled].min() > 0.1 * vdd or out[settled].max() < 0.9 * vdd:
+            raise MeasureError(f"{edges.size} rising edges from {start * 1e9:.4g} to {end * 1e9:.4g} ns")
+        if out[held].min() > 0.1 * vdd or out[held].max() < 0.9 * vdd:
             raise MeasureError("out does not reach full swing")
         hertz = frequency(edges)
+        half = edges.size // 2
+        moved = frequency(edges[half:]) / frequency(edges[:half + 1]) - 1
+        if abs(moved) > SETTLED:
+            raise MeasureError(f"the ring moved by {moved * 100:.2f}% within the count from {start * 1e9:.4g} ns")
     except MeasureError as error:
         raise spice.SimulationError(f"{path.name}: {error}") from None
     window = (time >= edges[0]) & (time <= edges[-1])
@@ -137,12 +149,15 @@ def main():
         raise spice.SimulationError(f"the bench's netlist has no {', '.join(missing)}; its cell list must hold {', '.join(CELLS)}")
 
     # tuning curves
-    simulate("vco.sp", header, netlist, folder)
+    log = simulate("vco.sp", header, netlist, folder)
     curve, current = {}, {}
-    for band in BANDS:
-        for vctrl in CURVE_VCTRL:
-            path = folder / f"curve_{band}_{spelled(vctrl)}.txt"
-            curve[band, vctrl], current[band, vctrl] = oscillation(path, vdd)
+    for table, band, vctrl, start, end in held_points(log):
+        if (band, vctrl) in curve:
+            raise spice.SimulationError(f"vco.sp reports band {band} at {vctrl:g} V twice")
+        curve[band, vctrl], current[band, vctrl] = oscillation(folder / table, vdd, start, end)
+    missing = [f"band {band} at {vctrl:g} V" for band in BANDS for vctrl in CURVE_VCTRL if (band, vctrl) not in curve]
+    if missing:
+        raise spice.SimulationError(f"vco.sp has no point for {', '.join(missing)}")
     low = np.array([curve[band, 0.4] for band in BANDS])
     preset = np.array([curve[band, PRESET] for band in BANDS])
     high = np.array([curve[band, 1.3] for band in BANDS])
@@ -156,19 +171,26 @@ def main():
     lock_guess = round(float(np.interp(LOCK_MHZ, guess_mhz, guess_volts)), 4)
     drift_bands = sorted({0, lock_band, 15})
     drift_temps = [end for end in TEMPERATURE_ENDS if end != temperature]
-    simulate("vco_lock.sp", header, netlist, folder, {
+    log = simulate("vco_lock.sp", header, netlist, folder, {
         "lock_band": lock_band,
         "lock_vctrl": spelled(lock_guess),
         "drift_bands": "( " + " ".join(str(band) for band in drift_bands) + " )",
         "drift_temps": "( " + " ".join(f"{end:g}" for end in drift_temps) + " )",
     })
+    reported = {table: (start, end) for table, _, _, start, end in held_points(log)}
+
+    def measured(table):
+        if table not in reported:
+            raise spice.SimulationError(f"vco_lock.sp has no point for {table}")
+        return oscillation(folder / table, vdd, *reported[table])
+
     for vctrl in LOCK_VCTRL:
-        curve[lock_band, vctrl], current[lock_band, vctrl] = oscillation(folder / f"lock_{spelled(vctrl)}.txt", vdd)
-    lock_hz, lock_current = oscillation(folder / f"lock_{spelled(lock_guess)}.txt", vdd)
+        curve[lock_band, vctrl], current[lock_band, vctrl] = measured(f"lock_{spelled(vctrl)}.txt")
+    lock_hz, lock_current = measured(f"lock_{spelled(lock_guess)}.txt")
     other = {}
     for end in drift_temps:
         for band in drift_bands:
-            other[end, band], _ = oscillation(folder / f"drift_{end:g}_{band}.txt", vdd)
+            other[end, band], _ = measured(f"drift_{end:g}_{band}.txt")
 
     # start-up and power-down
     log = simulate("vco_startup.sp", header, netlist, folder)

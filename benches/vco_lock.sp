@@ -15,36 +15,70 @@ set lock_band = 0
 set lock_vctrl = 0.85
 set drift_bands = ( 0 15 )
 set drift_temps = ( 125 )
+save v(out) i(vvco)
+let supply = @vvco[dc]
+let middle = supply / 2
 
-* the lock band between the curve points, and at the lock point
-foreach vc 0.625 1.075 $lock_vctrl
-  alterparam band = $lock_band
-  alterparam vc = $vc
-  reset
-  let period = $period_scale * 0.6e-9 * 1.083 ^ $lock_band * (1.83 - 0.7 * $vc)
-  let step = period / 50
-  let stop = 2.5e-9 + 6.5 * period
-  tran $&step $&stop 0 $&step
-  set table = "lock_{$vc}.txt"
-  wrdata $table v(out) i(vvco)
-  destroy all
-end
-
-* the same bands at the preset at the ends of the temperature range that this run is not at
-foreach end_temp $drift_temps
-  foreach band $drift_bands
-    alterparam band = $band
-    alterparam vc = 0.85
-    reset
+* Every point is its own run from the operating point, held until four rising edges of out
+* follow the settling of the ring supply, as for the first band of a curve run in vco.sp.
+* The lock band comes first at this run's temperature, then the drift bands at the other end.
+let lock_part = 1
+foreach end_temp here $drift_temps
+  if lock_part
+    set point_bands = $lock_band
+    set point_vctrl = ( 0.625 1.075 $lock_vctrl )
+  else
     option temp = $end_temp
-    let period = $period_scale * 0.6e-9 * 1.083 ^ $band * (1.83 - 0.7 * 0.85)
-    let step = period / 50
-    let stop = 2.5e-9 + 6.5 * period
-    tran $&step $&stop 0 $&step
-    set table = "drift_{$end_temp}_{$band}.txt"
-    wrdata $table v(out) i(vvco)
-    destroy all
+    set point_bands = ( $drift_bands )
+    set point_vctrl = 0.85
   end
+  foreach band $point_bands
+    foreach vc $point_vctrl
+      if lock_part
+        set table = "lock_{$vc}.txt"
+      else
+        set table = "drift_{$end_temp}_{$band}.txt"
+      end
+      alter vvctrl dc = $vc
+      foreach bit 3 2 1 0
+        let code = floor($band / 2 ^ $bit)
+        let level = (code - 2 * floor(code / 2)) * supply
+        alter vband$bit dc = $&level
+      end
+      let period = $period_scale * 0.6e-9 * 1.083 ^ $band * (1.83 - 0.7 * $vc)
+      let step = period / 50
+      let start = $period_scale * 8e-9
+      let limit = start + 8 * period
+      let check = start + 3.5 * period
+      delete all
+      stop when time > $&check
+      tran $&step $&limit 0 $&step
+
+      while 1
+        let now = time[length(time) - 1]
+        let count = length(time) - 1
+        let above = v(out) gt middle
+        let rises = above[1,$&count] * (1 - above[0,$&count - 1]) * (time[0,$&count - 1] ge start)
+        let edges = mean(rises) * length(rises)
+        if edges ge 4
+          echo "point $table $band $vc $&start $&now"
+          break
+        end
+        if now ge limit
+          echo "vco_lock.sp: $table ended with $&edges edges"
+          break
+        end
+        let check = now + 0.25 * period
+        delete all
+        stop when time > $&check
+        resume
+      end
+
+      wrdata $table v(out) i(vvco)
+      destroy all
+    end
+  end
+  let lock_part = 0
 end
 quit
 .endc

@@ -120,6 +120,12 @@ def expand(body, ports, template):
     return "\n".join(lines)
 
 
+def saved(*vectors):
+    # Name the vectors to keep, since ngspice otherwise stores every node and branch at each step. A reset
+    # forgets the list.
+    return "save " + " ".join(vectors)
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
@@ -156,7 +162,8 @@ def solve_filter(low_hz, low_y, high_hz, high_y):
 
 def bias_filter_window(corner):
     """vref at the operating point, R, C1 and C2 from the filter's admittance, and the window's rising levels."""
-    control = """op
+    control = saved("v(vref)", "i(vfilter)", "v(vwin)", "v(vlo)", "v(vhi)") + """
+op
 print v(vref) > vref.txt
 ac lin 1 1k 1k
 wrdata filter_low.dat real(-i(vfilter)) imag(-i(vfilter))
@@ -192,15 +199,20 @@ def trim_params(trim):
     return f"alterparam t2={t2}\nalterparam t1={t1}\nalterparam t0={t0}\n"
 
 
+def trim_sources(trim, vdd):
+    return "".join(f"alter vt{bit} dc={value * vdd:.4g}\n" for bit, value in zip((2, 1, 0), bits(trim, 3)))
+
+
 def pump_currents(corner, trims=TRIMS, grid=PUMP_VCTRL):
     """Up and down currents (magnitudes) against vctrl at each trim, with the replica loop at rest."""
     step = round(grid[1] - grid[0], 6)
     if not np.allclose(np.diff(grid), step):
         raise ValueError("the pump grid must be even")
-    lines = []
+    lines = [saved("i(vout)")]
     for trim in trims:
         for side, up, down in (("up", 1, 0), ("dn", 0, 1)):
-            lines.append(trim_params(trim) + f"alterparam upon={up}\nalterparam dnon={down}\nreset\n"
+            lines.append(trim_sources(trim, corner.vdd) + f"alter vup dc={up * corner.vdd:.4g}\n"
+                         f"alter vdn dc={down * corner.vdd:.4g}\n"
                          f"dc vout {grid[0]} {grid[-1] + step / 2:.4f} {step}\nwrdata {side}_{trim}.dat i(vout)")
     [folder] = corner.run([("pump_dc", corner.deck("model_pump.sp", "", "\n".join(lines)))])
     up, down = [], []
@@ -249,11 +261,10 @@ def pump_charge(corner, currents, trims=TRIMS, grid=PUMP_VCTRL):
     """
     stop = 10e-9 + (PULSE_EDGES - 1) * PERIOD + PERIOD - 5e-9
     start = stop - PERIOD
-    # gear, because trap rings on the ammeter's current and spoils the charge integral
-    lines = ["option method=gear"]
+    lines = [saved("i(vout)", "v(up)", "v(dn)")]
     for trim in trims:
         for index, vctrl in enumerate(grid):
-            lines.append(trim_params(trim) + f"alterparam vc={vctrl}\nreset\ntran 20p {stop:.6g} 0 200p\n"
+            lines.append(trim_sources(trim, corner.vdd) + f"alter vout dc={vctrl}\ntran 20p {stop:.6g} 0 200p\n"
                          f"wrdata pulse_{trim}_{index}.dat i(vout) v(up) v(dn)")
     [folder] = corner.run([("pulse", corner.deck("model_pulse.sp", pulse_stimulus(), "\n".join(lines)))])
 
@@ -300,8 +311,10 @@ def pherr_threshold(corner, vref):
                    (rise + PERIOD / 2 + edge, 0.0)]
     stop = 10e-9 + len(offsets) * PERIOD
     stimulus = pulse_stimulus(pwl(points))
-    control = trim_params(3) + f"alterparam vc={vref:.4f}\nreset\ntran 20p {stop:.6g} 0 200p\n" \
-        "wrdata window.dat v(ref) v(div) v(pherr)"
+    # Steps of up to 1 ns are allowed, since pherr is read mid-cycle and the quiet part of each cycle needs
+    # no finer grid. The edges still take the short steps that the truncation error sets.
+    control = saved("v(ref)", "v(div)", "v(pherr)") + "\n" + trim_sources(3, corner.vdd) + \
+        f"alter vout dc={vref:.4f}\ntran 20p {stop:.6g} 0 1n\nwrdata window.dat v(ref) v(div) v(pherr)"
     [folder] = corner.run([("window", corner.deck("model_pulse.sp", stimulus, control))])
     data = spice.table(folder / "window.dat", ["ref", "div", "pherr"])
     t = data["time"]
@@ -339,8 +352,8 @@ def power_up(corner, currents, vref):
     close = CLOSE_CYCLES * PERIOD
     stimulus = f"vcal_ramp cal_src 0 pwl(0 0 1u {{vdd}} {close:.6g} {{vdd}} {close + 1e-10:.6g} 0)"
     control = trim_params(3) + f"alterparam upon=1\nalterparam dnon=1\nalterparam vc={vref:.4f}\n" \
-        "option method=gear\nreset\n" \
-        f"tran 10n {POWER_UP:.6g} 0 50n uic\n" \
+        "option method=gear\nreset\n" + saved("i(vout)", "v(vref)", "i(vmcp)", "i(vmop)", "i(vmvco)", "i(vmcmp)") + \
+        f"\ntran 10n {POWER_UP:.6g} 0 50n uic\n" \
         "wrdata powerup.dat i(vout) v(vref) i(vmcp) i(vmop) i(vmvco) i(vmcmp)"
     replace = (("vdd vdd 0 {vdd}", "vdd vdd 0 pwl(0 0 1u {vdd})"),
                ("vbench vbench 0 {vdd}", "vbench vbench 0 pwl(0 0 1u {vdd})"),
@@ -452,9 +465,11 @@ def oscillator_points(corner, points, vref, known=None):
                 for net, (name, _) in SUPPLY_START.items():
                     lines += [f"meas tran {name}_mean avg v(xvco.{net}) from={settle:.6g} to={stop:.6g}",
                               f"alterparam {name}=$&{name}_mean"]
-                lines.append("reset")
+                lines += ["reset", saved("v(out)")]
         name = f"oscillator_{temperature:g}_{len(points)}"
-        jobs.append((name, corner.deck("model_vco.sp", stimulus + f"\n.temp {temperature:g}", "\n".join(lines))))
+        supplies = [f"v(xvco.{net})" for net in SUPPLY_START]
+        control = "\n".join([saved("v(out)", *supplies)] + lines)
+        jobs.append((name, corner.deck("model_vco.sp", stimulus + f"\n.temp {temperature:g}", control)))
     folders = dict(zip(temperatures, corner.run(jobs)))
     result = {}
     for index, (band, temperature, level) in enumerate(points):

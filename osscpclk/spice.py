@@ -103,12 +103,22 @@ def run(deck, folder, name):
         title, _, rest = deck.partition("\n")
         deck = f'{title}\n.include "{name}_kit_cells.spice"\n{rest}'
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    # wait4 gives this run's own CPU time, also when a bench runs several decks at once from threads
+    with open(Path(folder) / f"{name}.stdout", "w+") as out, open(Path(folder) / f"{name}.stderr", "w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err, text=True)
+        _, status, used = os.wait4(process.pid, 0)
+        process.returncode = returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read() + err.read()
+    with open(Path(folder) / "run_seconds.txt", "a") as times:
+        times.write(f"{name} {used.ru_utime + used.ru_stime:.2f}\n")
     (Path(folder) / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FATAL.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{path}: {bad[0] if bad else 'ngspice exit ' + str(done.returncode)}")
+    for extra in (f"{name}.stdout", f"{name}.stderr"):
+        (Path(folder) / extra).unlink()
+    if returncode != 0 or bad:
+        raise SimulationError(f"{path}: {bad[0] if bad else 'ngspice exit ' + str(returncode)}")
     return log
 
 

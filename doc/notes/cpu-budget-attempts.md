@@ -1,0 +1,47 @@
+# Sign-off CPU time: three attempts at the budget
+
+The plan keeps the whole sign-off under 8,000 CPU-seconds on this machine, with 10% spare, so that a 2-core machine finishes inside the 7,200 s that CI allows. The clean-clone CI run of commit 772acc7 used 8,264 CPU-seconds.
+
+## The machine changed
+
+The machine was replaced between that run and the work below. It now has 8 cores of an AMD EPYC at 2.0 GHz with 8 MiB of L3, and the same decks take two to three times the CPU they took before. At commit c1a30f9, whose benches are those of 772acc7 apart from the model's rounding, a single `signoff sim` at tt on 2026-12-22 (schematic, with other runs on the machine) gave these figures against the CI run of 772acc7:
+
+| bench at tt | CI run of 772acc7 | c1a30f9 on this machine |
+|---|---|---|
+| loop | 751 | 1,475 |
+| output buffer | 262 | 513 to 577 |
+| model | 310 | 768 |
+| spur | 179 | 390 to 418 |
+| oscillator (one temperature end) | 279 | 596 to 703 |
+
+A time point of the oscillator's transient in the model bench cost 3.3 to 5.6 ms before and about 12 ms now. Parsing a deck with the kit and our cells costs 6 to 12 s a process.
+
+## Attempts
+
+All runs are schematic, through `signoff sim signoff/osscpclk.toml BENCH --corner X` on 2026-12-22, with the CPU from `cpu_seconds.txt`. The machine ran other benches at the same time (load 3 to 7 on 8 cores), and the same deck varied by 15 to 30% between runs, so the time points and process counts below are the steadier measure.
+
+### 1. Each bench cut, every figure kept
+
+| bench | change | CPU before → after | figures |
+|---|---|---|---|
+| output buffer | switching edges packed by whole 40 ns periods (each keeps its phase to both clocks), `minbreak` of 70 ps, steady run 160 ns, power-down runs shorter at a 60 ps step | tt 577 → 424, ff 823 → 401 (time points −37%) | unchanged at tt, ff and ss |
+| oscillator | OSCILLATOR_CHANGE | OSCILLATOR_CPU | OSCILLATOR_FIGURES |
+| loop | the curve points of one band, and the two close points, each share one process | about 24 s a corner | lock error 13.2 → 14.9 ps and frequency error 28.6 → 30.4 ppm at tt, from a 0.6 ppm change in one ring point |
+| model | named save lists, `alter` in place of `alterparam` and `reset` in the pump and window runs, 1 ns steps allowed in the pherr ladder | tt 768 → 737, ff 1,010 → 977 | unchanged at tt and ff |
+| spur | none kept | | |
+
+In the spur bench a 400 ps step in the lock runs, a charge tolerance of 0.3 fC and a coarser warm start took ff from 654 to 479 CPU-s, but moved the static phase at ff by 1.9 ps, three times the spread that step and tolerance gave at tt, so we kept the bench as it was. A 2 ns step in the warm start alone saved nothing.
+
+Coarser steps were tried and dropped in the three big benches. In the loop's settling run a 200 ps step moved the lock error from 13 to 48 ps, in the output buffer a 60 to 100 ps step moved output edges by 40 to 120 ps, and in the oscillator a step of 1/20 of a period reads 0.5% low. Device bypass moved a ring point by 5%.
+
+### 2. The pump's DC sweeps
+
+`pump_dc` runs six sweeps and nine operating points with a reset before each, and took 41 s at tt and −40 °C. We tried setting the sides and trims by `alter` on the sources' DC values instead of resetting. A DC sweep reads a PWL source at its value at t = 0, so the altered levels never reached the pump and its currents came out with the wrong sign. We reverted it. The sweep's real cost is elsewhere: in HSPICE compatibility mode, which the kit needs and the sign-off's start-up file sets, ngspice runs the whole operating-point ladder at every point of a `.dc` sweep. One run did 147 gmin steppings, against 27 without the mode. A larger `itl2` only made each point slower.
+
+### 3. Fewer runs at once
+
+The sign-off runs a bench on every core. One copy of a 27 s divider deck took 26.8 CPU-s, and four copies at once took 29.5 CPU-s each, with three other runs on the machine. Running fewer benches at once would save about 10% of the CPU and cost more wall time, so CI keeps one run a core.
+
+## Analysis
+
+The decks spend their time in transient steps of the kit's BSIM4 devices, about 12 ms a step for the ring with its bias, divider and buffer loads and about 40 ms for the whole loop. The step counts follow from rules that stand: 50 steps a cycle of the oscillator, ten reference cycles on transistors, a 3 µs settle, the oscillator at both temperature ends of every corner, 20 pump samples, and a model bench that its fault reruns at every corner. The cuts above save CUTS_TOTAL CPU-seconds over every corner. The clean-clone CI run of RUN_COMMIT used RUN_TOTAL CPU-seconds, so the budget stays open in `signoff/pending` as `cpu-budget`. On a 2-core machine that run would need about RUN_HALF s, which is over the 7,200 s that CI allows there. Meeting the budget on this machine needs decks about twice as cheap, for example a ring model fitted once a corner for the runs that only need the ring's frequency.
