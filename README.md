@@ -64,22 +64,22 @@ The spur bench holds the bias generator, PFD, pump, filter and window as transis
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 772acc7 on 2026-12-22 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml`, whose tables are `build/signoff/osscpclk/spec/table.md` and `values.csv`). No block is drawn yet, so none is extracted: figures marked schematic are transistor simulations of the SPICE netlists with estimated wire loads, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two. That run's spec check ended OPEN, with every failing row on the pending list, but its verdict was SIGNOFF FAIL on one fault: with the filter resistor drawn short, the model bench stopped at ff, because the model asked a band measured only at the preset for a vctrl that the filter's closed form had rounded off the preset, so the row gave no value there. The model now allows a microvolt on a measured level. With that change the faulted model bench at ff gives a phase margin of 4.98° (`signoff sim` on a patched copy, 2026-12-22, outside CI), and the whole sign-off was not run again.
+Every figure below comes from the clean-clone CI run of commit 43bbfaa on 2026-12-22 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml`, whose tables are `build/signoff/osscpclk/spec/table.md` and `values.csv`). No block is drawn yet, so none is extracted: figures marked schematic are transistor simulations of the SPICE netlists with estimated wire loads, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two. That run ended SIGNOFF FAIL on one row that was not on the pending list: band 0 at the preset read 734.6 MHz at ss and 125 °C against 735. The oscillator bench now counts each point once the ring supply has settled, where it read the points 0.2 to 2.9% high before, so every oscillator figure moved in that run. The row is now listed as pending. All three faults were caught.
 
 | figure | limit | tt | ss | ff | from | bench |
 |---|---|---|---|---|---|---|
-| lowest frequency, slowest band at 0.4 V | ≤ 400 MHz | 228.3 | 162.7 | 322.6 | schematic | vco |
-| highest frequency, fastest band at 1.3 V | ≥ 700 MHz | 988.4 | 836.6 | 1,148 | schematic | vco |
-| least overlap of adjacent bands | ≥ 15 % | 63.22 | 67.47 | 47.6 | schematic | vco |
-| band 0 at the 0.85 V preset | ≥ 735 MHz | 898.6 | 747.7 | 1,083 | schematic | vco |
-| band 15 at the 0.85 V preset | ≤ 380 MHz | 263.4 | 196 | 360.4 | schematic | vco |
-| largest step between bands at the preset | ≤ 6 % (not met) | 10.93 | 12.23 | 10.73 | schematic | vco |
-| least band span f(1.3 V)/f(0.4 V) − 1 | ≥ 48 % (not met) | 25.76 | 31.9 | 16.98 | schematic | vco |
-| headroom above the preset, band nearest 600 MHz | ≥ 16 % (not met) | 12.01 | 14.19 | 7.27 | schematic | vco |
-| headroom below the preset, band nearest 600 MHz | ≥ 16 % (not met) | 13.27 | 15.71 | 10.32 | schematic | vco |
-| oscillator gain at the 600 MHz lock point, least | ≥ 215 MHz/V (not met) | 201.3 | 229.1 | 109.1 | schematic | vco |
-| oscillator gain at the 600 MHz lock point, greatest | ≤ 320 MHz/V (not met) | 358.7 | 420.4 | 295.1 | schematic | vco |
-| start-up from pd with no initial condition | ≤ 50 ns | 30.01 | 43.87 | 19.5 | schematic | vco |
+| lowest frequency, slowest band at 0.4 V | ≤ 400 MHz | 227.5 | 162.4 | 321.1 | schematic | vco |
+| highest frequency, fastest band at 1.3 V | ≥ 700 MHz | 980.7 | 831.5 | 1,143 | schematic | vco |
+| least overlap of adjacent bands | ≥ 15 % | 61.55 | 68.05 | 46.63 | schematic | vco |
+| band 0 at the 0.85 V preset | ≥ 735 MHz (not met) | 885.4 | 734.6 | 1,074 | schematic | vco |
+| band 15 at the 0.85 V preset | ≤ 380 MHz | 262.2 | 195.2 | 358.5 | schematic | vco |
+| largest step between bands at the preset | ≤ 6 % (not met) | 10.94 | 12.02 | 10.54 | schematic | vco |
+| least band span f(1.3 V)/f(0.4 V) − 1 | ≥ 48 % (not met) | 26.32 | 32.74 | 17.52 | schematic | vco |
+| headroom above the preset, band nearest 600 MHz | ≥ 16 % (not met) | 11.32 | 13.84 | 7.10 | schematic | vco |
+| headroom below the preset, band nearest 600 MHz | ≥ 16 % (not met) | 13.07 | 15.31 | 10.34 | schematic | vco |
+| oscillator gain at the 600 MHz lock point, least | ≥ 215 MHz/V (not met) | 191.2 | 238.6 | 114.2 | schematic | vco |
+| oscillator gain at the 600 MHz lock point, greatest | ≤ 320 MHz/V (not met) | 380.6 | 414.6 | 276.0 | schematic | vco |
+| start-up from pd with no initial condition | ≤ 50 ns | 30.01 | 43.86 | 19.5 | schematic | vco |
 | up/down current mismatch, 0.4 to 1.3 V, trim 0, 3, 7 | ≤ 3 % | 0.0901 | 0.168 | 0.157 | schematic | pump |
 | the same in 20 mismatch samples at tt (worst) | ≤ 3 % | 1.63 |  |  | schematic | pump |
 | charge per up against per down pulse | ≤ 3 % (not met) | 13.37 | 15.24 | 7.57 | schematic | pump |
@@ -93,8 +93,8 @@ Every figure below comes from the clean-clone CI run of commit 772acc7 on 2026-1
 | cycles with loss of lock in the 165 °C ramps | 0 cycles | 0 | 0 | 0 | model | model |
 | lowest vctrl in the ramps | ≥ 0.4 V | 0.732 | 0.665 | 0.683 | model | model |
 | highest vctrl in the ramps | ≤ 1.3 V | 1.03 | 1.16 | 1.09 | model | model |
-| lock error, last 10 cycles (settling run) | ≤ 200 ps | 13.19 | 108.4 | 9.28 | schematic | loop |
-| frequency error, last 10 cycles (settling run) | ≤ 500 ppm | 28.6 | 33.9 | 36 | schematic | loop |
+| lock error, last 10 cycles (settling run) | ≤ 200 ps | 14.92 | 108.4 | 9.28 | schematic | loop |
+| frequency error, last 10 cycles (settling run) | ≤ 500 ppm | 30.4 | 33.9 | 36 | schematic | loop |
 | model against transistors after the 5 ns step | ≤ 20 % | 6.74 | 5.97 | 5.61 | model and schematic | loop |
 | ten-cycle check: periods not holding 24 ring cycles | 0 | 0 | 0 | 0 | schematic | loop |
 | ten-cycle check: first vctrl step cancels the error | 1 | 1 | 1 | 1 | schematic | loop |
@@ -129,13 +129,13 @@ The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/p
 
 ## CI time
 
-In the CI run of commit 772acc7 on this 8-core machine the sign-off took 1,671 s of wall time and 8,264 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 2,343, oscillator 1,554, model 1,019 and its fault 897, output buffer 824, spur 543, pump 478 with its 20 samples, divider 212, pump fault 143, PFD 106, bias 87, controller 18 and its fault 20. The longest single run is the loop bench at ff (863 CPU-seconds). On a 2-core machine the same run needs at least 4,150 s, under the 7,200 s that CI allows.
+In the CI run of commit 43bbfaa on this 8-core machine (2026-12-22) the sign-off took 3,606 s of wall time and 17,882 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 4,672, oscillator 3,271, model 2,853 and its fault 1,784, spur 1,573, output buffer 1,155, pump 1,075 with its 20 samples, divider 568, pump fault 295, PFD 279, bias 223, controller 44 and its fault 44. The longest single run is the loop bench at ff (1,732 CPU-seconds). The machine was replaced after the run of commit 772acc7 (8,264 CPU-seconds), and its cores take two to three times the CPU for the same decks. The benches were made cheaper where every figure could be kept, and `doc/notes/cpu-budget-attempts.md` records the three attempts and why the budget is out of reach on this machine. On a 2-core machine the run would need about 8,900 s, over the 7,200 s that CI allows, so CI on such a machine would stop before the end.
 
 ## Status
 
 Every block is on transistors, the controller and the loop model are built, and the loop locks on transistors at every corner. What is still open is in `signoff/pending`, which `.ci/run` prints. The misses that matter most for the design are these.
 
-- The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, where the ring supply runs out of headroom. So its gain at the lock point runs from 109 to 420 MHz/V over corners and temperatures (budget 215 to 320), and span and headroom miss at 125 °C. The band step is 10 to 12% against 6%, because one band moves 1.56 to 1.86 times between ss and ff and 6% needs 1.18; three attempts are recorded in `doc/notes/vco-step-attempts.md`.
+- The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, where the ring supply runs out of headroom. So its gain at the lock point runs from 114 to 415 MHz/V over corners and temperatures (budget 215 to 320), and span and headroom miss at 125 °C. The band step is 10.5 to 12% against 6%, because one band moves 1.56 to 1.86 times between ss and ff and 6% needs 1.18; three attempts are recorded in `doc/notes/vco-step-attempts.md`. Band 0 at the preset misses 735 MHz at ss and 125 °C by 0.4 MHz.
 - With that gain spread one trim per band can't hold the loop gain near nominal. The trim table is therefore chosen for the largest least phase margin over every corner (52.6 to 53.3° in the model), which leaves the loop gain at tt and N = 24 at about 0.87 times nominal.
 - Single up and down pulses of the pump differ by 2.9 to 15.2% in charge. The in-phase pair nets within 1.8 fC, so lock (108 ps at ss) and the spur hold, but the single-pulse row misses.
 - At the crossings of the specification's ranges (`doc/notes/crossings.md`), vref is 0.8185 V at ff devices with high R and C, the oscillator's gain is 122 MHz/V at ss devices with low R and C, and the oscillator bench stops at the two fast crossings because its run length scales with process alone.

@@ -25,14 +25,14 @@ All runs are schematic, through `signoff sim signoff/osscpclk.toml BENCH --corne
 | bench | change | CPU before → after | figures |
 |---|---|---|---|
 | output buffer | switching edges packed by whole 40 ns periods (each keeps its phase to both clocks), `minbreak` of 70 ps, steady run 160 ns, power-down runs shorter at a 60 ps step | tt 577 → 424, ff 823 → 401 (time points −37%) | unchanged at tt, ff and ss |
-| oscillator | OSCILLATOR_CHANGE | OSCILLATOR_CPU | OSCILLATOR_FIGURES |
+| oscillator | curves in six processes, one for each vctrl and group of eight bands, the band code changed by `alter` and each band held until four settled edges are counted, start-up runs stopped after the edges they read | tt −40 °C 703 → 522, ff −40 °C 776 → 630 | moved by 0.2 to 2.9%, because the old points were read before the ring supply had settled (see the note on the bench's settling) |
 | loop | the curve points of one band, and the two close points, each share one process | about 24 s a corner | lock error 13.2 → 14.9 ps and frequency error 28.6 → 30.4 ppm at tt, from a 0.6 ppm change in one ring point |
 | model | named save lists, `alter` in place of `alterparam` and `reset` in the pump and window runs, 1 ns steps allowed in the pherr ladder | tt 768 → 737, ff 1,010 → 977 | unchanged at tt and ff |
 | spur | none kept | | |
 
 In the spur bench a 400 ps step in the lock runs, a charge tolerance of 0.3 fC and a coarser warm start took ff from 654 to 479 CPU-s, but moved the static phase at ff by 1.9 ps, three times the spread that step and tolerance gave at tt, so we kept the bench as it was. A 2 ns step in the warm start alone saved nothing.
 
-Coarser steps were tried and dropped in the three big benches. In the loop's settling run a 200 ps step moved the lock error from 13 to 48 ps, in the output buffer a 60 to 100 ps step moved output edges by 40 to 120 ps, and in the oscillator a step of 1/20 of a period reads 0.5% low. Device bypass moved a ring point by 5%.
+Coarser steps were tried and dropped. In the loop's settling run a 200 ps step moved the lock error from 13 to 48 ps, and in the output buffer a 60 to 100 ps step moved output edges by 40 to 120 ps. Device bypass moved a ring point in the loop bench by 5%.
 
 ### 2. The pump's DC sweeps
 
@@ -44,4 +44,4 @@ The sign-off runs a bench on every core. One copy of a 27 s divider deck took 26
 
 ## Analysis
 
-The decks spend their time in transient steps of the kit's BSIM4 devices, about 12 ms a step for the ring with its bias, divider and buffer loads and about 40 ms for the whole loop. The step counts follow from rules that stand: 50 steps a cycle of the oscillator, ten reference cycles on transistors, a 3 µs settle, the oscillator at both temperature ends of every corner, 20 pump samples, and a model bench that its fault reruns at every corner. The cuts above save CUTS_TOTAL CPU-seconds over every corner. The clean-clone CI run of RUN_COMMIT used RUN_TOTAL CPU-seconds, so the budget stays open in `signoff/pending` as `cpu-budget`. On a 2-core machine that run would need about RUN_HALF s, which is over the 7,200 s that CI allows there. Meeting the budget on this machine needs decks about twice as cheap, for example a ring model fitted once a corner for the runs that only need the ring's frequency.
+The decks spend their time in transient steps of the kit's BSIM4 devices, about 12 ms a step for the ring with its bias, divider and buffer loads and about 40 ms for the whole loop. The step counts follow from rules that stand: 50 steps a cycle of the oscillator, ten reference cycles on transistors, a 3 µs settle, the oscillator at both temperature ends of every corner, 20 pump samples, and a model bench that its fault reruns at every corner. From the single-corner runs above, the cuts save roughly 1,900 CPU-seconds over every corner, an estimate, since the runs were made under different loads. The clean-clone CI run of commit 43bbfaa (2026-12-22, `bash .ci/run` with an empty HOME) used 17,882 CPU-seconds and 3,606 s of wall time on 8 cores: loop 4,672, oscillator 3,271, model 2,853 and its fault 1,784, spur 1,573, output buffer 1,155, pump 1,075 with its 20 samples, divider 568, pump fault 295, PFD 279, bias 223, controller 44 and its fault 44. So the budget stays open in `signoff/pending` as `cpu-budget`. On a 2-core machine that run would need about 8,900 s, which is over the 7,200 s that CI allows there. Meeting the budget on this machine needs decks about twice as cheap, or a machine about twice as fast.
