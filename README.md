@@ -129,7 +129,7 @@ The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/p
 
 ## CI time
 
-In the CI run of commit 43bbfaa on this 8-core machine (2026-12-22) the sign-off took 3,606 s of wall time and 17,882 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 4,672, oscillator 3,271, model 2,853 and its fault 1,784, spur 1,573, output buffer 1,155, pump 1,075 with its 20 samples, divider 568, pump fault 295, PFD 279, bias 223, controller 44 and its fault 44. The longest single run is the loop bench at ff (1,732 CPU-seconds). The machine was replaced after the run of commit 772acc7 (8,264 CPU-seconds), and its cores take two to three times the CPU for the same decks. The benches were made cheaper where every figure could be kept, and `doc/notes/cpu-budget-attempts.md` records the three attempts and why the budget is out of reach on this machine. On a 2-core machine the run would need about 8,900 s, over the 7,200 s that CI allows, so CI on such a machine would stop before the end.
+In the CI run of commit 43bbfaa on this 8-core machine (2026-12-22) the sign-off took 3,606 s of wall time and 17,882 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 4,672, oscillator 3,271, model 2,853 and its fault 1,784, spur 1,573, output buffer 1,155, pump 1,075 with its 20 samples, divider 568, pump fault 295, PFD 279, bias 223, controller 44 and its fault 44. The longest single run is the loop bench at ff (1,732 CPU-seconds). The machine was replaced after the run of commit 772acc7 (8,264 CPU-seconds), and its cores take two to three times the CPU for the same decks. The benches were made cheaper where every figure could be kept, and `doc/notes/cpu-budget-attempts.md` records the three attempts and why the budget is out of reach on this machine. On a 2-core machine the run would need about 8,900 s, over the 7,200 s that CI allows, so CI on such a machine would stop before the end. The next clean-clone CI run, of commit ea5d359 (which changed only the pending list, this README and the plots), ended SIGNOFF OPEN with 16,960 CPU-seconds and 3,500 s of wall time.
 
 ## Status
 
