@@ -36,11 +36,11 @@ Coarser steps were tried and dropped. In the loop's settling run a 200 ps step m
 
 ### 2. The pump's DC sweeps
 
-`pump_dc` runs six sweeps and nine operating points with a reset before each, and took 41 s at tt and −40 °C. We tried setting the sides and trims by `alter` on the sources' DC values instead of resetting. A DC sweep reads a PWL source at its value at t = 0, so the altered levels never reached the pump and its currents came out with the wrong sign. We reverted it. The sweep's real cost is elsewhere: in HSPICE compatibility mode, which the kit needs and the sign-off's start-up file sets, ngspice runs the whole operating-point ladder at every point of a `.dc` sweep. One run did 147 gmin steppings, against 27 without the mode. A larger `itl2` only made each point slower.
+`pump_dc` runs six sweeps and nine operating points with a reset before each, and took 41 s at tt and −40 °C (a hand run of the bench's own deck with the sign-off's start-up settings, schematic, 2026-12-22). We tried setting the sides and trims by `alter` on the sources' DC values instead of resetting. A DC sweep reads a PWL source at its value at t = 0, so the altered levels never reached the pump and its currents came out with the wrong sign. We reverted it. The sweep's real cost is elsewhere: in HSPICE compatibility mode, which the kit needs and the sign-off's start-up file sets, ngspice runs the whole operating-point ladder at every point of a `.dc` sweep. One run did 147 gmin steppings, against 27 without the mode. A larger `itl2` only made each point slower.
 
 ### 3. Fewer runs at once
 
-The sign-off runs a bench on every core. One copy of a 27 s divider deck took 26.8 CPU-s, and four copies at once took 29.5 CPU-s each, with three other runs on the machine. Running fewer benches at once would save about 10% of the CPU and cost more wall time, so CI keeps one run a core.
+The sign-off runs a bench on every core. One copy of a 27 s divider deck (a hand run of the first ratio of the bench's deck at tt, schematic, 2026-12-22) took 26.8 CPU-s, and four copies at once took 29.5 CPU-s each, with three other runs on the machine. Running fewer benches at once would save about 10% of the CPU and cost more wall time, so CI keeps one run a core.
 
 ## Analysis
 
