@@ -5,9 +5,31 @@ CORNER ?= tt
 RUN ?= build/signoff/osscpclk
 LABEL ?= local run
 
-.PHONY: all setup loop loop-whole vco pump bias pfd divider outbuf spur model logic crossings test signoff lock plots clean
+.PHONY: all setup layout gds layout-png loop loop-whole vco pump bias pfd divider outbuf spur model logic crossings test signoff lock plots clean
 
-all: setup loop
+all: setup layout loop
+
+# the drawn charge pump, from its Magic script; the GDS is a build output
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/chargepump.gds build/layout/chargepump.spice
+
+gds: build/layout/chargepump.gds
+
+build/layout/chargepump.gds: layout/chargepump.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/chargepump.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	test -s $@
+
+# signoff's extraction, named as the schematic, with each transistor's fingers joined
+build/layout/chargepump.spice: build/layout/chargepump.gds scripts/merge_fingers.py
+	signoff extract -D pex= signoff/chargepump.toml chargepump
+	$(PYTHON) scripts/merge_fingers.py build/extracted/chargepump.spice $@
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/chargepump.gds doc/plots/chargepump_layout.png
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt

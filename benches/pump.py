@@ -46,6 +46,10 @@ def deck_text(name, header, netlist, sample=False):
         body, count = re.subn(r"(?m)^\.param sample=0$", ".param sample=1", body)
         if count != 1:
             raise spice.SimulationError(f"{name} has no sample parameter")
+    # An extracted pump is flat, and its inner nets carry the path joined by underscores (xcore/gp is xcore_gp).
+    pump = spice.subcircuits(Path(netlist).read_text()).get("chargepump", "")
+    if not re.search(r"(?im)^x\S*\s.*\bcp_core\s*$", pump):
+        body = re.sub(r"\bxpump\.(x\w+)\.(\w+)", r"xpump.\1_\2", body)
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
 
 
@@ -245,7 +249,7 @@ def pulse_figures(folder, off, vdd):
 
 def powerup_figures(folder, icp):
     data = spice.table(Path(folder) / "powerup.txt", ["iout", "ctl"])
-    time, balance = data["time"], data["iout"]
+    time, balance = measure.period_mean(data["time"], data["iout"], PERIOD)
     if time[-1] < CAL_FALL + 2e-6:
         raise measure.MeasureError("the power-up run stops too early")
     before = float(np.interp(CAL_FALL - 10e-9, time, balance))

@@ -167,6 +167,10 @@ def open_pump(netlist):
         raise spice.SimulationError(f"{netlist} holds no chargepump")
     lines = re.sub(r"\n\+", " ", cells["chargepump"]).splitlines()
 
+    header = lines[0].split()
+    if not any(line.split()[-1].lower().startswith("cp_opamp") for line in lines[1:-1] if line.split()):
+        return open_flat_pump(lines, header)
+
     def instance(kind):
         found = []
         for number, line in enumerate(lines):
@@ -187,7 +191,23 @@ def open_pump(netlist):
         raise spice.SimulationError(f"the op-amp output {output} does not reach the V_BiasP generator")
     lines[number] = " ".join(HOLD_PORT if field == output else field for field in lines[number].split())
 
-    header = lines[0].split()
+    lines[0] = " ".join([header[0], "chargepump_open"] + header[2:] + [HOLD_PORT])
+    lines[-1] = ".ends chargepump_open"
+    return "\n".join(lines) + "\n", output
+
+
+def open_flat_pump(lines, header):
+    """open_pump for an extracted pump, which is flat: the gates on the op-amp's output net ctl move to the port."""
+    output = "ctl"
+    cut = 0
+    for number, line in enumerate(lines[1:-1], start=1):
+        names = [field for field in line.split() if "=" not in field]
+        if len(names) == 6 and names[0].lower().startswith("x") and "fet" in names[-1].lower() and names[2] == output:
+            names[2] = HOLD_PORT
+            lines[number] = " ".join(names + [field for field in line.split() if "=" in field])
+            cut += 1
+    if cut == 0:
+        raise spice.SimulationError(f"no gate of the extracted pump is on the op-amp output {output}")
     lines[0] = " ".join([header[0], "chargepump_open"] + header[2:] + [HOLD_PORT])
     lines[-1] = ".ends chargepump_open"
     return "\n".join(lines) + "\n", output

@@ -71,23 +71,6 @@ xmn0 out gn0 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=6.5 ad=0.638 as=0.638 pd=4.
 xmn1 out gn1 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=6.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xmn2 out gn2 vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=6.5 ad=2.552 as=2.552 pd=18.18 ps=18.18
 
-* wire loads
-cw_upm upm vss 2f
-cw_upbm upbm vss 2f
-cw_dnm dnm vss 2f
-cw_dnbm dnbm vss 2f
-cw_upi upi vss 3f
-cw_upbi upbi vss 3f
-cw_dni dni vss 3f
-cw_dnbi dnbi vss 3f
-cw_gp gp vss 5f
-cw_gn gn vss 5f
-cw_gp0 gp0 vss 2f
-cw_gp1 gp1 vss 2f
-cw_gp2 gp2 vss 3f
-cw_gn0 gn0 vss 2f
-cw_gn1 gn1 vss 2f
-cw_gn2 gn2 vss 3f
 .ends cp_core
 
 * replica at twice the core's size, always on
@@ -133,13 +116,6 @@ xmn2b fb gn2 vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=6.5 ad=2.552 as=2.552 pd=18
 
 * dominant node of the replica loop
 xcfb fb vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-cw_fb fb vss 5f
-cw_gp0 gp0 vss 2f
-cw_gp1 gp1 vss 2f
-cw_gp2 gp2 vss 3f
-cw_gn0 gn0 vss 2f
-cw_gn1 gn1 vss 2f
-cw_gn2 gn2 vss 3f
 .ends cp_replica
 
 * slow rail-to-rail transconductor, output current rises when inp is above inm
@@ -193,19 +169,6 @@ xmicn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmspre zc cal pre vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsprep zc calb pre vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-cw_tailn tailn vss 2f
-cw_tailp tailp vss 2f
-cw_d1 d1 vss 2f
-cw_d2 d2 vss 2f
-cw_d3 d3 vss 2f
-cw_d4 d4 vss 2f
-cw_x5 x5 vss 2f
-cw_x6 x6 vss 2f
-cw_nbias nbias vss 2f
-cw_zc zc vss 2f
-cw_pre pre vss 2f
-cw_calb calb vss 1f
-cw_spre spre vss 1f
 .ends cp_opamp
 
 * V_BiasP generator, about 0.1 mA through the diode
@@ -238,9 +201,6 @@ xrdeg sdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5
 xmpo vpoff vbp vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=3.8 ad=22.04 as=22.04 pd=152.58 ps=152.58
 xmpf vss vbp vpoff vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-cw_vbp vbp vss 10f
-cw_ctl ctl vss 3f
-cw_sdeg sdeg vss 2f
 .ends cp_vbiasp
 
 * VBN generator and off-level clamps
@@ -288,11 +248,6 @@ xcpoff vpoff vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcmosp1 vss vpoff vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
 xcmosp2 vss vpoff vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
 
-cw_ibn ibn vss 10f
-cw_pm pm vss 3f
-cw_vbn vbn vss 10f
-cw_vnoff vnoff vss 5f
-cw_vpoff vpoff vss 5f
 .ends cp_vbn
 
 .subckt chargepump up upb dn dnb trim2 trim1 trim0 ibn ibp cal out vdd vss
@@ -311,13 +266,4 @@ xopamp out fb ctl ibp cal vdd vss cp_opamp
 xvbiasp ctl ibn vbp vpoff vdd vss cp_vbiasp
 xvbn ibn vbn vpoff vnoff vdd vss cp_vbn
 
-cw_out out vss 20f
-cw_up up vss 10f
-cw_upb upb vss 10f
-cw_dn dn vss 10f
-cw_dnb dnb vss 10f
-cw_ibp ibp vss 10f
-cw_trim0b trim0b vss 2f
-cw_trim1b trim1b vss 2f
-cw_trim2b trim2b vss 2f
 .ends chargepump

@@ -375,8 +375,9 @@ def power_up(corner, currents, vref):
             bias = max(bias, float(t[min(outside[-1] + 1, t.size - 1)]))
 
     up = float(np.interp(0.85, currents["pump_vctrl_v"], currents["up_current_a"][currents["trims"].index(3)]))
-    final = float(np.mean(data["net"][tail]))
-    deviation = (data["net"] - final) / up
+    t, net = measure.period_mean(data["time"], data["net"], PERIOD)
+    final = float(np.mean(net[t >= t[-1] - 1e-6]))
+    deviation = (net - final) / up
     outside = np.nonzero(np.abs(deviation) > REPLICA_TOLERANCE)[0]
     replica = float(t[min(outside[-1] + 1, t.size - 1)]) if outside.size else 0.0
     settled = replica < t[-1] - 1e-6

@@ -168,3 +168,20 @@ def fm_sideband_dbc(gain_hz_per_v, amplitude_v, modulation_hz):
     if index > 0.5:
         raise MeasureError(f"modulation index {index:.2f} is too large for the narrow-band figure")
     return float(20 * np.log10(index / 2))
+
+
+def period_mean(time, current, period, step=1e-9):
+    """The current averaged over one period up to each point of a uniform grid, as a loop sampling it sees it.
+
+    A pump's balance is its charge per reference period. A capacitive spike of a fraction of a femtocoulomb,
+    which an extracted layout couples into its output from the cal edge, reads as microamps in the
+    instantaneous current and would pass for a loop that had not settled.
+    """
+    time, current = _waveform(time, current)
+    steps = int(round(period / step))
+    if steps < 1 or time[-1] - time[0] <= period:
+        raise MeasureError("the waveform is shorter than one period")
+    grid = np.arange(time[0], time[-1], step)
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    charge = np.interp(grid, time, charge)
+    return grid[steps:], (charge[steps:] - charge[:-steps]) / period

@@ -150,3 +150,22 @@ def test_slope_of_a_line_and_outside_range():
     assert measure.slope_at(x, y, 0.6) == pytest.approx(120 / 0.45)
     with pytest.raises(measure.MeasureError):
         measure.slope_at(x, y, 1.5)
+
+
+def test_period_mean_of_a_steady_current():
+    time = np.linspace(0, 400e-9, 401)
+    grid, mean = measure.period_mean(time, np.full(time.size, 2e-6), 40e-9)
+    assert grid[0] == pytest.approx(40e-9) and np.allclose(mean, 2e-6)
+
+
+def test_period_mean_spreads_a_spike_over_one_period():
+    # a 0.4 fC spike in 0.2 ns is 2 uA at its peak and 10 nA over a 40 ns period
+    time = np.array([0, 100e-9, 100.1e-9, 100.2e-9, 100.3e-9, 400e-9])
+    current = np.array([0, 0, 0, 4e-6, 0, 0])
+    grid, mean = measure.period_mean(time, current, 40e-9)
+    assert np.max(np.abs(mean)) == pytest.approx(0.4e-15 / 40e-9, rel=0.01)
+
+
+def test_period_mean_needs_more_than_one_period():
+    with pytest.raises(measure.MeasureError):
+        measure.period_mean(np.array([0, 30e-9]), np.array([1.0, 1.0]), 40e-9)

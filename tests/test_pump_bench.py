@@ -115,8 +115,24 @@ def test_settle_time_refuses_a_zero_reference():
 
 # decks and logs
 
+HIERARCHICAL = """.subckt chargepump up upb dn dnb trim2 trim1 trim0 ibn ibp cal out vdd vss
+xcore up upb dn dnb trim2 trim1 trim0 trim2b trim1b trim0b vbp vbn vpoff vnoff out vdd vss cp_core
+.ends chargepump
+"""
+FLAT = """.subckt chargepump up upb dn dnb trim2 trim1 trim0 ibn ibp cal out vdd vss
+X0 out xcore_gp vdd vdd sky130_fd_pr__pfet_01v8 w=4.75 l=3.8
+.ends chargepump
+"""
+
+
+def cells(tmp_path, text=HIERARCHICAL):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
 def test_deck_takes_the_corner_after_its_title(tmp_path):
-    text = pump.deck_text("pump_dc.sp", tmp_path / "header.spice", tmp_path / "cells.spice")
+    text = pump.deck_text("pump_dc.sp", tmp_path / "header.spice", cells(tmp_path))
     lines = text.splitlines()
     assert lines[0].startswith("*")
     assert lines[1] == f'.include "{tmp_path / "header.spice"}"'
@@ -126,8 +142,19 @@ def test_deck_takes_the_corner_after_its_title(tmp_path):
 
 
 def test_sample_deck_sets_its_parameter(tmp_path):
-    text = pump.deck_text("pump_dc.sp", tmp_path / "h", tmp_path / "c", sample=True)
+    text = pump.deck_text("pump_dc.sp", tmp_path / "h", cells(tmp_path), sample=True)
     assert ".param sample=1" in text and ".param sample=0" not in text
+
+
+def test_inner_probes_follow_the_schematic_hierarchy(tmp_path):
+    text = pump.deck_text("pump_tran.sp", tmp_path / "h", cells(tmp_path))
+    assert "v(xpump.xcore.gp)" in text and "xcore_gp" not in text
+
+
+def test_inner_probes_of_a_flat_extraction_join_the_path(tmp_path):
+    text = pump.deck_text("pump_tran.sp", tmp_path / "h", cells(tmp_path, FLAT))
+    assert "v(xpump.xcore_gp)" in text and "xpump.xcore.gp" not in text
+    assert "v(xpump.vbp)" in text
 
 
 def test_sample_deck_without_the_parameter_fails(tmp_path):

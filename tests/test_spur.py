@@ -148,6 +148,33 @@ def test_opened_pump_cuts_only_the_generator_gate(tmp_path):
     assert lines[-1] == ".ends chargepump_open"
 
 
+FLAT_PUMP = """* pump, extracted
+.subckt chargepump up upb dn dnb trim2 trim1 trim0 ibn ibp cal out vdd vss
+X0 ctl xopamp_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2
+X1 vbp ctl xvbiasp_sdeg vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
+Cw0 ctl vss 1e-15
+.ends chargepump
+"""
+
+
+def test_opened_flat_pump_cuts_the_gates_on_the_opamp_output(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT_PUMP)
+    text, output = bench().open_pump(netlist)
+    assert output == "ctl"
+    lines = text.splitlines()
+    assert lines[0].split()[-1] == "ctl_hold"
+    assert lines[2].startswith("X1 vbp ctl_hold xvbiasp_sdeg vss")
+    assert lines[1].startswith("X0 ctl xopamp_d1") and lines[3].startswith("Cw0 ctl vss")
+
+
+def test_opened_flat_pump_needs_a_gate_on_ctl(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT_PUMP.replace("X1 vbp ctl ", "X1 vbp other "))
+    with pytest.raises(RuntimeError):
+        bench().open_pump(netlist)
+
+
 @pytest.mark.parametrize("change", [
     ("xvbiasp ctl ibn", "xvbiasp other ibn"),
     ("xopamp out fb ctl ibp cal vdd vss cp_opamp\n", ""),
