@@ -61,6 +61,10 @@ xdiv_load div pherr vbench 0 0 vbench vbench div_q sky130_fd_sc_hd__dfrtp_1
 xlo_load ref vlo vbench 0 0 vbench vbench lo_q sky130_fd_sc_hd__dfrtp_1
 xhi_load ref vhi vbench 0 0 vbench vbench hi_q sky130_fd_sc_hd__dfrtp_1
 
+* The whole loop's operating point failed at tt once the pump was extracted (gmin and source stepping both gave
+* up), so the pump's bias levels get starting values near where they settle (pump bench, tt).
+.nodeset v(xdut.xpump.vbp)={vdd-1.14} v(xdut.xpump.vbn)=0.78 v(xdut.xpump.vpoff)={vdd-0.53}
++ v(xdut.xpump.vnoff)=0.23 v(xdut.xpump.fb)={vstart} v(xdut.xpump.ctl)=0.67
 .ic v(xdut.vctrl)={vstart} v(xdut.xfilter.nc1)={vstart} v(xdut.xvco.ring1)=0 v(xdut.xvco.ring1b)={vdd}
 * A 1 Tohm shunt on every node lets the operating point converge with the ring split at ff and 0.4 V.
 .options method=trap klu rshunt=1e12
