@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run's bench folders (schematic figures).
+"""Datasheet plots from a sign-off run's bench folders (schematic figures, with the pump extracted).
 
 Usage: python3 scripts/plots.py [RUN_FOLDER [LABEL]]   (default build/signoff/osscpclk; LABEL names the run in the titles)
 Writes doc/plots/tuning_curves.png and doc/plots/lock_transient.png; each names its run in the title.
@@ -74,7 +74,7 @@ def lock_transient(run, label):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after PFD enable (µs)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Settling from a 5 ns phase error, N = 24, tt, schematic and model\n{label}", fontsize=10)
+    figure.suptitle(f"Settling from a 5 ns phase error, N = 24, tt, schematic with the extracted pump, and model\n{label}", fontsize=10)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/plots/lock_transient.png", dpi=90)
 

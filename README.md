@@ -62,9 +62,26 @@ During a ramp the oscillator's table moves with temperature, while the pump, PFD
 
 The spur bench holds the bias generator, PFD, pump, filter and window as transistors, with the oscillator's input as a MIM of its measured input capacitance. It finds the offset between `ref` and `div` at which the pump delivers no net charge per cycle at the 600 MHz lock point, lets the filter run free there, and takes the 25 MHz component A of vctrl. With the oscillator's gain Kvco, measured by the same bench on the chosen band, the spur is 20·log10(Kvco·A / (2 × 25 MHz)) dBc. The offset itself is the static phase error. The same figures with the op-amp's output cut and the V_BiasP generator's gate held at the level the closed loop gives at the 0.85 V preset show what the replica loop buys.
 
+## Charge pump layout
+
+The pump is the one drawn block. `layout/chargepump.tcl`, a Magic script for this cell alone, places the kit's own device generators and draws every wire, and `make layout` runs it into `build/layout/chargepump.gds`. The cell is six regions in two columns with a spine of metal3 tracks between them: the switch drivers, the trim gates, the matched source and sink arrays and the bias generators on the right, and the op-amp and the bias reservoirs (MIMs over MOS capacitors) on the left, away from the drivers. The up sources of the core and the replica share one common-centroid array of 33 pfet 4.75/3.8 units, and the down sinks another of 33 nfet 2.2/6.5 units, each with dummies at its row ends. Every port is labelled on metal3 at the cell's bottom or top edge. `doc/notes/chargepump-layout.md` describes the floorplan and the order of the spine's tracks.
+
+| figure | value | from |
+|---|---|---|
+| cell area (bounding box) | 117,802 µm² (351 × 336 µm) | layout |
+| wiring capacitance, all nets | 9,933 fF | extracted layout |
+| Magic and KLayout DRC | no violation | layout |
+| netgen LVS | match | layout |
+
+These come from the CI run named under Results (`signoff run signoff/chargepump.toml`). Most of the wiring capacitance lies between the bias reservoirs and their supplies. The switched gate lines carry 147 and 167 fF and the output 151 fF, against the schematic's estimates of 5 fF on each gate line and 20 fF on the output. The extraction is C only. `make layout` joins the fingers of each short-channel transistor in signoff's extraction (`scripts/merge_fingers.py`), because 1,078 separate fingers made the pump's benches five to eight times slower, and keeps the long-channel units apart, because their model bins set the replica's match. Every bench that holds the pump simulates this netlist, which signoff checks against the schematic.
+
+![Charge pump layout](doc/plots/chargepump_layout.png)
+
+The plot is drawn from the GDS by `scripts/layout_png.py` (`make layout-png`).
+
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 43bbfaa on 2026-12-22 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml`, whose tables are `build/signoff/osscpclk/spec/table.md` and `values.csv`). No block is drawn yet, so none is extracted: figures marked schematic are transistor simulations of the SPICE netlists with estimated wire loads, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two. That run ended SIGNOFF FAIL on one row that was not on the pending list: band 0 at the preset read 734.6 MHz at ss and 125 °C against 735. The oscillator bench now counts each point once the ring supply has settled, where it read the points 0.2 to 2.9% high before, so every oscillator figure moved in that run. The row is now listed as pending. All three faults were caught.
+Every figure below comes from the clean-clone CI run of commit 8fa0b6d on 2026-12-23 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml` and `signoff run signoff/chargepump.toml`, whose tables are `build/signoff/*/spec/table.md` and `values.csv`). The charge pump is drawn, and every bench that holds it simulates its extracted layout (C only): figures marked extracted are the pump alone, and figures marked schematic and extracted pump are benches where the other blocks are the SPICE netlists. Figures marked schematic are transistor simulations of the SPICE netlists, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two.
 
 | figure | limit | tt | ss | ff | from | bench |
 |---|---|---|---|---|---|---|
@@ -80,25 +97,26 @@ Every figure below comes from the clean-clone CI run of commit 43bbfaa on 2026-1
 | oscillator gain at the 600 MHz lock point, least | ≥ 215 MHz/V (not met) | 191.2 | 238.6 | 114.2 | schematic | vco |
 | oscillator gain at the 600 MHz lock point, greatest | ≤ 320 MHz/V (not met) | 380.6 | 414.6 | 276.0 | schematic | vco |
 | start-up from pd with no initial condition | ≤ 50 ns | 30.01 | 43.86 | 19.5 | schematic | vco |
-| up/down current mismatch, 0.4 to 1.3 V, trim 0, 3, 7 | ≤ 3 % | 0.0901 | 0.168 | 0.157 | schematic | pump |
-| the same in 20 mismatch samples at tt (worst) | ≤ 3 % | 1.63 |  |  | schematic | pump |
-| charge per up against per down pulse | ≤ 3 % (not met) | 13.37 | 15.24 | 7.57 | schematic | pump |
-| 25 MHz ripple of the in-phase pulse pair, nominal filter | ≤ 1.5 mV | 0.966 | 0.772 | 1.29 | schematic | pump |
-| off level beyond threshold | ≥ 170 mV | 210.6 | 234 | 187.2 | schematic | pump |
-| replica loop settling from power-up | ≤ 5 µs | 3.05 | 3.87 | 2.37 | schematic | pump |
-| reference spur (stretch −35 dBc) | ≤ −32 dBc | −54.3 | −60.1 | −49.3 | schematic | spur |
-| static phase error at zero net charge (stretch) | ≤ 50 ps | 46.5 | 27.5 | 33.8 | schematic | spur |
-| least phase margin over bands, ratios and temperatures | ≥ 50° | 53.13 | 53.33 | 52.58 | model | model |
-| reset to lock flag, longest over N = 16 to 28 | ≤ 40 µs | 24.28 | 25.32 | 23.8 | model | model |
+| up/down current mismatch, 0.4 to 1.3 V, trim 0, 3, 7 | ≤ 3 % | 0.222 | 0.257 | 0.213 | extracted | pump |
+| the same in 20 mismatch samples at tt (worst) | ≤ 3 % | 1.52 |  |  | extracted | pump |
+| the same in the drawn pump's own configuration | ≤ 3 % | 0.222 | 0.257 | 0.213 | extracted | pump (chargepump) |
+| charge per up against per down pulse | ≤ 3 % (not met) | 13.49 | 15.74 | 9.37 | extracted | pump |
+| 25 MHz ripple of the in-phase pulse pair, nominal filter | ≤ 1.5 mV | 0.969 | 1.03 | 1.29 | extracted | pump |
+| off level beyond threshold | ≥ 170 mV | 202.7 | 223.3 | 182.0 | extracted | pump |
+| replica loop settling from power-up, balance per reference period | ≤ 5 µs | 3.33 | 4.29 | 2.82 | extracted | pump |
+| reference spur (stretch −35 dBc) | ≤ −32 dBc | −56.3 | −58.6 | −51.6 | schematic and extracted pump | spur |
+| static phase error at zero net charge (stretch) | ≤ 50 ps | 31.9 | 0.3 | 24.7 | schematic and extracted pump | spur |
+| least phase margin over bands, ratios and temperatures | ≥ 50° | 52.43 | 52.33 | 52.92 | model | model |
+| reset to lock flag, longest over N = 16 to 28 | ≤ 40 µs | 24.32 | 25.32 | 23.72 | model | model |
 | cycles with loss of lock in the 165 °C ramps | 0 cycles | 0 | 0 | 0 | model | model |
-| lowest vctrl in the ramps | ≥ 0.4 V | 0.732 | 0.665 | 0.683 | model | model |
-| highest vctrl in the ramps | ≤ 1.3 V | 1.03 | 1.16 | 1.09 | model | model |
-| lock error, last 10 cycles (settling run) | ≤ 200 ps | 14.92 | 108.4 | 9.28 | schematic | loop |
-| frequency error, last 10 cycles (settling run) | ≤ 500 ppm | 30.4 | 33.9 | 36 | schematic | loop |
-| model against transistors after the 5 ns step | ≤ 20 % | 6.74 | 5.97 | 5.61 | model and schematic | loop |
-| ten-cycle check: periods not holding 24 ring cycles | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle check: first vctrl step cancels the error | 1 | 1 | 1 | 1 | schematic | loop |
-| supply power of the locked loop with the 500 fF load | ≤ 30 mW | 4.1 |  |  | schematic | loop |
+| lowest vctrl in the ramps | ≥ 0.4 V | 0.732 | 0.665 | 0.644 | model | model |
+| highest vctrl in the ramps | ≤ 1.3 V | 1.03 | 1.01 | 1.09 | model | model |
+| lock error, last 10 cycles (settling run) | ≤ 200 ps | 23.84 | 123.5 | 4.10 | schematic and extracted pump | loop |
+| frequency error, last 10 cycles (settling run) | ≤ 500 ppm | 11.0 | 98.9 | 3.4 | schematic and extracted pump | loop |
+| model against transistors after the 5 ns step | ≤ 20 % | 8.38 | 8.01 | 7.70 | model, schematic and extracted pump | loop |
+| ten-cycle check: periods not holding 24 ring cycles | 0 | 0 | 0 | 0 | schematic and extracted pump | loop |
+| ten-cycle check: first vctrl step cancels the error | 1 | 1 | 1 | 1 | schematic and extracted pump | loop |
+| supply power of the locked loop with the 500 fF load | ≤ 30 mW | 4.12 |  |  | schematic and extracted pump | loop |
 | vref | 0.82 to 0.88 V | 0.845 to 0.846 | 0.832 to 0.840 | 0.853 to 0.869 | schematic | bias |
 | Icp reference times filter R | 0.28 to 0.38 V | 0.329 to 0.332 | 0.326 | 0.332 to 0.342 | schematic | bias |
 | in-phase PFD reset pulse | 2 to 3 ns | 2.86 | 2.65 | 2.08 | schematic | pfd |
@@ -111,17 +129,26 @@ Every figure below comes from the clean-clone CI run of commit 43bbfaa on 2026-1
 
 The in-phase reset pulse is 2.08 ns at ff and 2.86 ns at tt, and the duty cycle 51.2 to 51.5%. The power row is the whole transistor loop of the ten-cycle check, with the 500 fF output load, at tt.
 
-The replica loop buys most of its value in the static phase error. The spur bench runs the same lock twice, once with the op-amp's output cut and the V_BiasP generator's gate held at the level the closed loop gives at the 0.85 V preset (schematic, same run):
+Drawing the pump moved its figures as below. The schematic column is the CI run of commit 43bbfaa, whose pump netlist carried estimated wire loads, and the extracted column is this run. Each cell gives tt / ss / ff, the worse of −40 and 125 °C where the bench runs at both.
 
-| corner | spur, loop closed | spur, loop opened | static phase error, closed | static phase error, opened |
-|---|---|---|---|---|
-| tt | −54.3 dBc | −49.9 dBc | 46.5 ps | 197.7 ps |
-| ss | −60.1 dBc | −60.5 dBc | 27.5 ps | 180.5 ps |
-| ff | −49.3 dBc | −47.3 dBc | 33.8 ps | 130.8 ps |
+| figure | schematic | extracted |
+|---|---|---|
+| up/down current mismatch (%) | 0.090 / 0.168 / 0.157 | 0.222 / 0.257 / 0.213 |
+| the same in 20 mismatch samples at tt, worst (%) | 1.63 | 1.52 |
+| charge per up against per down pulse (%) | 13.37 / 15.24 / 7.57 | 13.49 / 15.74 / 9.37 |
+| 25 MHz ripple of the in-phase pair (mV) | 0.966 / 0.772 / 1.29 | 0.969 / 1.03 / 1.29 |
+| off level beyond threshold (mV) | 210.6 / 234 / 187.2 | 202.7 / 223.3 / 182.0 |
+| replica loop settling (µs) | 3.05 / 3.87 / 2.37 | 3.33 / 4.29 / 2.82 |
+| reference spur, replica loop closed (dBc) | −54.3 / −60.1 / −49.3 | −56.3 / −58.6 / −51.6 |
+| reference spur, replica loop opened (dBc) | −49.9 / −60.5 / −47.3 | −49.4 / −55.6 / −48.6 |
+| static phase error, replica loop closed (ps) | 46.5 / 27.5 / 33.8 | 31.9 / 0.3 / 24.7 |
+| static phase error, replica loop opened (ps) | 197.7 / 180.5 / 130.8 | 199.6 / 172.7 / 128.9 |
 
-The ten-cycle transistor check starts in lock, with the divider placed 0.95 to 1.00 ns late, and ends the ten cycles within 9 to 66 ps (same run). Its vctrl and the divider's phase come from the ring as it runs in the whole loop, measured over the check's own ten cycles.
+The opened runs cut the op-amp's output from the V_BiasP generator's gate and hold that gate at the level the closed loop gives at the 0.85 V preset, so the replica loop buys most of its value in the static phase error. The extracted mismatch is larger because the drawn sources and sinks are unit devices, whose model bin differs from the schematic's wider devices; the replica still matches the core, since both are drawn from the same units. The gate lines' wiring (147 and 167 fF against 5 fF estimated) slows the turn-on of each side: at tt the slower side took 361 ps after its gate edge, against 291 ps in a hand run of the pump bench on the schematic of commit 7d13b7d. The single-pulse charge match moved by 0.1 to 1.8 points. The replica settling is judged on the balance averaged over one reference period, because the extracted pump couples the end of calibration into the output through a fraction of a femtofarad (`doc/notes/chargepump-layout-cal-coupling.md`).
 
-The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/plots.py` from the same CI run).
+The ten-cycle transistor check starts in lock, with the divider placed 0.96 to 1.00 ns late, and ends the ten cycles within 16 to 76 ps (same run). Its vctrl and the divider's phase come from the ring as it runs in the whole loop, measured over the check's own ten cycles. On the extracted pump the whole loop's operating point at tt needed starting values for the pump's bias levels (`benches/loop_check.sp`). Against the schematic pump, the settling run's lock error moved from 14.9, 108.4 and 9.3 ps to 23.8, 123.5 and 4.1 ps, and the model's step agreement from 5.6 to 6.7% to 7.7 to 8.4%, each well inside its limit.
+
+The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/plots.py` from the same CI run), beside the layout plot.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -129,48 +156,53 @@ The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/p
 
 ## CI time
 
-In the CI run of commit 43bbfaa on this 8-core machine (2026-12-22) the sign-off took 3,606 s of wall time and 17,882 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 4,672, oscillator 3,271, model 2,853 and its fault 1,784, spur 1,573, output buffer 1,155, pump 1,075 with its 20 samples, divider 568, pump fault 295, PFD 279, bias 223, controller 44 and its fault 44. The longest single run is the loop bench at ff (1,732 CPU-seconds). The machine was replaced after the run of commit 772acc7 (8,264 CPU-seconds), and its cores take two to three times the CPU for the same decks. The benches were made cheaper where every figure could be kept, and `doc/notes/cpu-budget-attempts.md` records the three attempts and why the budget is out of reach on this machine. On a 2-core machine the run would need about 8,900 s, over the 7,200 s that CI allows, so CI on such a machine would stop before the end. The next clean-clone CI run, of commit ea5d359 (which changed only the pending list, this README and the plots), ended SIGNOFF OPEN with 16,960 CPU-seconds and 3,500 s of wall time.
+In the CI run of commit 8fa0b6d on this 8-core machine (2026-12-23) the sign-off of both configurations took 4,558 s of wall time and 21,519 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 5,268, oscillator 3,266, pump 3,187 with its 20 samples, model 2,726 and its filter fault 1,815, spur 1,748, the drawn pump's own configuration 1,192, output buffer 1,077, divider 362, PFD 206, bias 193 and its fault 140, controller 33 and its fault 28. The longest single run is the loop bench at ff (1,886 CPU-seconds). The extracted pump costs more than its schematic: against the run of commit 43bbfaa, the pump bench took 3,187 CPU-seconds instead of 1,075, the loop bench 5,268 instead of 4,672 and the spur bench 1,748 instead of 1,573, and the drawn pump's own configuration adds 1,192. The run before the pump was drawn, of commit 43bbfaa, used 17,882 CPU-seconds. The machine was replaced after the run of commit 772acc7 (8,264 CPU-seconds), and its cores take two to three times the CPU for the same decks; `doc/notes/cpu-budget-attempts.md` records the three attempts and why the budget is out of reach on this machine. On a 2-core machine the run would need about 10,800 s, over the 7,200 s that CI allows, so CI on such a machine would stop before the end.
 
 ## Status
 
-Every block is on transistors, the controller and the loop model are built, and the loop locks on transistors at every corner. What is still open is in `signoff/pending`, which `.ci/run` prints. The misses that matter most for the design are these.
+Every block is on transistors, the charge pump is drawn and signed off on its own (`signoff/chargepump.toml` ends SIGNOFF PASS), the controller and the loop model are built, and the loop locks on transistors with the extracted pump at every corner. What is still open is in `signoff/pending`, which `.ci/run` prints. The misses that matter most for the design are these.
 
 - The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, where the ring supply runs out of headroom. So its gain at the lock point runs from 114 to 415 MHz/V over corners and temperatures (budget 215 to 320), and span and headroom miss at 125 °C. The band step is 10.5 to 12% against 6%, because one band moves 1.56 to 1.86 times between ss and ff and 6% needs 1.18; three attempts are recorded in `doc/notes/vco-step-attempts.md`. Band 0 at the preset misses 735 MHz at ss and 125 °C by 0.4 MHz.
-- With that gain spread one trim per band can't hold the loop gain near nominal. The trim table is therefore chosen for the largest least phase margin over every corner (52.6 to 53.3° in the model), which leaves the loop gain at tt and N = 24 at about 0.87 times nominal.
-- Single up and down pulses of the pump differ by 2.9 to 15.2% in charge. The in-phase pair nets within 1.8 fC, so lock (108 ps at ss) and the spur hold, but the single-pulse row misses.
+- With that gain spread one trim per band can't hold the loop gain near nominal. The trim table is therefore chosen for the largest least phase margin over every corner (52.3 to 52.9° in the model with the extracted pump), which leaves the loop gain at tt and N = 24 at about 0.87 times nominal.
+- Single up and down pulses of the extracted pump differ by 5.1 to 15.7% in charge. The in-phase pair nets within 3.1 fC, so lock and the spur hold, but the single-pulse row misses.
 - At the crossings of the specification's ranges (`doc/notes/crossings.md`), vref is 0.8185 V at ff devices with high R and C, the oscillator's gain is 122 MHz/V at ss devices with low R and C, and the oscillator bench stops at the two fast crossings because its run length scales with process alone.
-- The jitter estimate, the controller's OpenROAD flow, the drawn pump and the datasheet are not built yet.
+- The jitter estimate, the controller's OpenROAD flow and the datasheet are not built yet.
+- The layout script is long (about 1,900 lines), because each of the six regions places and wires its devices one by one, and the two-column floorplan still leaves empty corners in its 351 × 336 µm box.
 
 ## Running it
 
-The project needs these tools on the machine: ngspice 45, the sky130A kit under `$PDK_ROOT` with its standard-cell netlists, Icarus Verilog 13 (`iverilog`, `vvp`), Python 3.11 with pip, GNU make and patch, and `signoff`, the project's sign-off command. The Python packages (numpy, numba, cocotb and pytest) come from `requirements.txt`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Until every open item is closed its last line is SIGNOFF OPEN, with the open items in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45, the sky130A kit under `$PDK_ROOT` with its standard-cell netlists and its Magic set-up, Magic 8.3, Icarus Verilog 13 (`iverilog`, `vvp`), Python 3.11 with pip, GNU make and patch, and `signoff`, the project's sign-off command, which runs Magic, netgen and KLayout for DRC, LVS and extraction. The layout plot needs KLayout's Python module (`$PYTHON_EXE`). The Python packages (numpy, numba, cocotb and pytest) come from `requirements.txt`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Until every open item is closed its last line is SIGNOFF OPEN, with the open items in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages and runs the loop bench's two runs (settling run and ten-cycle transistor check, then the model's step comparison) at tt |
+| `make` | installs the Python packages, draws and extracts the pump, and runs the loop bench's two runs (settling run and ten-cycle transistor check, then the model's step comparison) at tt |
+| `make layout` | draws the pump (`build/layout/chargepump.gds`) and writes the extracted netlist that the benches simulate |
+| `make layout-png` | redraws `doc/plots/chargepump_layout.png` from the GDS |
 | `make test` | installs the Python packages and runs the tests of the measurement code, the model and the generators (pytest) |
-| `make signoff` | runs every bench at every corner and the planted faults through `signoff run signoff/osscpclk.toml` |
+| `make signoff` | runs every bench at every corner and the planted faults through `signoff run signoff/osscpclk.toml` (after `make layout`) |
+| `signoff run signoff/chargepump.toml` | DRC, LVS and extraction of the drawn pump, its mismatch row on the extracted netlist, and the layout fault |
 | `make vco CORNER=ss` | one bench at one corner, for design work (also `pump`, `spur`, `model`, `loop`, `bias`, `pfd`, `divider`, `outbuf`) |
 | `make logic` | the controller's cocotb cases and reset test, once |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`benches/crossings.toml`) |
 | `make loop-whole CORNER=tt` | the whole transistor loop in one run from a 5 ns error, outside CI (not run since the loop bench was reworked) |
 | `make plots RUN=build/signoff/osscpclk LABEL="..."` | redraws the plots in `doc/plots` from a run's bench folders, LABEL naming the run |
 
-CI runs `.ci/run`, which runs the tests, then `signoff run` on every configuration in `signoff/`, then prints the CPU time of the whole sign-off and of each bench, and the open items.
+CI runs `.ci/run`, which runs the tests, draws and extracts the pump, then runs `signoff run` on every configuration in `signoff/`, then prints the CPU time of the whole sign-off and of each bench, and the open items.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top level |
+| `layout/` | the Magic script that draws the charge pump |
 | `rtl/` | the controller and its generated trim table |
 | `model/` | the edge-by-edge loop model, its linear twin and the block simulations it takes its parameters from |
 | `benches/` | the benches: plain ngspice decks and the Python scripts that run and measure them at the corner that signoff gives |
 | `tb/` | the controller's cocotb harness, cases and reset test |
 | `osscpclk/` | measurement code (edges, phase error, frequency, mismatch, band edges, spur) and the ngspice runner |
-| `scripts/` | the trim-table generator, the plots and the bench times |
+| `scripts/` | the trim-table generator, the plots, the layout plot, the joining of extracted fingers and the bench times |
 | `tests/` | pytest cases, `tests/cases/` with the controller's case list and band tables, and `tests/faults/` with the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits (copies, never edited) and the open items |
+| `signoff/` | the two sign-off configurations (the whole design, and the drawn pump alone), the locked limits (copies, never edited) and the open items |
 | `doc/` | design review table, design notes, plots |
 
 Design notes, one per failure met on the way with its cause and fix, are in `doc/notes/`. The review of the plan and the cases found later are in `doc/design_review.rst`.

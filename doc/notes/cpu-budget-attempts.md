@@ -45,3 +45,7 @@ The sign-off runs a bench on every core. One copy of a 27 s divider deck (a hand
 ## Analysis
 
 The decks spend their time in transient steps of the kit's BSIM4 devices, about 12 ms a step for the ring with its bias, divider and buffer loads and about 40 ms for the whole loop. The step counts follow from rules that stand: 50 steps a cycle of the oscillator, ten reference cycles on transistors, a 3 µs settle, the oscillator at both temperature ends of every corner, 20 pump samples, and a model bench that its fault reruns at every corner. From the single-corner runs above, the cuts save roughly 1,900 CPU-seconds over every corner, an estimate, since the runs were made under different loads. The clean-clone CI run of commit 43bbfaa (2026-12-22, `bash .ci/run` with an empty HOME) used 17,882 CPU-seconds and 3,606 s of wall time on 8 cores: loop 4,672, oscillator 3,271, model 2,853 and its fault 1,784, spur 1,573, output buffer 1,155, pump 1,075 with its 20 samples, divider 568, pump fault 295, PFD 279, bias 223, controller 44 and its fault 44. So the budget stays open in `signoff/pending` as `cpu-budget`. On a 2-core machine that run would need about 8,900 s, which is over the 7,200 s that CI allows there. Meeting the budget on this machine needs decks about twice as cheap, or a machine about twice as fast.
+
+## After the pump was drawn
+
+The clean-clone CI run of commit 8fa0b6d, the first with the extracted pump in every bench that holds it, used 21,519 CPU-seconds. The pump bench took 3,187 CPU-seconds against 1,075 on the schematic (run of commit 43bbfaa), the loop bench 5,268 against 4,672 and the spur bench 1,748 against 1,573, and the drawn pump's own configuration added 1,192. The extraction had listed 1,078 transistor fingers, which made a pump run five to eight times slower than the schematic's. Joining the short-channel fingers (`scripts/merge_fingers.py`) brought that to about two to three times, and the rest is the extracted capacitance and the long-channel units, which stay apart because their model bins set the replica's match.
