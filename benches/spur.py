@@ -167,10 +167,18 @@ def open_pump(netlist):
         raise spice.SimulationError(f"{netlist} holds no chargepump")
     lines = re.sub(r"\n\+", " ", cells["chargepump"]).splitlines()
 
+    if any(line.split()[-1].lower().startswith("cp_opamp") for line in lines[1:-1] if line.split()):
+        output = cut_generator_gate(cells, lines)
+    else:
+        output = cut_flat_gates(lines)
     header = lines[0].split()
-    if not any(line.split()[-1].lower().startswith("cp_opamp") for line in lines[1:-1] if line.split()):
-        return open_flat_pump(lines, header)
+    lines[0] = " ".join([header[0], "chargepump_open"] + header[2:] + [HOLD_PORT])
+    lines[-1] = ".ends chargepump_open"
+    return "\n".join(lines) + "\n", output
 
+
+def cut_generator_gate(cells, lines):
+    """In the schematic pump's lines, the V_BiasP generator instance's op-amp output moves to the port."""
     def instance(kind):
         found = []
         for number, line in enumerate(lines):
@@ -190,14 +198,11 @@ def open_pump(netlist):
     if output not in generator[1:-1]:
         raise spice.SimulationError(f"the op-amp output {output} does not reach the V_BiasP generator")
     lines[number] = " ".join(HOLD_PORT if field == output else field for field in lines[number].split())
-
-    lines[0] = " ".join([header[0], "chargepump_open"] + header[2:] + [HOLD_PORT])
-    lines[-1] = ".ends chargepump_open"
-    return "\n".join(lines) + "\n", output
+    return output
 
 
-def open_flat_pump(lines, header):
-    """open_pump for an extracted pump, which is flat: the gates on the op-amp's output net ctl move to the port."""
+def cut_flat_gates(lines):
+    """In an extracted pump's lines, which are flat, the gates on the op-amp's output net ctl move to the port."""
     output = "ctl"
     cut = 0
     for number, line in enumerate(lines[1:-1], start=1):
@@ -208,9 +213,7 @@ def open_flat_pump(lines, header):
             cut += 1
     if cut == 0:
         raise spice.SimulationError(f"no gate of the extracted pump is on the op-amp output {output}")
-    lines[0] = " ".join([header[0], "chargepump_open"] + header[2:] + [HOLD_PORT])
-    lines[-1] = ".ends chargepump_open"
-    return "\n".join(lines) + "\n", output
+    return output
 
 
 def pump_nodes(netlist):

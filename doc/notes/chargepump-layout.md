@@ -27,4 +27,4 @@ The two bias diodes are drawn in the finger width of the units they feed (VBP's 
 
 ## Extraction
 
-signoff's extraction lists every finger as its own transistor, 1,078 in the pump (560 of them are stripes of the MOS reservoirs), where the schematic has 185. The pump bench then took 324 CPU-seconds at tt and 125 °C against 43 for the schematic. `scripts/merge_fingers.py` joins the fingers of each short-channel transistor (under 3 um) that share all four nets, up to 400 um a device, which is the widest bin of the kit's models that the schematic uses. The long-channel sources, sinks and mirrors stay unit by unit, as on the die. The joined netlist holds the same capacitors, and signoff's `extracted` key makes every bench simulate it after checking that it matches the schematic.
+signoff's extraction lists every finger as its own transistor, 1,078 in the pump (560 of them are stripes of the MOS reservoirs), where the schematic has 185. The pump bench on that netlist then took 324 CPU-seconds at tt and 125 °C against 43 for the schematic (hand runs of the pump bench on 2026-12-22, extracted and schematic). `scripts/merge_fingers.py` joins the fingers of each short-channel transistor (under 3 um) that share all four nets, up to 400 um a device, which is the widest bin of the kit's models that the schematic uses. The long-channel sources, sinks and mirrors stay unit by unit, as on the die. The joined netlist holds the same capacitors, and signoff's `extracted` key makes every bench simulate it after checking that it matches the schematic.
