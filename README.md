@@ -156,7 +156,7 @@ The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/p
 
 ## CI time
 
-In the CI run of commit 8fa0b6d on this 8-core machine (2026-12-23) the sign-off of both configurations took 4,558 s of wall time and 21,519 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 5,268, oscillator 3,266, pump 3,187 with its 20 samples, model 2,726 and its filter fault 1,815, spur 1,748, the drawn pump's own configuration 1,192, output buffer 1,077, divider 362, PFD 206, bias 193 and its fault 140, controller 33 and its fault 28. The longest single run is the loop bench at ff (1,886 CPU-seconds). The extracted pump costs more than its schematic: against the run of commit 43bbfaa, the pump bench took 3,187 CPU-seconds instead of 1,075, the loop bench 5,268 instead of 4,672 and the spur bench 1,748 instead of 1,573, and the drawn pump's own configuration adds 1,192. The run before the pump was drawn, of commit 43bbfaa, used 17,882 CPU-seconds. The machine was replaced after the run of commit 772acc7 (8,264 CPU-seconds), and its cores take two to three times the CPU for the same decks; `doc/notes/cpu-budget-attempts.md` records the three attempts and why the budget is out of reach on this machine. On a 2-core machine the run would need about 10,800 s, over the 7,200 s that CI allows, so CI on such a machine would stop before the end. The commits after 8fa0b6d change only this README, the pending list, the notes and the plots with their script's titles, and were not run through CI again.
+In the CI run of commit 8fa0b6d on this 8-core machine (2026-12-23) the sign-off of both configurations took 4,558 s of wall time and 21,519 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 5,268, oscillator 3,266, pump 3,187 with its 20 samples, model 2,726 and its filter fault 1,815, spur 1,748, the drawn pump's own configuration 1,192, output buffer 1,077, divider 362, PFD 206, bias 193 and its fault 140, controller 33 and its fault 28. The longest single run is the loop bench at ff (1,886 CPU-seconds). The extracted pump costs more than its schematic: against the run of commit 43bbfaa, the pump bench took 3,187 CPU-seconds instead of 1,075, the loop bench 5,268 instead of 4,672 and the spur bench 1,748 instead of 1,573, and the drawn pump's own configuration adds 1,192. The run before the pump was drawn, of commit 43bbfaa, used 17,882 CPU-seconds. The machine was replaced after the run of commit 772acc7 (8,264 CPU-seconds), and its cores take two to three times the CPU for the same decks; `doc/notes/cpu-budget-attempts.md` records the three attempts and why the budget is out of reach on this machine. On a 2-core machine the run would need about 10,800 s, over the 7,200 s that CI allows, so CI on such a machine would stop before the end. The commits after 8fa0b6d change this README, the pending list, the notes, the plots with their script's titles, and one refactor of the spur bench's loop opening that gives the same opened netlists (pytest and a check of both netlist forms were run on it). They were not run through CI again.
 
 ## Status
 
