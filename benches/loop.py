@@ -4,6 +4,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -196,6 +197,7 @@ def settling_run(header, netlist, folder, vctrl, volts, hertz):
     text = deck("loop_settle", header, netlist, vstart=f"{vctrl:.4f}", phase0=f"{phase:.6f}",
                 refdelay=f"{first % PERIOD - 150e-12:.4g}", enable=f"{ENABLE:.4g}", stop=f"{ENABLE + SETTLE:.4g}",
                 divide=DIVIDE, **code_params("trim", TRIM, 3), **table)
+    folder.mkdir(parents=True, exist_ok=True)
     spice.run(text, folder, "settle")
     return spice.table(folder / "settle.txt", ["ref", "div", "vctrl", "phase", "supply"])
 
@@ -207,6 +209,7 @@ def check_run(header, netlist, folder, band, vctrl, lead, cycles, name):
                 hold=f"{HOLD:.4g}", settle=f"{RING_SETTLE:.4g}", ringcycles=RING_CYCLES, divide=DIVIDE,
                 cycles=cycles, **code_params("band", band, 4), **code_params("ratio", RATIO, 4),
                 **code_params("trim", TRIM, 3))
+    folder.mkdir(parents=True, exist_ok=True)
     log = spice.run(text, folder, name)
     found = re.search(r"(?m)^compared_edge_s\s*=\s*(\S+)", log)
     if not found:
@@ -236,6 +239,38 @@ def model_step(header, netlist, folder, band, volts, hertz, vctrl, errors):
     return step_response(parameters, band, TRIM, RATIO, vctrl, float(errors[0]), len(errors))
 
 
+def settle_and_model(header, netlist, folder, band, vctrl, volts, hertz):
+    """Settling run from the 5 ns error, then the model from the same start; returns the figures to print."""
+    vdd = spice.supply_voltage(header)
+    wave = settling_run(header, netlist, folder / "settle", vctrl, volts, hertz)
+    reference, divided, errors = cycles_after(wave, vdd, ENABLE)
+    window = divided[divided >= reference[-WINDOW] - PERIOD / 2]
+    save_cycles(folder, wave, reference, errors, ENABLE)
+    figures = [("start_error_ns", f"{errors[0] * 1e9:.3f}"),
+               ("lock_error_ps", f"{measure.lock_error(reference, divided, WINDOW) * 1e12:.2f}"),
+               ("freq_error_ppm", f"{abs(measure.frequency_error_ppm(window, REFERENCE_HZ)):.1f}"),
+               ("settled_vctrl_v", f"{np.interp(reference[-1], wave['time'], wave['vctrl']):.4f}")]
+
+    predicted = model_step(header, netlist, folder, band, volts, hertz, vctrl, errors)
+    np.savetxt(folder / "model_cycles.csv", np.column_stack([reference - ENABLE, errors, predicted]), delimiter=",",
+               header="time_s,phase_error_s,model_phase_error_s", comments="")
+    figures.append(("step_error_pct", f"{step_error_pct(predicted, errors, errors[0]):.2f}"))
+    return figures
+
+
+def settle_and_check(header, netlist, folder, band, vctrl, check_vctrl, volts, hertz):
+    """The settling run (with the model after it) and the ten-cycle check from the lock point with the divider
+    1 ns late, as two workers at once."""
+    # They share nothing past the ring points, so each gets its own ngspice process and folder.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle_and_model, header, netlist, folder, band, vctrl, volts, hertz)
+        checking = pool.submit(check_run, header, netlist, folder / "check", band, check_vctrl, CHECK_ERROR,
+                               CHECK_CYCLES, "check")
+        figures = settling.result()
+        wave, compared = checking.result()
+    return figures, wave, compared
+
+
 def main():
     header, netlist, folder = spice.corner()
     vdd = spice.supply_voltage(header)
@@ -260,24 +295,11 @@ def main():
         print(f"power_mw = {supply_power(wave, vdd, reference[-WINDOW]) * 1e3:.3f}")
         return
 
-    # settling run
-    wave = settling_run(header, netlist, folder, vctrl, volts, hertz)
-    reference, divided, errors = cycles_after(wave, vdd, ENABLE)
-    window = divided[divided >= reference[-WINDOW] - PERIOD / 2]
-    save_cycles(folder, wave, reference, errors, ENABLE)
-    print(f"start_error_ns = {errors[0] * 1e9:.3f}")
-    print(f"lock_error_ps = {measure.lock_error(reference, divided, WINDOW) * 1e12:.2f}")
-    print(f"freq_error_ppm = {abs(measure.frequency_error_ppm(window, REFERENCE_HZ)):.1f}")
-    print(f"settled_vctrl_v = {np.interp(reference[-1], wave['time'], wave['vctrl']):.4f}")
+    figures, wave, compared = settle_and_check(header, netlist, folder, band, vctrl, check_vctrl, volts, hertz)
+    for name, text in figures:
+        print(f"{name} = {text}")
 
-    # the model from the same start
-    predicted = model_step(header, netlist, folder, band, volts, hertz, vctrl, errors)
-    np.savetxt(folder / "model_cycles.csv", np.column_stack([reference - ENABLE, errors, predicted]), delimiter=",",
-               header="time_s,phase_error_s,model_phase_error_s", comments="")
-    print(f"step_error_pct = {step_error_pct(predicted, errors, errors[0]):.2f}")
-
-    # ten-cycle check from the lock point with the divider 1 ns late
-    wave, compared = check_run(header, netlist, folder, band, check_vctrl, CHECK_ERROR, CHECK_CYCLES, "check")
+    # ten-cycle check
     edges = measure.crossings(wave["time"], wave["vco"], vdd / 2)
 
     # The open-loop start runs the ring in the whole loop as the oscillator deck ran it over the same stretch,

@@ -10,6 +10,10 @@ past the widest device of the schematic (a 400/2 MOS capacitor). Capacitors and 
 Long-channel devices (the current sources, sinks and mirrors, 3 um and longer) stay as drawn. Joining them
 moved the replica's units into another model bin than the core's (w=38 against w=19) and skewed the up/down
 match by 6%, so they are simulated unit by unit, as they are on the die.
+
+Exact duplicates (same four nets in the same order, same model and every size alike) are then written once with
+m, and with the kit's mult so that a mismatch sample draws the group's spread and not one unit's. Unequal
+fingers are never joined this way, because joining them moved the single-pulse charge match from 13.5 to 10.6%.
 """
 import re
 import sys
@@ -63,13 +67,45 @@ def merge(text):
     return "\n".join(out) + "\n", sum(g["count"] for g in groups.values()), len(groups)
 
 
+def join_duplicates(text):
+    """Writes each set of identical kit transistors once, with m and mult; returns the text, the transistors
+    before and the instances after."""
+    out, first = [], {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X") or not re.search(r"__[np]fet", line):
+            out.append(line)
+            continue
+        names = [field for field in fields if "=" not in field]
+        params = {name.lower(): size for name, size in (field.split("=", 1) for field in fields if "=" in field)}
+        if len(names) != 6:
+            raise ValueError(f"a transistor without four nodes: {line}")
+        count = value(params.pop("m", "1"))
+        if value(params.pop("mult", str(count))) != count:
+            raise ValueError(f"m and mult differ: {line}")
+        key = (tuple(names[1:]), tuple(sorted((name, value(size)) for name, size in params.items())))
+        if key in first:
+            first[key]["count"] += count
+            continue
+        kept = [field for field in fields if field.split("=")[0].lower() not in ("m", "mult")]
+        first[key] = {"line": len(out), "fields": kept, "count": count}
+        out.append(None)
+    for entry in first.values():
+        multiple = f" m={entry['count']:g} mult={entry['count']:g}" if entry["count"] != 1 else ""
+        out[entry["line"]] = " ".join(entry["fields"]) + multiple
+    return "\n".join(out) + "\n", sum(entry["count"] for entry in first.values()), len(first)
+
+
 def main(source, target):
     with open(source) as handle:
         text, before, after = merge(handle.read())
+    text, transistors, instances = join_duplicates(text)
     with open(target, "w") as handle:
-        handle.write(f"* {source} with the parallel fingers of each transistor joined by scripts/merge_fingers.py\n")
+        handle.write(f"* {source} with the parallel fingers of each transistor joined and exact duplicates written "
+                     "with m by scripts/merge_fingers.py\n")
         handle.write(text)
     print(f"{before} short-channel transistor fingers joined into {after} devices")
+    print(f"{transistors:g} transistors written as {instances} instances, exact duplicates with m")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import importlib.util
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -63,3 +64,35 @@ def test_deck_sets_params_and_refuses_unknown_ones(tmp_path, monkeypatch):
     assert "{vtune}" in text
     with pytest.raises(spice.SimulationError):
         loop.deck("sample", header, tmp_path / "cells.spice", vctrl="0.9")
+
+
+def test_settling_and_check_run_at_once_in_their_own_folders(tmp_path, monkeypatch):
+    # each worker waits for the other, so a serial run breaks the barrier
+    meeting = threading.Barrier(2, timeout=10)
+    folders = {}
+
+    def settle(header, netlist, folder, band, vctrl, volts, hertz):
+        folders["settle"] = folder
+        meeting.wait()
+        return [("lock_error_ps", "12.50")]
+
+    def check(header, netlist, folder, band, vctrl, lead, cycles, name):
+        folders["check"] = folder
+        meeting.wait()
+        return {"time": np.zeros(2)}, 1.5e-7
+
+    monkeypatch.setattr(loop, "settle_and_model", settle)
+    monkeypatch.setattr(loop, "check_run", check)
+    figures, wave, compared = loop.settle_and_check("header", "netlist", tmp_path, 5, 0.81, 0.80, [0.4], [5e8])
+    assert figures == [("lock_error_ps", "12.50")] and compared == 1.5e-7
+    assert folders["settle"] == tmp_path and folders["check"] == tmp_path / "check"
+
+
+def test_a_failed_worker_fails_the_bench(tmp_path, monkeypatch):
+    def settle(*args):
+        raise spice.SimulationError("settle: ngspice exit 1")
+
+    monkeypatch.setattr(loop, "settle_and_model", settle)
+    monkeypatch.setattr(loop, "check_run", lambda *args: ({"time": np.zeros(2)}, 0.0))
+    with pytest.raises(spice.SimulationError):
+        loop.settle_and_check("header", "netlist", tmp_path, 5, 0.81, 0.80, [0.4], [5e8])
