@@ -56,11 +56,58 @@ crossings:
 	done; \
 	exit $$status
 
+# a bench at half its largest time steps beside the same bench at its own, outside CI
+# BASE may name the --out folder of an earlier run at the bench's own steps, which is then not run again.
+HALFSTEP = build/halfstep/$(BENCH)-$(CORNER)
+
+define HALFSTEP_TABLE
+FNR == 1 { file++ }
+!/^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$/ { print FILENAME ": not a figure: " $$0; bad = 1; next }
+file == 1 { own[$$1] = $$3; order[++count] = $$1 }
+file == 2 { half[$$1] = $$3 }
+END {
+  if (count == 0) { print point ": no figures at the bench's own step"; exit 1 }
+  printf "%-16s %-24s %12s %12s %10s\n", point, "figure", "own step", "half step", "change %"
+  for (position = 1; position <= count; position++) {
+    name = order[position]
+    if (!(name in half)) { print name ": missing at half step"; bad = 1; continue }
+    size = own[name] < 0 ? -own[name] : own[name]
+    change = size > 0 ? sprintf("%.2f", 100 * (half[name] - own[name]) / size) : "-"
+    printf "%-16s %-24s %12s %12s %10s\n", "", name, own[name], half[name], change
+  }
+  for (name in half) if (!(name in own)) { print name ": missing at the bench's own step"; bad = 1 }
+  exit bad
+}
+endef
+export HALFSTEP_TABLE
+
+.PHONY: halfstep
+halfstep:
+	@test -n "$(BENCH)" || { echo "make halfstep needs BENCH, for example BENCH=pump CORNER=tt"; exit 2; }
+	@mkdir -p build/halfstep; \
+	base="$(BASE)"; \
+	if [ -z "$$base" ]; then \
+	  base=$(HALFSTEP)-own; \
+	  signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j 2 --out $$base > $$base.log 2>&1; \
+	fi; \
+	OSSCPCLK_STEP_SCALE=0.5 signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j 2 \
+	  --out $(HALFSTEP)-half > $(HALFSTEP)-half.log 2>&1; \
+	status=0; \
+	for log in $(HALFSTEP)-half/spec/$(BENCH)/*/command.log; do \
+	  point=$$(basename $$(dirname $$log)); \
+	  awk -v point=$$point "$$HALFSTEP_TABLE" $$base/spec/$(BENCH)/$$point/command.log $$log || status=1; \
+	done; \
+	for folder in $$base $(HALFSTEP)-half; do \
+	  echo "$$folder CPU-seconds: $$(cat $$folder/spec/$(BENCH)/*/cpu_seconds.txt | tr '\n' ' ')"; \
+	done; \
+	exit $$status
+
 # the whole transistor loop in one run, about 45 minutes a corner, outside CI
 loop-whole:
 	OSSCPCLK_LOOP=whole signoff sim $(CONFIG) loop --corner $(CORNER)
 
-test: setup
+# the duplicate-joining test simulates the drawn pump's extraction
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Charge pump bench at one corner, on the decks benches/pump_dc.sp and benches/pump_tran.sp."""
 
+import argparse
 import os
 import re
 import sys
@@ -33,19 +34,62 @@ FILTER_R = 33e3
 FILTER_C1 = 24e-12
 FILTER_C2 = 1.0e-12
 
+# the ammeter's charge node in benches/pump_tran.sp holds 1 pF
+CHARGE_FARADS = 1e-12
+
 DC_COLUMNS = ["iout", "fb", "ivdd"]
-PULSE_COLUMNS = ["iout", "up", "dn", "vbp", "vbn", "gp", "gn"]
+PULSE_COLUMNS = ["charge", "up", "dn", "vbp", "vbn", "gp", "gn"]
+
+STEP_VARIABLES = ("pulse_step", "powerup_step")
 
 
-def deck_text(name, header, netlist, sample=False):
-    """A deck of benches/ with the corner's models and cells included after its title."""
+def step_scale():
+    """Factor on the largest time steps of the transient runs, from OSSCPCLK_STEP_SCALE (1 unless set)."""
+    text = os.environ.get("OSSCPCLK_STEP_SCALE", "1")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise spice.SimulationError(f"OSSCPCLK_STEP_SCALE is not a number: {text!r}") from None
+    if not 0 < scale <= 1:
+        raise spice.SimulationError(f"OSSCPCLK_STEP_SCALE must lie in (0, 1], not {text}")
+    return scale
+
+
+def set_parameter(name, body, key, value):
+    body, count = re.subn(rf"(?m)^(\.param\b.*?\s){key}=\S+", rf"\g<1>{key}={value}", body)
+    if count != 1:
+        raise spice.SimulationError(f"{name} has no {key} parameter")
+    return body
+
+
+def scale_steps(name, body, scale):
+    for variable in STEP_VARIABLES:
+        pattern = rf"(?m)^set {variable} = (\S+)$"
+        found = re.findall(pattern, body)
+        if len(found) != 1:
+            raise spice.SimulationError(f"{name} does not set {variable} once")
+        step = float(found[0]) * scale
+        body = re.sub(pattern, f"set {variable} = {step:.6g}", body)
+    return body
+
+
+def deck_text(name, header, netlist, sample=False, levels=True, pulses=True, scale=1.0):
+    """A deck of benches/ with the corner's models and cells included after its title.
+
+    levels: the DC deck's operating points with both sides off. pulses: the transient deck's pulse runs.
+    scale: factor on the transient deck's largest steps.
+    """
     text = (ROOT / "benches" / name).read_text()
     title, _, body = text.partition("\n")
     body = re.sub(r'(?m)^\.include\s+"([^"/]+)"', lambda m: f'.include "{ROOT / "benches" / m.group(1)}"', body)
-    if sample:
-        body, count = re.subn(r"(?m)^\.param sample=0$", ".param sample=1", body)
-        if count != 1:
-            raise spice.SimulationError(f"{name} has no sample parameter")
+    if name == "pump_dc.sp":
+        body = set_parameter(name, body, "sample", int(sample))
+        body = set_parameter(name, body, "levels", int(levels and not sample))
+    elif sample:
+        raise spice.SimulationError(f"{name} has no sample parameter")
+    if name == "pump_tran.sp":
+        body = set_parameter(name, body, "pulses", int(pulses))
+        body = scale_steps(name, body, scale)
     # An extracted pump is flat, and its inner nets carry the path joined by underscores (xcore/gp is xcore_gp).
     pump = spice.subcircuits(Path(netlist).read_text()).get("chargepump", "")
     if not re.search(r"(?im)^x\S*\s.*\bcp_core\s*$", pump):
@@ -58,26 +102,30 @@ def window(period):
     return start, start + PERIOD
 
 
-def cumulative_charge(time, current, start, stop):
-    """Time grid and running charge of a current from start to stop (trapezoids on the simulator's own points)."""
-    time, current = measure._waveform(time, current)
+def cumulative_charge(time, running, start, stop):
+    """Time grid and the charge delivered since start, from the simulator's running charge through the ammeter."""
+    time, running = measure._waveform(time, running)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise measure.MeasureError(f"window {start:.3g} to {stop:.3g} s lies outside the waveform")
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    values = np.interp(grid, time, current)
-    steps = np.diff(grid) * (values[1:] + values[:-1]) / 2
-    return grid, np.concatenate([[0.0], np.cumsum(steps)])
+    values = np.interp(grid, time, running)
+    return grid, values - values[0]
 
 
-def charge(time, current, start, stop):
-    return float(cumulative_charge(time, current, start, stop)[1][-1])
+def charge(time, running, start, stop):
+    return float(cumulative_charge(time, running, start, stop)[1][-1])
 
 
-def fundamental(time, current, start, period):
-    """Complex amplitude of the first harmonic of a current over one period from start."""
-    grid, _ = cumulative_charge(time, current, start, start + period)
-    values = np.interp(grid, time, current) * np.exp(-2j * np.pi * (grid - start) / period)
-    return complex(2 / period * np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2))
+def fundamental(time, running, start, period):
+    """Complex amplitude of the first harmonic of the current over one period from start.
+
+    Integrated by parts, so only the running charge is sampled, never the current's spikes.
+    """
+    grid, delivered = cumulative_charge(time, running, start, start + period)
+    omega = 2 * np.pi / period
+    values = delivered * np.exp(-1j * omega * (grid - start))
+    inner = np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2)
+    return complex(2 / period * (delivered[-1] + 1j * omega * inner))
 
 
 def filter_impedance(hertz):
@@ -85,10 +133,10 @@ def filter_impedance(hertz):
     return 1 / (s * FILTER_C2 + 1 / (FILTER_R + 1 / (s * FILTER_C1)))
 
 
-def edge_excursion(time, current, edge, span, sign):
-    """Charge thrown onto out within span after an edge: the running charge's extreme of the given sign."""
-    grid, running = cumulative_charge(time, current, edge - 0.2e-9, edge + span)
-    extreme = np.max(running) if sign > 0 else np.min(running)
+def edge_excursion(time, running, edge, span, sign):
+    """Charge thrown onto out within span after an edge: the delivered charge's extreme of the given sign."""
+    grid, delivered = cumulative_charge(time, running, edge - 0.2e-9, edge + span)
+    extreme = np.max(delivered) if sign > 0 else np.min(delivered)
     return float(extreme)
 
 
@@ -153,7 +201,8 @@ def read_dc(folder, log):
     return currents, off
 
 
-def dc_figures(currents, off, vdd, sample):
+def dc_figures(currents, off, vdd, sample, levels=True):
+    """Figures of the DC sweeps, and of the off points too unless levels is false (never in a sample)."""
     figures = {}
     narrow, wide, fb_error, rows = [], [], 0.0, ["trim,vctrl_v,iup_ua,idn_ua,mismatch_pct"]
     icp = {}
@@ -185,6 +234,8 @@ def dc_figures(currents, off, vdd, sample):
     figures["icp_min_ua"] = icp[0] * 1e6
     figures["icp_max_ua"] = icp[7] * 1e6
     figures["fb_error_mv"] = fb_error * 1e3
+    if not levels:
+        return figures, icp, rows
     missing = [(trim, v) for trim in TRIMS for v in PULSE_VCTRL if (trim, v) not in off]
     if missing:
         raise measure.MeasureError(f"no off point at trim {missing[0][0]}, {missing[0][1]} V")
@@ -209,24 +260,24 @@ def overdrives(off, vdd, trim):
 
 
 def pulse_point(data, vdd, overdrive):
-    time, current = data["time"], data["iout"]
+    time, running = data["time"], data["charge"] * CHARGE_FARADS
     result = {}
     (up_start, up_stop), (dn_start, dn_stop), (both_start, both_stop) = (
         window(UP_PERIOD), window(DOWN_PERIOD), window(BOTH_PERIOD))
-    result["q_up"] = charge(time, current, up_start, up_stop)
-    result["q_dn"] = charge(time, current, dn_start, dn_stop)
-    result["q_net"] = charge(time, current, both_start, both_stop)
-    result["q_net_before"] = charge(time, current, *window(BOTH_PERIOD - 1))
+    result["q_up"] = charge(time, running, up_start, up_stop)
+    result["q_dn"] = charge(time, running, dn_start, dn_stop)
+    result["q_net"] = charge(time, running, both_start, both_stop)
+    result["q_net_before"] = charge(time, running, *window(BOTH_PERIOD - 1))
     if result["q_up"] <= 0 or result["q_dn"] >= 0:
         raise measure.MeasureError("pulse charge has the wrong sign")
     result["charge_mismatch"] = measure.mismatch_pct([result["q_up"]], [result["q_dn"]])
-    result["ripple"] = abs(fundamental(time, current, both_start, PERIOD) * filter_impedance(1 / PERIOD))
+    result["ripple"] = abs(fundamental(time, running, both_start, PERIOD) * filter_impedance(1 / PERIOD))
 
     up_edge, dn_edge, both_edge = up_start + LEAD, dn_start + LEAD, both_start + LEAD
-    result["up_feedthrough"] = edge_excursion(time, current, up_edge, 1e-9, -1)
-    result["dn_feedthrough"] = edge_excursion(time, current, dn_edge, 1e-9, +1)
-    low = edge_excursion(time, current, both_edge, 3e-9, -1)
-    high = edge_excursion(time, current, both_edge, 3e-9, +1)
+    result["up_feedthrough"] = edge_excursion(time, running, up_edge, 1e-9, -1)
+    result["dn_feedthrough"] = edge_excursion(time, running, dn_edge, 1e-9, +1)
+    low = edge_excursion(time, running, both_edge, 3e-9, -1)
+    high = edge_excursion(time, running, both_edge, 3e-9, +1)
     result["doublet"] = low if abs(low) > abs(high) else high
     half = vdd / 2
     result["up_on_delay"] = settle_delay(time, data["up"], data["gp"], half, up_start, up_stop)
@@ -261,49 +312,68 @@ def powerup_figures(folder, icp):
     }
 
 
-def main():
+def pulse_summary(points, folder):
+    """The pulse runs' figures over every point, and their table in pump_net_charge.csv."""
+    figures = {}
+    figures["charge_mismatch_pct"] = max(point["charge_mismatch"] for point in points.values())
+    figures["vbp_dip_pct"] = max(point["vbp_dip"] for point in points.values())
+    figures["vbn_dip_pct"] = max(point["vbn_dip"] for point in points.values())
+    figures["up_feedthrough_fc"] = min(point["up_feedthrough"] for point in points.values()) * 1e15
+    figures["dn_feedthrough_fc"] = max(point["dn_feedthrough"] for point in points.values()) * 1e15
+    figures["doublet_fc"] = max((point["doublet"] for point in points.values()), key=abs) * 1e15
+    figures["up_on_delay_ps"] = max(point["up_on_delay"] for point in points.values()) * 1e12
+    figures["dn_on_delay_ps"] = max(point["dn_on_delay"] for point in points.values()) * 1e12
+    figures["ripple_mv"] = max(point["ripple"] for point in points.values()) * 1e3
+    figures["ripple_trim3_mv"] = max(points[(3, v)]["ripple"] for v in PULSE_VCTRL) * 1e3
+    figures["pulse_width_ns"] = points[(3, 0.85)]["width"] * 1e9
+    for vctrl in PULSE_VCTRL:
+        figures[f"net_charge_fc_{vctrl:g}".replace(".", "p")] = points[(3, vctrl)]["q_net"] * 1e15
+
+    table = ["trim,vctrl_v,q_up_fc,q_dn_fc,q_net_fc,q_net_before_fc,charge_mismatch_pct,ripple_mv,"
+             "up_on_delay_ps,dn_on_delay_ps,vbp_dip_pct,vbn_dip_pct"]
+    for (trim, vctrl), point in sorted(points.items()):
+        table.append(f"{trim},{vctrl:.2f},{point['q_up'] * 1e15:.3f},{point['q_dn'] * 1e15:.3f},"
+                     f"{point['q_net'] * 1e15:.3f},{point['q_net_before'] * 1e15:.3f},"
+                     f"{point['charge_mismatch']:.3f},{point['ripple'] * 1e3:.3f},"
+                     f"{point['up_on_delay'] * 1e12:.1f},{point['dn_on_delay'] * 1e12:.1f},"
+                     f"{point['vbp_dip']:.3f},{point['vbn_dip']:.3f}")
+    (Path(folder) / "pump_net_charge.csv").write_text("\n".join(table) + "\n")
+    return figures
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Charge pump bench at the corner that signoff gives.",
+                                     allow_abbrev=False)
+    parser.add_argument("--mismatch-only", action="store_true",
+                        help="only the DC sweeps and the power-up run, which give mismatch_pct")
+    return parser.parse_args(argv)
+
+
+def main(argv):
+    options = arguments(argv)
     header, netlist, folder = spice.corner()
     if not os.environ.get("SIGNOFF_VDD"):
         raise spice.SimulationError("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
     sample = bool(os.environ.get("SIGNOFF_SEED"))
+    scale = step_scale()
+    levels = not options.mismatch_only
 
-    log = spice.run(deck_text("pump_dc.sp", header, netlist, sample), folder, "pump_dc")
+    log = spice.run(deck_text("pump_dc.sp", header, netlist, sample, levels=levels), folder, "pump_dc")
     currents, off = read_dc(folder, log)
-    figures, icp, rows = dc_figures(currents, off, vdd, sample)
+    figures, icp, rows = dc_figures(currents, off, vdd, sample, levels=levels)
     (Path(folder) / "pump_dc.csv").write_text("\n".join(rows) + "\n")
 
     if not sample:
-        spice.run(deck_text("pump_tran.sp", header, netlist), folder, "pump_tran")
-        points = pulse_figures(folder, off, vdd)
+        deck = deck_text("pump_tran.sp", header, netlist, pulses=not options.mismatch_only, scale=scale)
+        spice.run(deck, folder, "pump_tran")
         powerup = powerup_figures(folder, icp[3])
 
         # The power-up run reads the balance in a transient, which a stalled or unstable replica loop can't fake.
         figures["mismatch_pct"] = max(figures["mismatch_pct"], powerup["balance_pct"])
-        figures["charge_mismatch_pct"] = max(point["charge_mismatch"] for point in points.values())
-        figures["vbp_dip_pct"] = max(point["vbp_dip"] for point in points.values())
-        figures["vbn_dip_pct"] = max(point["vbn_dip"] for point in points.values())
-        figures["up_feedthrough_fc"] = min(point["up_feedthrough"] for point in points.values()) * 1e15
-        figures["dn_feedthrough_fc"] = max(point["dn_feedthrough"] for point in points.values()) * 1e15
-        figures["doublet_fc"] = max((point["doublet"] for point in points.values()), key=abs) * 1e15
-        figures["up_on_delay_ps"] = max(point["up_on_delay"] for point in points.values()) * 1e12
-        figures["dn_on_delay_ps"] = max(point["dn_on_delay"] for point in points.values()) * 1e12
-        figures["ripple_mv"] = max(point["ripple"] for point in points.values()) * 1e3
-        figures["ripple_trim3_mv"] = max(points[(3, v)]["ripple"] for v in PULSE_VCTRL) * 1e3
-        figures["pulse_width_ns"] = points[(3, 0.85)]["width"] * 1e9
-        for vctrl in PULSE_VCTRL:
-            figures[f"net_charge_fc_{vctrl:g}".replace(".", "p")] = points[(3, vctrl)]["q_net"] * 1e15
         figures.update(powerup)
-
-        table = ["trim,vctrl_v,q_up_fc,q_dn_fc,q_net_fc,q_net_before_fc,charge_mismatch_pct,ripple_mv,"
-                 "up_on_delay_ps,dn_on_delay_ps,vbp_dip_pct,vbn_dip_pct"]
-        for (trim, vctrl), point in sorted(points.items()):
-            table.append(f"{trim},{vctrl:.2f},{point['q_up'] * 1e15:.3f},{point['q_dn'] * 1e15:.3f},"
-                         f"{point['q_net'] * 1e15:.3f},{point['q_net_before'] * 1e15:.3f},"
-                         f"{point['charge_mismatch']:.3f},{point['ripple'] * 1e3:.3f},"
-                         f"{point['up_on_delay'] * 1e12:.1f},{point['dn_on_delay'] * 1e12:.1f},"
-                         f"{point['vbp_dip']:.3f},{point['vbn_dip']:.3f}")
-        (Path(folder) / "pump_net_charge.csv").write_text("\n".join(table) + "\n")
+        if not options.mismatch_only:
+            figures.update(pulse_summary(pulse_figures(folder, off, vdd), folder))
 
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -313,7 +383,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

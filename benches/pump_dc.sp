@@ -1,7 +1,8 @@
 * osscpclk charge pump, DC currents against vctrl at trim 0, 3 and 7
 .include "pump_fixture.sp"
-.param sample=0
+.param sample=0 levels=1
 .csparam sample={sample}
+.csparam levels={levels}
 .options klu
 
 * sense units for the off currents and thresholds
@@ -41,7 +42,7 @@ foreach trim 0 3 7
   end
 
   * both sides off, for each side's leakage, the bias levels and the supply current
-  if sample eq 0
+  if levels eq 1
     alterparam upon = 0
     alterparam dnon = 0
     reset

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference spur and static phase error of the pump in lock, with the replica loop closed and opened."""
 
+import os
 import re
 import resource
 import sys
@@ -46,6 +47,18 @@ PUMP_STEP = 200e-12
 
 HOLD_PORT = "ctl_hold"
 FILTER_C1 = "nc1"
+
+
+def largest_step(step):
+    """A run's largest time step times OSSCPCLK_STEP_SCALE (1 unless set), which make halfstep sets to 0.5."""
+    text = os.environ.get("OSSCPCLK_STEP_SCALE", "1")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise spice.SimulationError(f"OSSCPCLK_STEP_SCALE is not a number: {text!r}") from None
+    if not 0 < scale <= 1:
+        raise spice.SimulationError(f"OSSCPCLK_STEP_SCALE must lie in (0, 1], not {text}")
+    return step * scale
 
 
 def bits(value, width):
@@ -101,7 +114,8 @@ def oscillator_steps(header, netlist, folder, name, points, settle, count):
     (folder / "ring_steps.spice").write_text("\n".join(sources) + "\n")
     (folder / f"{name}_steps.spice").write_text("\n".join(sources) + "\n")
     ratio = {f"ratio{bit}": level for bit, level in zip((3, 2, 1, 0), bits(RATIO, 4))}
-    log = spice.run(compose("spur_ring", header, netlist, stop=f"{stop:.6g}", step=RING_STEP, **ratio), folder, name)
+    deck = compose("spur_ring", header, netlist, stop=f"{stop:.6g}", step=f"{largest_step(RING_STEP):.6g}", **ratio)
+    log = spice.run(deck, folder, name)
     operating_point(log, name)
 
     data = spice.table(folder / "ring.txt", ["out"])
@@ -306,7 +320,7 @@ def pump_deck(header, netlist, folder, name, vctrl, input_capacitance, offsets, 
     (folder / "pump_sources.spice").write_text("\n".join(lines) + "\n")
     (folder / f"{name}_sources.spice").write_text("\n".join(lines) + "\n")
     return compose("spur_pump", header, netlist, control, vlock=f"{vctrl:.5f}", vco_input=f"{input_capacitance:.4e}",
-                   stop=f"{cycle_start(len(offsets)):.6e}", step=step or PUMP_STEP)
+                   stop=f"{cycle_start(len(offsets)):.6e}", step=f"{largest_step(step or PUMP_STEP):.6g}")
 
 
 def default_tolerance(deck, name):
@@ -418,6 +432,7 @@ def report(prefix, gain, case):
 
 def main():
     header, netlist, folder = spice.corner()
+    largest_step(PUMP_STEP)
     started = child_cpu()
 
     band, vctrl, gain, table, input_capacitance = lock_point(header, netlist, folder)

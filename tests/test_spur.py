@@ -209,3 +209,21 @@ def test_band_search_refuses_an_uncounted_band_it_must_compare():
     table = bands(6.5)
     table[12:] = np.nan
     assert bench().search_band(table) in (6, 7)
+
+
+# largest steps
+
+@pytest.mark.parametrize("text, step", [(None, 200e-12), ("1", 200e-12), ("0.5", 100e-12)])
+def test_largest_step_follows_the_scale(monkeypatch, text, step):
+    if text is None:
+        monkeypatch.delenv("OSSCPCLK_STEP_SCALE", raising=False)
+    else:
+        monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
+    assert bench().largest_step(200e-12) == pytest.approx(step, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["half", "", "0", "-1", "1.5"])
+def test_a_garbled_step_scale_fails(monkeypatch, text):
+    monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
+    with pytest.raises(RuntimeError):
+        bench().largest_step(200e-12)

@@ -41,6 +41,8 @@ Both sides pulse for seven periods, then the down side skips period 7 and the up
 | ff, −40 °C | 7.6 | −0.59 to −0.31 fC | 5.8 | 2.1 | 162 / 168 ps |
 | ff, 125 °C | 2.9 | −0.15 to 0.14 fC | 4.0 | 1.2 | 233 / 222 ps |
 
+These figures were taken by summing the ammeter current over the points that ngspice wrote, a method that does not converge with the step. The bench now reads a charge node that ngspice integrates itself. On the extracted pump at tt that moved the row from 13.49 to 8.16% at −40 °C and from 11.83 to 4.52% at 125 °C (`doc/notes/step-convergence.md`). The schematic figures above were not rerun.
+
 The charge of the in-phase pulse pair, which sets the loop's standing offset, is within 1.8 fC at every corner (about 100 ps at 17.5 uA). The whole settling run of the loop bench at ss, with this pump and the other blocks as committed, ended at 84 ps against 351 ps with the first landing's pump in the same copy (`signoff sim signoff/osscpclk.toml loop --corner ss` in a copy of the project at its last commit with the new pump, schematic, 2026-12-22).
 
 A lone pulse still differs from its partner by 3 to 15%, with the down side the larger at every corner but ff and 125 °C. The two sides' charges depend on whether the other side pulses in the same period by about 2 fC each, so some of the gap is one side's edges moving the other side's bias through the shared generators, which we have not traced. The VBP dip, at 4 to 6% of overdrive against the plan's 1%, is still the largest single term. `pump_charge_mismatch` stays open.

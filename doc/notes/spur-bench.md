@@ -42,6 +42,8 @@ The net charge per cycle is a few tenths of a femtocoulomb left over from a doub
 
 `chgtol=1e-15` was 25 to 40% faster and moved the charge by up to 0.1 fC (7 ps), so the bench keeps `1e-16` for every measured cycle and uses the default only in the warm start, whose job is to settle the replica loop.
 
+Halving every largest step at tt on the extracted pump moved the spur by 0.09 dB and the static phase error by 0.1 ps, so the steps of 30 ps (ring), 500 ps (warm start) and 200 ps (held and free runs) stand (`doc/notes/step-convergence.md`).
+
 The replica loop needs 12 to 15 reference cycles after the pump starts to pulse before the charge per cycle settles within 0.05 fC, against four or five cycles for the bias reservoirs. That is why the closed case starts from the warm run's node levels. A residual net charge matters for the ripple as much as the doublet does, because each femtocoulomb left per cycle lands on C2 and leaks into C1 through R, which by our estimate adds about 0.35 mV at 25 MHz. The refine step keeps it under 0.15 fC, and `c1_drift_uv` shows what is left in the free cycles. vctrl itself drifts for a few cycles after the hold opens while the ripple's mean settles across R, so the bench reads the drift on C1.
 
 ## Results
