@@ -5,11 +5,14 @@ import json
 import os
 import shutil
 import sys
-import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tb.case_list import CaseListError, read  # noqa: E402
+
 CASES = ROOT / "tests/cases/logic_cases.toml"
 SOURCES = [ROOT / "rtl/pll_ctrl.sv"]
 TOP = "pll_ctrl"
@@ -22,18 +25,14 @@ class BenchError(RuntimeError):
 
 def read_cases():
     try:
-        with open(CASES, "rb") as handle:
-            cases = tomllib.load(handle)["case"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise BenchError(f"{CASES}: {error}") from None
-    names = [case.get("name") for case in cases]
-    if not cases or None in names or len(set(names)) != len(names):
-        raise BenchError(f"{CASES}: every case needs a name of its own")
+        cases = read(CASES)
+    except CaseListError as error:
+        raise BenchError(str(error)) from None
     for case in cases:
         bands = case.get("bands")
         if bands is not None and not (CASES.parent / bands).is_file():
             raise BenchError(f"case {case['name']}: {bands} does not exist")
-    return names
+    return cases
 
 
 def results(path):
@@ -52,16 +51,19 @@ def results(path):
 
 
 def simulate(runner, module, folder, test_dir, environment):
-    runner.test(
-        test_module=module,
-        hdl_toplevel=TOP,
-        build_dir=folder / "sim_build",
-        test_dir=test_dir,
-        results_xml="results.xml",
-        seed=SEED,
-        extra_env=environment,
-        log_file=test_dir / "sim.log",
-    )
+    try:
+        runner.test(
+            test_module=module,
+            hdl_toplevel=TOP,
+            build_dir=folder / "sim_build",
+            test_dir=test_dir,
+            results_xml="results.xml",
+            seed=SEED,
+            extra_env=environment,
+            log_file=test_dir / "sim.log",
+        )
+    except RuntimeError as error:
+        raise BenchError(f"{module} stopped: {error} (see {test_dir / 'sim.log'})") from None
 
 
 def main():
@@ -72,11 +74,11 @@ def main():
     except ImportError as error:
         raise BenchError(f"cocotb is not installed: {error}") from None
 
-    names = read_cases()
+    cases = read_cases()
+    names = [case["name"] for case in cases]
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
-    sys.path.insert(0, str(ROOT))
 
     runner = get_runner("icarus")
     runner.build(
@@ -101,11 +103,19 @@ def main():
         raise BenchError(f"results do not match the case list: absent {absent}, unknown {unknown}")
     missed = [name for name in names if not outcome[name]]
 
+    # a calibration case that left no figures counts every one of its phases as failed
     lock_cycles = []
-    for name in names:
-        figures = cases_dir / f"case_{name}.json"
-        if figures.is_file():
-            lock_cycles += json.loads(figures.read_text()).get("lock_cycles", [])
+    calibrations = calibration_failures = 0
+    for case in cases:
+        path = cases_dir / f"case_{case['name']}.json"
+        if path.is_file():
+            figures = json.loads(path.read_text())
+            lock_cycles += figures.get("lock_cycles", [])
+            calibrations += figures.get("calibrations", 0)
+            calibration_failures += figures.get("calibration_failures", 0)
+        elif case["kind"] == "calibrations":
+            calibrations += case["phases"]
+            calibration_failures += case["phases"]
 
     # reset test
     reset_dir = folder / "reset"
@@ -123,6 +133,8 @@ def main():
     print(f"failures = {len(missed)}")
     if lock_cycles:
         print(f"lock_cycles_max = {max(lock_cycles)}")
+    print(f"calibrations = {calibrations}")
+    print(f"calibration_failures = {calibration_failures}")
     print(f"reset_unknown_outputs = {unknown_outputs}")
 
 

@@ -1,24 +1,8 @@
-// Start-up sequencer and lock monitor of the osscpclk PLL, clocked by the reference.
-// After reset it lets the bias settle, finds the oscillator band by counting div over 64 reference
-// cycles with vctrl held at the preset, loads the band's pump trim from a generated table and closes
-// the loop. It then watches pherr for lock and loss of lock, and hands the output to the VCO only
-// while locked, always dropping sel_vco four cycles before pd, cal, band or ratio move.
-//
-// The reference clock port is ref_clk because ref is a SystemVerilog keyword.
-//
-// Register map (8-bit data, read_data follows address combinationally)
-//   0 control  rw  0 power_down, 1 bypass, 2 manual, 3 recalibrate (write 1, reads 0)
-//   1 ratio    rw  4:0 N, 16 to 28, reset 24. A write outside is refused and sets ratio_error.
-//                  An accepted write restarts calibration.
-//   2 manual   rw  3:0 band, 6:4 trim, taken by a calibration that starts with manual set
-//   3 clear    w   write 1 to clear: 0 sticky loss of lock, 1 sticky drift, 2 ratio_error
-//   4 status   r   3:0 state, 4 locked, 5 cal_fail, 6 ratio_error
-//   5 codes    r   3:0 band, 6:4 trim
-//   6 flags    r   0 sticky loss of lock, 1 drift live, 2 drift sticky, 3 vlo, 4 vhi
-//   7 count    r   last count of div over 64 reference cycles, saturating at 255
-//
-// State codes: 0 OFF, 1 BIAS, 2 SEARCH, 3 NEAREST, 4 VERIFY, 5 TRIM, 6 CLOSE, 7 LOCKED, 8 FAIL,
-// 9 HANDOVER.
+// Start-up sequencer and lock monitor of the PLL, clocked by the reference. After reset it lets the bias
+// settle, searches the oscillator band by counting div over 64 reference cycles with vctrl at the preset,
+// loads that band's pump trim and closes the loop. It then watches pherr for lock and loss of lock, and
+// hands the output to the VCO only while locked, with sel_vco dropped four cycles before pd, cal, band or
+// ratio move.
 
 module pll_ctrl (
     input  logic       ref_clk,
@@ -71,15 +55,25 @@ module pll_ctrl (
   localparam logic [4:0] RATIO_MIN = 5'd16;
   localparam logic [4:0] RATIO_MAX = 5'd28;
 
-  // Half of the largest band step (6%, 1.92 counts) plus two counts, so a miss of 4 fails.
-  localparam logic [7:0] MISS_LIMIT = 8'd3;
-
   localparam int WINDOW_START = SETTLE_CYCLES;
   localparam int WINDOW_STOP = SETTLE_CYCLES + WINDOW_CYCLES;
   localparam int MEASURE_LAST = WINDOW_STOP + DONE_CYCLES - 1;
 
   state_t state, next_state;
   logic [6:0] timer;
+
+  // Reset synchroniser
+  // Assertion is asynchronous, and release waits for two reference edges so that no flip-flop
+  // sees it inside its recovery window.
+  logic [1:0] reset_sync;
+  wire reset_n = reset_sync[1];
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
 
   // Register port
   logic       power_down, bypass, manual;
@@ -96,6 +90,10 @@ module pll_ctrl (
 
   assign restart = (ratio_write && ratio_valid) || recalibrate_write;
 
+  // A calibration that starts on the edge of an accepted write takes the new ratio, because OFF and
+  // HANDOVER don't restart on a write.
+  wire [4:0] ratio_next = ratio_write && ratio_valid ? write_data[4:0] : ratio_setting;
+
   // Input synchronisers
   logic [1:0] pherr_sync, vlo_sync, vhi_sync;
   wire pherr_seen = pherr_sync[1];
@@ -103,8 +101,8 @@ module pll_ctrl (
   wire vhi_seen = vhi_sync[1];
   wire drift_live = vlo_seen || vhi_seen;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
       pherr_sync <= '0;
       vlo_sync <= '0;
       vhi_sync <= '0;
@@ -124,8 +122,8 @@ module pll_ctrl (
   logic [7:0] div_count;
   logic       done_div;
 
-  always_ff @(posedge div or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge div or negedge reset_n) begin
+    if (!reset_n) begin
       window_div <= '0;
       counting <= 1'b0;
       div_count <= '0;
@@ -149,8 +147,8 @@ module pll_ctrl (
   logic [1:0] done_sync;
   wire done_ref = done_sync[1];
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n)
       done_sync <= '0;
     else
       done_sync <= {done_sync[0], done_div};
@@ -170,8 +168,8 @@ module pll_ctrl (
                      && (fresh_done || measure_cycle == 7'(MEASURE_LAST));
   wire [7:0] measured_count = fresh_done ? div_count : 8'd0;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
       measure_cycle <= '0;
       window <= 1'b0;
       done_cleared <= 1'b0;
@@ -263,10 +261,14 @@ module pll_ctrl (
                          || (next_state == NEAREST && state != NEAREST);
 
   // Sequencer and outputs
+  // HANDOVER keeps cal and pfd_en as the state it left had them, so they move only with pd and the
+  // codes, four cycles after sel_vco fell.
   logic cal_fail, lost;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  wire closed = next_state == CLOSE || next_state == LOCKED;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
       state <= OFF;
       timer <= '0;
       pd <= 1'b1;
@@ -290,23 +292,22 @@ module pll_ctrl (
     end else begin
       state <= next_state;
       timer <= next_state != state ? '0 : timer + 7'd1;
+
+      // mode outputs, from the state on every cycle
       sel_vco <= next_state == LOCKED && !bypass;
       locked <= next_state == LOCKED;
+      pd <= next_state == OFF;
+      if (next_state != HANDOVER) begin
+        cal <= !closed;
+        pfd_en <= closed;
+      end
 
       if (next_state != state) begin
         case (next_state)
-          OFF: begin
-            pd <= 1'b1;
-            cal <= 1'b1;
-            pfd_en <= 1'b0;
-            lost <= 1'b0;
-          end
+          OFF: lost <= 1'b0;
           BIAS: begin
-            pd <= 1'b0;
-            cal <= 1'b1;
-            pfd_en <= 1'b0;
             band <= '0;
-            ratio <= 4'(ratio_setting - RATIO_MIN);
+            ratio <= 4'(ratio_next - RATIO_MIN);
             cal_fail <= 1'b0;
             lost <= 1'b0;
           end
@@ -321,8 +322,6 @@ module pll_ctrl (
               band <= manual_band;
               trim <= manual_trim;
             end
-            cal <= 1'b0;
-            pfd_en <= 1'b1;
             quiet_cycles <= '0;
             if (state == LOCKED)
               lost <= 1'b1;
@@ -373,8 +372,8 @@ module pll_ctrl (
   end
 
   // Registers
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
       power_down <= 1'b0;
       bypass <= 1'b0;
       manual <= 1'b0;

@@ -4,15 +4,16 @@ import json
 import math
 import os
 import random
-import tomllib
 from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import First, ReadOnly, ReadWrite, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from model.loop import Loop
 from model.parameters import Parameters
+from tb import case_list as listing
 from tb.checks import (
     ROOT,
     TARGET_COUNT,
@@ -21,6 +22,7 @@ from tb.checks import (
     Running,
     band_position,
     cycles,
+    miss_limit,
     preset_frequencies,
     state_code,
     trim_table,
@@ -32,6 +34,8 @@ from tb.closure import (
     CONTROL,
     FLAGS,
     MANUAL,
+    PERIOD_NS,
+    PERIOD_PS,
     RATIO,
     STATES,
     STATUS,
@@ -46,12 +50,15 @@ REFERENCE_HZ = 25e6
 LOCK_LIMIT = 1000
 HOLD_CYCLES = 300
 CALIBRATION_CYCLES = 1 + 100 + 5 * 84 + 2
-MISS_LIMIT = 3
+# edges from the first cycle of pherr to lol: the four cycles, then the two synchronising flip-flops
+LOSS_EDGES = 4 + 2
+# periods of an open loop run as one batch, and of a closed loop with pherr low
+OPEN_BATCH = 16
+CLOSED_BATCH = 64
 
 
 def case_list():
-    with open(CASES, "rb") as handle:
-        return tomllib.load(handle)["case"]
+    return listing.read(CASES)
 
 
 def band_table(case):
@@ -93,6 +100,7 @@ class Case:
 
     def finish(self, monitor=None):
         if monitor is not None:
+            monitor.check()
             self.problems += monitor.violations
         with open(f"case_{self.name}.json", "w") as handle:
             json.dump({**self.figures, "problems": self.problems}, handle, indent=1)
@@ -256,7 +264,7 @@ async def fail_case(dut, entry):
     parameters = band_table(entry)
     frequency = preset_frequencies(parameters, entry["temperature_c"])
     reach = max(frequency.values()) / (entry["ratio"] * REFERENCE_HZ) * TARGET_COUNT
-    case.check(reach < TARGET_COUNT - MISS_LIMIT - 0.5,
+    case.check(reach < TARGET_COUNT - miss_limit() - 1,
                f"premise: the fastest band counts {reach:.1f}, so the search can succeed")
     loop = Loop(parameters, entry["temperature_c"])
     await start(dut)
@@ -316,10 +324,14 @@ async def loss_case(dut, entry, case, session):
     flags = await read_register(dut, FLAGS)
     case.check(not flags & 0x01, "sticky loss of lock set by short bursts")
 
-    model.force("pherr", 0, entry["long_burst"])
-    lost = await wait_for(dut, lambda d: int(d.lol.value) == 1, entry["long_burst"] + 4)
-    if case.check(lost is not None, "a long pherr burst did not give loss of lock"):
-        case.check(lost >= 4, f"loss of lock after {lost} cycles of pherr, under 4")
+    # a burst of exactly the loss count, and lol on exactly its edge
+    burst = entry["loss_burst"]
+    first = model.force("pherr", 0, burst)
+    lost = await wait_for(dut, lambda d: int(d.lol.value) == 1, burst + LOSS_EDGES + 4)
+    if case.check(lost is not None, f"a burst of {burst} cycles of pherr did not give loss of lock"):
+        began = model.driven_ps.get(first)
+        edges = None if began is None else (round(get_sim_time(unit="ps")) - began) / PERIOD_PS
+        case.check(edges == LOSS_EDGES, f"lol rose {edges} edges after pherr rose, not {LOSS_EDGES}")
         taken = 0
         while not is_locked(dut) and taken < 300:
             await RisingEdge(dut.ref_clk)
@@ -429,6 +441,135 @@ async def ramp_case(dut, entry, case, session):
     case.check(not flags & 0x01, "sticky loss of lock set during the ramp")
     session.running = Running(dut, loop)
     await hold_lock(case, session.running, 100)
+
+
+# Calibrations at many phases of div on one band table and ratio
+
+async def release_after_reset(dut):
+    dut.rst_n.value = 0
+    await RisingEdge(dut.ref_clk)
+    await RisingEdge(dut.ref_clk)
+    await Timer(PERIOD_NS // 2, unit="ns")
+    dut.rst_n.value = 1
+
+
+async def calibrations_case(dut, entry):
+    """Reset to LOCKED once for each drawn phase of div, and the first one also holds lock."""
+    case = Case(dut, entry)
+    parameters = band_table(entry)
+    temperature, ratio = entry["temperature_c"], entry["ratio"]
+    rng = random.Random(entry["seed"])
+    phases = [rng.uniform(0.0, 16.0) for _ in range(entry["phases"])]
+    case.figures.update(calibrations=0, calibration_failures=0, failed_phases=[])
+    monitor = None
+
+    for index, phase in enumerate(phases):
+        if monitor is None:
+            await start(dut)
+            monitor = Monitor(dut)
+        else:
+            await release_after_reset(dut)
+        released_ps = round(get_sim_time(unit="ps"))
+        problems, violations = len(case.problems), len(monitor.violations)
+        running = Running(dut, Loop(parameters, temperature, divider_count=phase), CLOSED_BATCH, OPEN_BATCH)
+        if ratio != 24:
+            await write_register(dut, RATIO, ratio)
+
+        # lock within the limit, counted in edges from the release
+        last_edge_ps = released_ps + PERIOD_PS // 2 + (LOCK_LIMIT - 1) * PERIOD_PS
+        wait = last_edge_ps + 1 - round(get_sim_time(unit="ps"))
+        await First(dut.locked.rising_edge, Timer(wait, unit="ps"))
+        await ReadOnly()
+        what = f"phase {index} (divider count {phase:.3f})"
+        if case.check(is_locked(dut), f"{what}: no lock within {LOCK_LIMIT} cycles, state {state_name(dut)}"):
+            taken = (round(get_sim_time(unit="ps")) - released_ps - PERIOD_PS // 2) // PERIOD_PS + 1
+            case.figures["lock_cycles"].append(taken)
+            await check_locked_codes(case, parameters, temperature, ratio)
+            if index == 0:
+                await First(dut.locked.falling_edge, dut.lol.rising_edge, Timer(HOLD_CYCLES * PERIOD_NS, unit="ns"))
+                await ReadOnly()
+                case.check(is_locked(dut) and not int(dut.lol.value), f"{what}: lock not held, state {state_name(dut)}")
+                error = running.last.lock_error_s if running.last is not None else math.nan
+                case.check(math.isfinite(error) and abs(error) < 2e-9, f"{what}: lock error {error} s after the hold")
+        await Timer(1, unit="ns")
+        await running.finish()
+
+        case.figures["calibrations"] += 1
+        if len(case.problems) > problems or len(monitor.violations) > violations:
+            case.figures["calibration_failures"] += 1
+            case.figures["failed_phases"].append(round(phase, 6))
+            dut._log.error(f"{what} failed")
+    dut._log.info(f"{case.figures['calibrations']} calibrations, {case.figures['calibration_failures']} failed, "
+                  f"lock after {min(case.figures['lock_cycles'], default=0)} to "
+                  f"{max(case.figures['lock_cycles'], default=0)} cycles")
+    case.finish(monitor)
+
+
+# Mode outputs that miss an edge
+
+async def late_flip_flop(dut, name, value):
+    """Puts one output back to value just after the next rising edge of ref_clk, as a flip-flop that missed it.
+
+    The value is deposited and not forced, because a force and release of a signal that the monitor watches
+    crashes Icarus 13 at its next change. Returns the output's value in the middle of that cycle.
+    """
+    handle = getattr(dut, name)
+    await RisingEdge(dut.ref_clk)
+    await ReadWrite()
+    handle.value = value
+    await Timer(PERIOD_NS // 2, unit="ns")
+    return int(handle.value)
+
+
+async def late_outputs_case(dut, entry):
+    """pd, cal, pfd_en and sel_vco each miss the first edge that should move them, and the loop still locks.
+
+    With release, all four keep their reset values for the first cycle after the synchroniser lets go.
+    With close, cal and pfd_en miss the edge into CLOSE and sel_vco the edge into LOCKED.
+    """
+    case = Case(dut, entry)
+    parameters = band_table(entry)
+    loop = Loop(parameters, entry["temperature_c"])
+    await start(dut)
+    monitor = Monitor(dut)
+    running = Running(dut, loop)
+    if entry["when"] == "release":
+        while not int(dut.reset_n.value):
+            await RisingEdge(dut.ref_clk)
+            await ReadOnly()
+        await force_and_check(case, {"pd": 1, "cal": 1, "pfd_en": 0, "sel_vco": 0})
+    else:
+        close = await wait_for(dut, lambda d: int(d.next_state.value) == state_code("CLOSE"), LOCK_LIMIT)
+        if case.check(close is not None, f"CLOSE not reached, state {state_name(dut)}"):
+            await force_and_check(case, {"cal": 1, "pfd_en": 0})
+        locked = await wait_for(dut, lambda d: int(d.next_state.value) == state_code("LOCKED"), LOCK_LIMIT)
+        if case.check(locked is not None, f"LOCKED not reached, state {state_name(dut)}"):
+            await force_and_check(case, {"sel_vco": 0})
+    await case.lock(spent=monitor.cycle)
+    if is_locked(dut):
+        await hold_lock(case, running, 100)
+        case.check(int(dut.sel_vco.value) == 1, "sel_vco low in a held lock")
+    await running.finish()
+    case.finish(monitor)
+
+
+async def force_and_check(case, values):
+    """Every output of values misses the next edge, and each shows its decoded value again one edge later."""
+    dut = case.dut
+    tasks = {name: cocotb.start_soon(late_flip_flop(dut, name, value)) for name, value in values.items()}
+    for name, task in tasks.items():
+        held = await task
+        case.check(held == values[name], f"{name} read {held} while forced to {values[name]}")
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    state = int(dut.state.value)
+    decoded = {"pd": int(state == state_code("OFF")),
+               "cal": int(state not in (state_code("CLOSE"), state_code("LOCKED"))),
+               "pfd_en": int(state in (state_code("CLOSE"), state_code("LOCKED"))),
+               "sel_vco": int(state == state_code("LOCKED"))}
+    for name in values:
+        case.check(int(getattr(dut, name).value) == decoded[name],
+                   f"{name} is {int(getattr(dut, name).value)} in {state_name(dut)} an edge after it was released")
 
 
 # Count of div against ref, without the model
@@ -567,6 +708,8 @@ KINDS = {
     "ramp": ramp_case,
     "count_random": count_random_case,
     "count_stopped": count_stopped_case,
+    "calibrations": calibrations_case,
+    "late_outputs": late_outputs_case,
 }
 
 

@@ -1,4 +1,5 @@
-# Cases of the controller's logic bench (benches/logic.py). Band tables are made by make_band_tables.py.
+# Cases of the controller's logic bench (benches/logic.py). The parametric band tables are made by
+# make_band_tables.py and the measured ones by make_measured_band_tables.py.
 # position names where the target lies between the two bands around it at the preset, which the
 # case checks before it trusts the band: top is the quarter next to the faster band, bottom the
 # quarter next to the slower one.
@@ -127,7 +128,7 @@ kind = "reset"
 bands = "bands_typical.json"
 temperature_c = 27
 
-# calibration that can't succeed: band 0 reaches 636 MHz at vref (0.835 V), and N = 28 needs 700
+# calibration that can't succeed: band 0 reaches 596 MHz at vref (0.835 V), a count of 54.5 at N = 28
 
 [[case]]
 name = "calibration_fails_then_recovers"
@@ -144,7 +145,8 @@ name = "refused_ratio"
 kind = "refused_ratio"
 bands = "bands_typical.json"
 temperature_c = 27
-values = [15, 29, 0, 31, 255]
+# 48 and 184 have legal low five bits (16 and 24)
+values = [15, 29, 0, 31, 255, 48, 184]
 
 [[case]]
 name = "loss_of_lock_and_relock"
@@ -152,7 +154,7 @@ kind = "loss"
 bands = "bands_typical.json"
 temperature_c = 27
 short_bursts = [3, 3, 2, 3]
-long_burst = 8
+loss_burst = 4
 
 [[case]]
 name = "drift_warning"
@@ -172,6 +174,23 @@ kind = "manual"
 bands = "bands_typical.json"
 temperature_c = 27
 trim = 6
+
+# mode outputs that miss the first edge after the reset synchroniser lets go, or the edges into CLOSE
+# and LOCKED
+
+[[case]]
+name = "late_mode_outputs_after_release"
+kind = "late_outputs"
+bands = "bands_typical.json"
+temperature_c = 27
+when = "release"
+
+[[case]]
+name = "late_mode_outputs_into_lock"
+kind = "late_outputs"
+bands = "bands_typical.json"
+temperature_c = 27
+when = "close"
 
 # a 1 ms ramp in lock, with the model advanced in batches as the ramp benches do
 
@@ -197,3 +216,62 @@ counts = 40
 name = "count_div_stopped"
 kind = "count_stopped"
 div_mhz = 26.3
+
+# Lock on the oscillator bench's own band tables, at every ratio from 16 to 28. Each sweep gives one
+# case a ratio, named with the ratio, whose phases of div (the divider's count at power-up) are drawn
+# from the sweep's seed plus the ratio. Every phase runs from reset to LOCKED, and the first also holds
+# lock.
+
+[[sweep]]
+name = "lock_measured_tt_cold"
+kind = "calibrations"
+bands = "bands_measured_tt_cold.json"
+temperature_c = -40
+ratios = [16, 28]
+phases = 12
+seed = 1000
+
+[[sweep]]
+name = "lock_measured_tt_hot"
+kind = "calibrations"
+bands = "bands_measured_tt_hot.json"
+temperature_c = 125
+ratios = [16, 28]
+phases = 12
+seed = 2000
+
+[[sweep]]
+name = "lock_measured_ss_cold"
+kind = "calibrations"
+bands = "bands_measured_ss_cold.json"
+temperature_c = -40
+ratios = [16, 28]
+phases = 12
+seed = 3000
+
+[[sweep]]
+name = "lock_measured_ss_hot"
+kind = "calibrations"
+bands = "bands_measured_ss_hot.json"
+temperature_c = 125
+ratios = [16, 28]
+phases = 12
+seed = 4000
+
+[[sweep]]
+name = "lock_measured_ff_cold"
+kind = "calibrations"
+bands = "bands_measured_ff_cold.json"
+temperature_c = -40
+ratios = [16, 28]
+phases = 12
+seed = 5000
+
+[[sweep]]
+name = "lock_measured_ff_hot"
+kind = "calibrations"
+bands = "bands_measured_ff_hot.json"
+temperature_c = 125
+ratios = [16, 28]
+phases = 12
+seed = 6000
