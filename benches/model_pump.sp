@@ -31,6 +31,6 @@ xt1_buf t1_src 0 0 vbench vbench trim1 sky130_fd_sc_hd__buf_1
 xt0_buf t0_src 0 0 vbench vbench trim0 sky130_fd_sc_hd__buf_1
 
 * ammeter holding vctrl
-vout vctrl 0 {vc}
+vout vctrl 0 dc {vc} ac 1
 xpump chargepump up=up upb=upb dn=dn dnb=dnb trim2=trim2 trim1=trim1 trim0=trim0 ibn=ibn_pump ibp=ibp_pump cal?=cal out=vctrl vdd=vdd vss=0
 .options method=trap klu

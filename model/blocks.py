@@ -16,6 +16,11 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 TRIMS = (0, 3, 7)
 PUMP_VCTRL = (0.35, 0.85, 1.35)
 GRID_VCTRL = (0.4, 0.625, 1.075, 1.3)
+TOP_LEVEL = ROOT / "cells/osscpclk.spice"
+# every block's capacitance on vctrl is read at the filter's upper frequency
+PROBE_HZ = 10e6
+# cells of the top level that sit on vctrl, each measured by one of the runs below
+VCTRL_CELLS = {"chargepump", "loopfilter", "vco", "window"}
 
 # controller sequence up to CLOSE: BIAS 100, SEARCH 4 x 84, NEAREST 84, VERIFY and TRIM 1 each
 CLOSE_CYCLES = 100 + 4 * 84 + 84 + 2
@@ -42,6 +47,9 @@ INTERPOLATION_LIMIT = 0.01
 PULSE_EDGES = 2
 OFFSETS_NS = np.round(np.arange(1.25, 3.51, 0.25), 3)
 POWER_UP = 45e-6
+# a side must be on alone this long for its turn-on to be read
+TURN_ON_PULSE = 1.2e-9
+DIVIDER_HZ = 300e6
 BIAS_TOLERANCE = 0.02
 REPLICA_TOLERANCE = 0.01
 
@@ -142,6 +150,81 @@ def scalar(folder, name):
     return float(found.group(1))
 
 
+def admittance(folder, name):
+    """The complex admittance that a one-point ac run wrote as real and imaginary columns."""
+    path = Path(folder) / name
+    try:
+        row = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"{name}: {error}") from None
+    if row.shape != (1, 4) or not np.all(np.isfinite(row)):
+        raise spice.SimulationError(f"{name} does not hold one admittance point")
+    return complex(row[0, 1], row[0, 3])
+
+
+def capacitance(value, hertz=PROBE_HZ):
+    """Capacitance of a node from its admittance at one frequency."""
+    farads = value.imag / (2 * np.pi * hertz)
+    if not np.isfinite(farads) or farads <= 0:
+        raise measure.MeasureError(f"an admittance of {value} at {hertz:g} Hz is not a capacitance")
+    return float(farads)
+
+
+def spice_number(text):
+    """A SPICE value such as 30f, 1.5p or 2meg."""
+    found = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ValueError(f"{text!r} is not a SPICE value")
+    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(found.group(1)) * scale[found.group(2)]
+
+
+def node_loads(text, node="vctrl", top="osscpclk"):
+    """Cells and the capacitance of the wire estimates on one node of the top level.
+
+    Any other element on the node raises, since its capacitance would be missed.
+    """
+    definition = spice.subcircuits(text).get(top)
+    if definition is None:
+        raise spice.SimulationError(f"no subcircuit {top} in the top level")
+    lines = re.sub(r"\n\+", " ", definition).splitlines()[1:-1]
+    cells, wires = [], 0.0
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        nets = [token.lower() for token in tokens[1:] if "=" not in token]
+        kind = tokens[0][0].lower()
+        if kind == "x":
+            if node in nets[:-1]:
+                cells.append(nets[-1])
+        elif kind == "c" and len(nets) >= 3:
+            if node in nets[:2]:
+                wires += spice_number(nets[2])
+        elif node in nets:
+            raise spice.SimulationError(f"{line.strip()!r} on {node} is neither a cell nor a capacitor")
+    return cells, wires
+
+
+def whole_node(filter_c2, parts, cells, wires):
+    """C2 of the whole vctrl node: the filter's own C2, every other cell's capacitance and the wires.
+
+    parts maps each cell but the filter to its measured capacitance. Every cell on the node must have a
+    measurement, and every measurement a cell.
+    """
+    expected = set(cells) - {"loopfilter"}
+    if "loopfilter" not in cells:
+        raise measure.MeasureError("the loop filter is not on vctrl in the top level")
+    if len(set(cells)) != len(cells):
+        raise measure.MeasureError(f"a cell sits on vctrl twice: {sorted(cells)}")
+    if set(parts) != expected:
+        raise measure.MeasureError(f"vctrl carries {sorted(expected)}, and {sorted(parts)} were measured")
+    values = [filter_c2, wires, *parts.values()]
+    if not all(np.isfinite(values)) or filter_c2 <= 0 or wires < 0 or min(parts.values()) <= 0:
+        raise measure.MeasureError(f"capacitances on vctrl {values} must be positive")
+    return float(filter_c2 + wires + sum(parts.values()))
+
+
 # bias generator, filter and window
 
 def solve_filter(low_hz, low_y, high_hz, high_y):
@@ -161,14 +244,16 @@ def solve_filter(low_hz, low_y, high_hz, high_y):
 
 
 def bias_filter_window(corner):
-    """vref at the operating point, R, C1 and C2 from the filter's admittance, and the window's rising levels."""
-    control = saved("v(vref)", "i(vfilter)", "v(vwin)", "v(vlo)", "v(vhi)") + """
+    """vref at the operating point, R, C1 and C2 from the filter's admittance, the window's rising levels,
+    and the window's capacitance on vctrl at the preset."""
+    control = saved("v(vref)", "i(vfilter)", "i(vwin)", "v(vwin)", "v(vlo)", "v(vhi)") + f"""
 op
 print v(vref) > vref.txt
 ac lin 1 1k 1k
 wrdata filter_low.dat real(-i(vfilter)) imag(-i(vfilter))
-ac lin 1 10meg 10meg
+ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
 wrdata filter_high.dat real(-i(vfilter)) imag(-i(vfilter))
+wrdata window_ac.dat real(-i(vwin)) imag(-i(vwin))
 option method=gear
 tran 20n 59u 0 20n
 wrdata window.dat v(vwin) v(vlo) v(vhi)"""
@@ -181,15 +266,11 @@ wrdata window.dat v(vwin) v(vlo) v(vhi)"""
         if rises.size != 1:
             raise measure.MeasureError(f"{name} rises {rises.size} times on the window ramp, not once")
         levels[name] = float(np.interp(rises[0], window["time"], window["vctrl"]))
-    admittance = []
-    for name in ("filter_low.dat", "filter_high.dat"):
-        row = np.loadtxt(folder / name, ndmin=2)
-        if row.shape[1] != 4:
-            raise spice.SimulationError(f"{name} has {row.shape[1]} columns")
-        admittance.append(complex(row[0, 1], row[0, 3]))
-    resistance, c1, c2 = solve_filter(1e3, admittance[0], 10e6, admittance[1])
+    low, high = admittance(folder, "filter_low.dat"), admittance(folder, "filter_high.dat")
+    resistance, c1, c2 = solve_filter(1e3, low, PROBE_HZ, high)
     return {"vref_v": vref, "vlo_v": levels["vlo"], "vhi_v": levels["vhi"],
-            "resistance_ohm": resistance, "c1_f": c1, "c2_f": c2}
+            "resistance_ohm": resistance, "c1_f": c1, "c2_f": c2,
+            "window_c_f": capacitance(admittance(folder, "window_ac.dat"))}
 
 
 # pump
@@ -204,7 +285,8 @@ def trim_sources(trim, vdd):
 
 
 def pump_currents(corner, trims=TRIMS, grid=PUMP_VCTRL):
-    """Up and down currents (magnitudes) against vctrl at each trim, with the replica loop at rest."""
+    """Up and down currents (magnitudes) against vctrl at each trim, with the replica loop at rest, and the
+    output's capacitance with both sides off at trim 3 and 0.85 V."""
     step = round(grid[1] - grid[0], 6)
     if not np.allclose(np.diff(grid), step):
         raise ValueError("the pump grid must be even")
@@ -214,6 +296,8 @@ def pump_currents(corner, trims=TRIMS, grid=PUMP_VCTRL):
             lines.append(trim_sources(trim, corner.vdd) + f"alter vup dc={up * corner.vdd:.4g}\n"
                          f"alter vdn dc={down * corner.vdd:.4g}\n"
                          f"dc vout {grid[0]} {grid[-1] + step / 2:.4f} {step}\nwrdata {side}_{trim}.dat i(vout)")
+    lines.append(trim_sources(3, corner.vdd) + "alter vup dc=0\nalter vdn dc=0\nalter vout dc=0.85\n"
+                 f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}\nwrdata pump_ac.dat real(-i(vout)) imag(-i(vout))")
     [folder] = corner.run([("pump_dc", corner.deck("model_pump.sp", "", "\n".join(lines)))])
     up, down = [], []
     for trim in trims:
@@ -228,7 +312,8 @@ def pump_currents(corner, trims=TRIMS, grid=PUMP_VCTRL):
         up.append([float(value) for value in rows["up"]])
         down.append([float(-value) for value in rows["dn"]])
     return {"trims": list(trims), "pump_vctrl_v": [float(value) for value in grid],
-            "up_current_a": up, "down_current_a": down}
+            "up_current_a": up, "down_current_a": down,
+            "output_c_f": capacitance(admittance(folder, "pump_ac.dat"))}
 
 
 def pulse_stimulus(div_points=None):
@@ -313,10 +398,11 @@ def pherr_threshold(corner, vref):
     stimulus = pulse_stimulus(pwl(points))
     # Steps of up to 1 ns are allowed, since pherr is read mid-cycle and the quiet part of each cycle needs
     # no finer grid. The edges still take the short steps that the truncation error sets.
-    control = saved("v(ref)", "v(div)", "v(pherr)") + "\n" + trim_sources(3, corner.vdd) + \
-        f"alter vout dc={vref:.4f}\ntran 20p {stop:.6g} 0 1n\nwrdata window.dat v(ref) v(div) v(pherr)"
+    control = saved("v(ref)", "v(div)", "v(pherr)", "i(vout)", "v(up)", "v(dn)") + "\n" + \
+        trim_sources(3, corner.vdd) + f"alter vout dc={vref:.4f}\ntran 20p {stop:.6g} 0 1n\n" \
+        "wrdata window.dat v(ref) v(div) v(pherr) i(vout) v(up) v(dn)"
     [folder] = corner.run([("window", corner.deck("model_pulse.sp", stimulus, control))])
-    data = spice.table(folder / "window.dat", ["ref", "div", "pherr"])
+    data = spice.table(folder / "window.dat", ["ref", "div", "pherr", "i", "up", "dn"])
     t = data["time"]
     level = corner.vdd / 2
     ref_edges = measure.crossings(t, data["ref"], level, +1)
@@ -341,6 +427,61 @@ def pherr_threshold(corner, vref):
             raise measure.MeasureError("pherr is not monotonic in the phase error")
         thresholds.append((size[first - 1] + size[first]) / 2)
     return float(min(thresholds))
+
+
+def turn_on(time_s, switch, current, level, full, shortest=TURN_ON_PULSE):
+    """Delay from each switch edge to the pump current's half level, over pulses of one side alone.
+
+    full is that side's DC current with its sign. Only pulses at least `shortest` long are used, so that
+    the current has reached its level before the other side joins in.
+    """
+    rises = measure.crossings(time_s, switch, level, +1)
+    falls = measure.crossings(time_s, switch, level, -1)
+    delays = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if not later.size or later[0] - rise < shortest:
+            continue
+        window = (time_s >= rise) & (time_s <= later[0])
+        crossed = measure.crossings(time_s[window], np.sign(full) * current[window], abs(full) / 2, +1)
+        if crossed.size:
+            delays.append(crossed[0] - rise)
+    if not delays:
+        raise measure.MeasureError("no pulse of one side alone reached half of its current")
+    return float(np.median(delays))
+
+
+def pump_turn_on(corner, currents, vref):
+    """The slower pump side's turn-on at trim 3 and vref, from the lock window's ladder of phase errors.
+
+    In that run a late div leaves up on alone for the error, and an early one dn.
+    """
+    data = spice.table(corner.folder / "window" / "window.dat", ["ref", "div", "pherr", "i", "up", "dn"])
+    index = currents["trims"].index(3)
+    volts = currents["pump_vctrl_v"]
+    i_up = float(np.interp(vref, volts, currents["up_current_a"][index]))
+    i_dn = float(np.interp(vref, volts, currents["down_current_a"][index]))
+    level = corner.vdd / 2
+    up = turn_on(data["time"], data["up"], data["i"], level, i_up)
+    down = turn_on(data["time"], data["dn"], data["i"], level, -i_dn)
+    return max(up, down)
+
+
+def divider_delay(corner):
+    """Delay from an input edge to the divider's rising output at N = 24, with its loads, at 300 MHz."""
+    period = 1 / DIVIDER_HZ
+    stop = 2e-9 + 2.1 * 24 * period
+    control = saved("v(in)", "v(div)") + f"\ntran 20p {stop:.6g} 0 100p\nwrdata divider.dat v(in) v(div)"
+    deck = corner.deck("model_divider.sp", f".param period={period:.6g}", control)
+    [folder] = corner.run([("divider", deck)])
+    data = spice.table(folder / "divider.dat", ["in", "div"])
+    level = corner.vdd / 2
+    inputs = measure.crossings(data["time"], data["in"], level, +1)
+    outputs = measure.crossings(data["time"], data["div"], level, +1)
+    delays = [edge - inputs[inputs < edge][-1] for edge in outputs if np.any(inputs < edge)]
+    if len(delays) < 2 or max(delays) - min(delays) > 0.02 * period:
+        raise measure.MeasureError(f"divider delays {delays} do not repeat")
+    return float(delays[-1])
 
 
 def power_up(corner, currents, vref):
@@ -408,7 +549,7 @@ def guess_hz(band, level, vref):
     return hertz * (1 + GUESS_GAIN * (level - vref))
 
 
-def oscillator_points(corner, points, vref, known=None):
+def oscillator_points(corner, points, vref, known=None, probe=None):
     """Frequency of the oscillator at each (band, temperature, vctrl), each its own transient.
 
     The points of one temperature run in the order given, in one ngspice process, and the first must be
@@ -417,6 +558,9 @@ def oscillator_points(corner, points, vref, known=None):
     needs SETTLE_FIRST, later ones SETTLE_CHAINED and SETTLE_PER_VOLT for each volt they lie from vref.
     A point's step and window follow its frequency: the known value at the preset when there is one, else
     a guess from the bank's planned range.
+
+    With probe set to one of the temperatures, that process first measures the oscillator's capacitance
+    on vctrl at vref, and the result comes back as (points, capacitance).
     """
     known = known or {}
     vco = spice.subcircuits(corner.netlist.read_text()).get("vco", "")
@@ -428,7 +572,7 @@ def oscillator_points(corner, points, vref, known=None):
     guesses = " ".join(f"{name}={share * corner.vdd:.4g}" for name, share in SUPPLY_START.values())
     stimulus = "\n".join([
         f".param {guesses}",
-        f"vvctrl vctrl 0 {vref:.4f}",
+        f"vvctrl vctrl 0 dc {vref:.4f} ac 1",
         "vpd pd_src 0 0",
         f".ic {' '.join(kick)}",
         "vband3 band3_src 0 0",
@@ -437,13 +581,18 @@ def oscillator_points(corner, points, vref, known=None):
         "vband0 band0_src 0 0",
     ])
     temperatures = sorted({temperature for _, temperature, _ in points})
+    if probe is not None and probe not in temperatures:
+        raise ValueError(f"no oscillator process runs at {probe:g} C for the capacitance")
     jobs, windows = [], {}
     for temperature in temperatures:
-        lines = []
+        lines, first = [], True
+        if temperature == probe:
+            # the operating point of the ring is its balanced state, which leaves the V-to-I as in a run
+            lines += [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+                      "wrdata vctrl_ac.dat real(-i(vvctrl)) imag(-i(vvctrl))"]
         for index, (band, at, level) in enumerate(points):
             if at != temperature:
                 continue
-            first = not lines
             if first and level != vref:
                 raise ValueError(f"the first oscillator point at {temperature:g} C must be at vref")
             if (band, at) in known:
@@ -467,9 +616,11 @@ def oscillator_points(corner, points, vref, known=None):
                     lines += [f"meas tran {name}_mean avg v(xvco.{net}) from={settle:.6g} to={stop:.6g}",
                               f"alterparam {name}=$&{name}_mean"]
                 lines += ["reset", saved("v(out)")]
+            first = False
         name = f"oscillator_{temperature:g}_{len(points)}"
         supplies = [f"v(xvco.{net})" for net in SUPPLY_START]
-        control = "\n".join([saved("v(out)", *supplies)] + lines)
+        probed = ["i(vvctrl)"] if temperature == probe else []
+        control = "\n".join([saved("v(out)", *supplies, *probed)] + lines)
         jobs.append((name, corner.deck("model_vco.sp", stimulus + f"\n.temp {temperature:g}", control)))
     folders = dict(zip(temperatures, corner.run(jobs)))
     result = {}
@@ -480,6 +631,8 @@ def oscillator_points(corner, points, vref, known=None):
                                                                  *windows[index])
         except measure.MeasureError as error:
             raise measure.MeasureError(f"band {band} at {level:.3f} V, {temperature:g} C: {error}") from None
+    if probe is not None:
+        return result, capacitance(admittance(folders[probe], "vctrl_ac.dat"))
     return result
 
 
@@ -607,7 +760,7 @@ def step_blocks(corner):
     charge, threshold = in_parallel(lambda: pump_charge(corner, currents, trims=(3,)),
                                     lambda: pherr_threshold(corner, bias["vref_v"]))
     fields = {key: bias[key] for key in ("vref_v", "vlo_v", "vhi_v", "resistance_ohm", "c1_f", "c2_f")}
-    fields |= currents
+    fields |= {key: currents[key] for key in ("trims", "pump_vctrl_v", "up_current_a", "down_current_a")}
     fields |= {"net_charge_c": charge["net_charge_c"], "reset_pulse_s": charge["reset_pulse_s"],
                "pherr_window_s": charge["reset_pulse_s"] + threshold}
     return fields

@@ -93,3 +93,87 @@ def band_margin(parameters, band, trim, ratio, temperature_c):
     margin, crossover = phase_margin(icp, kvco, divide, parameters.resistance_ohm, parameters.c1_f, parameters.c2_f)
     return {"band": band, "trim": trim, "ratio": ratio, "temperature_c": temperature_c, "vctrl_v": vctrl,
             "kvco_hz_per_v": kvco, "icp_a": icp, "margin_deg": margin, "crossover_hz": crossover}
+
+
+# sampled loop
+
+def _filter_terms(resistance, c1, c2):
+    """Z(s)/s = (1/s^2 + b/s - b/(s + 1/tau)) / Ct, from R in series with C1 and C2 across."""
+    total = c1 + c2
+    tau = resistance * c1 * c2 / total
+    return total, tau, resistance * c1 - tau
+
+
+def sampled_gain(frequency_hz, icp_a, kvco_hz_per_v, divide, resistance, c1, c2, delay_s=0.0, period=PERIOD):
+    """Open-loop gain of the sampled loop at z = exp(j w T).
+
+    Each reference edge puts a charge Icp times the phase error into the filter, delay_s after the edge,
+    and the divider's edge time is read at the following reference edges. The gain is the z-transform of
+    the divider's timing response to one such charge, taken in closed form from the filter's
+    partial fractions.
+    """
+    for name, value in (("icp", icp_a), ("kvco", kvco_hz_per_v), ("N", divide), ("R", resistance), ("C1", c1),
+                        ("C2", c2)):
+        if not math.isfinite(value) or value <= 0:
+            raise ParameterError(f"{name} must be positive and finite, not {value}")
+    if not math.isfinite(delay_s) or delay_s < 0:
+        raise ParameterError(f"the loop delay must be zero or positive, not {delay_s}")
+    total, tau, lead = _filter_terms(resistance, c1, c2)
+    whole, part = divmod(delay_s, period)
+    rest = period - part
+    inverse = np.exp(-2j * np.pi * np.asarray(frequency_hz, dtype=float) * period)
+    decay = math.exp(-period / tau)
+    response = (period * inverse / (1 - inverse) ** 2 + (rest + lead) / (1 - inverse)
+                - lead * math.exp(-rest / tau) / (1 - decay * inverse)) / total
+    scale = icp_a * kvco_hz_per_v * period / divide
+    return scale * inverse ** (whole + 1) * response
+
+
+def sampled_phase_margin(icp_a, kvco_hz_per_v, divide, resistance, c1, c2, delay_s=0.0, period=PERIOD):
+    """Phase margin in degrees of the sampled loop, and its unity-gain frequency in Hz."""
+    args = (icp_a, kvco_hz_per_v, divide, resistance, c1, c2, delay_s, period)
+    nyquist = 0.5 / period
+    low, high = 1e2, nyquist * (1 - 1e-9)
+    if abs(sampled_gain(low, *args)) <= 1:
+        raise ParameterError("the sampled loop gain is under 1 at 100 Hz")
+    if abs(sampled_gain(high, *args)) >= 1:
+        raise ParameterError("the sampled loop gain does not fall under 1 below half the reference frequency")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(sampled_gain(middle, *args)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = math.sqrt(low * high)
+    # unwrap from well below the zero, where the phase is that of a double integrator
+    grid = np.geomspace(1e2, crossover, 2000)
+    phase = np.unwrap(np.angle(sampled_gain(grid, *args)))
+    phase -= round((phase[0] + math.pi) / (2 * math.pi)) * 2 * math.pi
+    return 180 + math.degrees(phase[-1]), crossover
+
+
+def sampled_step(icp_a, kvco_hz_per_v, divide, resistance, c1, c2, step_s, cycles, delay_s=0.0, period=PERIOD):
+    """Phase error at each reference edge after a phase step of the divider, from the sampled recursion."""
+    total, tau, lead = _filter_terms(resistance, c1, c2)
+    scale = icp_a * kvco_hz_per_v * period / divide
+
+    def response(t):
+        t = np.maximum(t, 0.0)
+        return scale * (t + lead - lead * np.exp(-t / tau)) / total
+
+    errors = np.zeros(cycles)
+    for n in range(cycles):
+        earlier = np.arange(n)
+        errors[n] = step_s - np.sum(response((n - earlier) * period - delay_s) * errors[:n])
+    return errors
+
+
+def sampled_band_margin(parameters, band, trim, ratio, temperature_c, delay_s):
+    """band_margin for the sampled loop with an explicit delay."""
+    divide = 16 + ratio
+    vctrl, kvco = lock_point(parameters, band, temperature_c, divide)
+    icp = pump_current(parameters, trim, vctrl)
+    margin, crossover = sampled_phase_margin(icp, kvco, divide, parameters.resistance_ohm, parameters.c1_f,
+                                             parameters.c2_f, delay_s)
+    return {"band": band, "trim": trim, "ratio": ratio, "temperature_c": temperature_c, "vctrl_v": vctrl,
+            "kvco_hz_per_v": kvco, "icp_a": icp, "margin_deg": margin, "crossover_hz": crossover}

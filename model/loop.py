@@ -295,7 +295,9 @@ def _run(fs, ist, controls, count, temps, vgrid, table, trims, pump_v, up, down,
 class Loop:
     """The analog loop between reference edges, from time 0 at power-up."""
 
-    def __init__(self, parameters, temperature_c, start_vctrl_v=None):
+    def __init__(self, parameters, temperature_c, start_vctrl_v=None, divider_count=0.0):
+        """divider_count is the divider's count at power-up in oscillator cycles, which sets the phase of
+        div against the reference; it must lie in [0, 16) so that it is a phase at every ratio."""
         if not isinstance(parameters, Parameters):
             raise ParameterError("Loop needs a Parameters object")
         self.parameters = parameters
@@ -320,6 +322,9 @@ class Loop:
         self._state[VCTRL] = start
         self._state[VC1] = start
         self._state[LAST_DIV] = -1.0
+        if not 0.0 <= divider_count < 16.0:
+            raise ParameterError(f"the divider's starting count {divider_count} lies outside 0 to 16")
+        self._state[PHASE] = float(divider_count)
         self._state[TEMPERATURE] = float(temperature_c)
         self._state[STOP] = float(temperature_c)
         self._check_temperature(temperature_c)

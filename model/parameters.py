@@ -35,6 +35,15 @@ class Parameters:
     source: str
     # up/down imbalance of the pump before its replica loop settles, as [time_s, fraction] pairs from power-up
     replica_imbalance: list = field(default_factory=list)
+    # the filter cell's own C2, when c2_f is the whole vctrl node's
+    c2_filter_f: float = None
+    # the slower pump side's turn-on and the divider's delay, for the sampled margin
+    pump_turn_on_s: float = None
+    divider_delay_s: float = None
+    # the corner's own temperature, at which the pump, PFD, filter and window were measured
+    corner_temperature_c: float = None
+
+    OPTIONAL = ("replica_imbalance", "c2_filter_f", "pump_turn_on_s", "divider_delay_s", "corner_temperature_c")
 
     def __post_init__(self):
         self.check()
@@ -114,6 +123,13 @@ class Parameters:
         times = [pair[0] for pair in self.replica_imbalance]
         if any(b <= a for a, b in zip(times, times[1:])):
             raise ParameterError("replica_imbalance times must increase")
+        for name in ("c2_filter_f", "pump_turn_on_s", "divider_delay_s"):
+            if getattr(self, name) is not None:
+                number(name, getattr(self, name), positive=True)
+        if self.corner_temperature_c is not None:
+            number("corner_temperature_c", self.corner_temperature_c)
+        if self.c2_filter_f is not None and self.c2_filter_f > self.c2_f:
+            raise ParameterError("the filter's own C2 can't exceed the whole node's")
 
     def band_index(self, band):
         if band not in self.bands:
@@ -133,7 +149,7 @@ class Parameters:
         if not isinstance(data, dict):
             raise ParameterError(f"{path} does not hold a JSON object")
         known = {item.name for item in fields(cls)}
-        required = {item.name for item in fields(cls) if item.name != "replica_imbalance"}
+        required = {item.name for item in fields(cls) if item.name not in cls.OPTIONAL}
         missing = sorted(required - set(data))
         unknown = sorted(set(data) - known)
         if missing or unknown:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the controller's per-band pump trim table from the oscillator bench's tuning points."""
+"""Writes the controller's per-band pump trim table and VERIFY's tolerance from the oscillator bench's points."""
 
 import argparse
 import csv
@@ -17,7 +17,16 @@ BANDS = range(16)
 TRIMS = range(8)
 PRESET_V = 0.85
 UNIT_CURRENT_A = 2.5e-6
+# the oscillator bench's step row looks at band pairs with either band in this range at the preset
+STEP_WINDOW_HZ = (380e6, 735e6)
+COUNT_CYCLES = 64
+SPARE_COUNTS = 2
 NOMINAL_GAIN = 17.5e-6 * 270e6 / 24
+# The phase margin row's limit, and the spare kept against the model's own scatter: the rebuilt tuning
+# curves moved the least margin by up to 0.7 deg against a full grid.
+MARGIN_LIMIT_DEG = 50.0
+MARGIN_SPARE_DEG = 1.0
+TYPICAL_C = 27.0
 
 
 class TableError(RuntimeError):
@@ -60,6 +69,56 @@ def read_points(argument):
     except ValueError as error:
         raise TableError(f"{path}: {error}") from None
     return points
+
+
+def own_temperature(points):
+    """The points of the temperature a file was run at, which holds most of its points."""
+    counts = defaultdict(int)
+    for _, temperature, _, _ in points:
+        counts[temperature] += 1
+    own = max(counts, key=counts.get)
+    return own, [point for point in points if point[1] == own]
+
+
+def preset_step(points):
+    """Largest step f(b) / f(b + 1) - 1 between adjacent bands at the preset, over the step window.
+
+    points are one file's points at its own temperature, and every band must be there at the preset.
+    """
+    preset = {}
+    for band, _, vctrl, frequency in points:
+        if abs(vctrl - PRESET_V) < 1e-6:
+            if not math.isfinite(frequency) or frequency <= 0:
+                raise TableError(f"band {band} at the preset: frequency {frequency}")
+            preset[band] = frequency
+    missing = [band for band in BANDS if band not in preset]
+    if missing:
+        raise TableError(f"bands {missing} have no point at the {PRESET_V} V preset")
+    steps = [preset[band] / preset[band + 1] - 1 for band in BANDS[:-1]
+             if any(STEP_WINDOW_HZ[0] <= preset[other] <= STEP_WINDOW_HZ[1] for other in (band, band + 1))]
+    if not steps:
+        raise TableError("no band lies in the step window at the preset")
+    if min(steps) <= 0:
+        raise TableError("the bands do not fall in frequency with the code at the preset")
+    return max(steps)
+
+
+def miss_limit(step):
+    """VERIFY's tolerance in counts: a miss of more than half the step in counts plus two fails."""
+    if not math.isfinite(step) or not 0 < step < 1:
+        raise TableError(f"band step {step} is not a fraction between 0 and 1")
+    return math.floor(step / 2 * COUNT_CYCLES + SPARE_COUNTS + 1e-9)
+
+
+def largest_step(arguments):
+    """Largest preset step over the oscillator bench's files, and the file that holds it."""
+    found = []
+    for argument in arguments:
+        _, points = own_temperature(read_points(argument))
+        found.append((preset_step(points), argument))
+    if not found:
+        raise TableError("no oscillator table was given for the band step")
+    return max(found)
 
 
 def curves(points):
@@ -151,59 +210,139 @@ def best_trim(points):
     return trim, math.exp(worst(trim))
 
 
-def margin_rows(paths):
-    """Per band, the trim whose least phase margin over every corner, ratio and temperature is largest.
+def search_ends(parameters):
+    """Ratio to the bands that the controller's search can end on at any of the corner's calibration
+    temperatures (its own and both ends), as the model bench finds them for its phase margin row."""
+    sys.path.insert(0, str(ROOT))
+    from model import blocks
 
-    Each input is the model bench's parameter file of one corner. The margin comes from the model's
-    linear twin at each lock point the band has, with the pump current, filter and gain measured there.
+    if parameters.corner_temperature_c is None:
+        raise TableError(f"the parameters of {parameters.corner} do not give the corner's temperature")
+    column = parameters.vctrl_v.index(parameters.vref_v)
+    ends = defaultdict(set)
+    for temperature in sorted({parameters.corner_temperature_c, blocks.TEMPERATURES[0], blocks.TEMPERATURES[-1]}):
+        index = parameters.temperatures_c.index(temperature)
+        preset = {band: rows[index][column] for band, rows in zip(parameters.bands, parameters.frequency_hz)}
+        for ratio in RATIOS:
+            ends[ratio] |= blocks.reachable_bands(preset, ratio)
+    return ends
+
+
+def margin_rows(paths, spare=MARGIN_SPARE_DEG):
+    """Per band, the trim whose loop gain lies nearest nominal at tt while the phase margin row's figure
+    stays at MARGIN_LIMIT_DEG plus spare or more at every corner.
+
+    Each input is the model bench's parameter file of one corner. As in the row, the margin is the
+    model's linear twin with the half-period delay at the band's lock points, at every temperature, for
+    the ratios whose search can end on the band. Nearness is the worst |ln(gain / nominal)| over those
+    points at tt and 27 C, or over all of them when there are none there. A band that no search ends on
+    is judged over every ratio with a lock point on it, and a band with no trim that holds the margin
+    gets the trim with the largest least margin.
     """
     sys.path.insert(0, str(ROOT))
     from model import linear
     from model.parameters import Parameters, ParameterError
 
     corners = [Parameters.from_json(path) for path in paths]
+    if sorted(parameters.corner for parameters in corners) != sorted({parameters.corner for parameters in corners}):
+        raise TableError("two parameter files are of the same corner")
+    ends = [search_ends(parameters) for parameters in corners]
     rows = []
     for band in BANDS:
-        best = None
+        searched = any(band in bands for found in ends for bands in found.values())
+        candidates = []
         for trim in TRIMS:
-            margins = []
-            for parameters in corners:
+            points = []
+            for parameters, found in zip(corners, ends):
                 for ratio in RATIOS:
+                    if searched and band not in found[ratio]:
+                        continue
                     for temperature in parameters.temperatures_c:
                         try:
                             point = linear.band_margin(parameters, band, trim, ratio - 16, temperature)
-                        except ParameterError:
-                            continue
-                        margins.append((point["margin_deg"], ratio, point["kvco_hz_per_v"]))
-            if margins and (best is None or min(margins)[0] > best[1]):
-                best = (trim, min(margins)[0], margins)
-        if best is None:
+                        except ParameterError as error:
+                            if any(text in str(error) for text in ("does not reach", "no rising curve", "not measured")):
+                                continue
+                            raise
+                        gain = point["icp_a"] * point["kvco_hz_per_v"] / ratio / NOMINAL_GAIN
+                        typical = parameters.corner == "tt" and temperature == TYPICAL_C
+                        points.append((point["margin_deg"], ratio, point["kvco_hz_per_v"], gain, typical))
+            if points:
+                candidates.append((trim, points))
+        if not candidates:
             rows.append((band, 3, [], "no lock point at any corner", None))
             continue
-        trim, least, margins = best
-        kvcos = [kvco / 1e6 for _, _, kvco in margins]
-        rows.append((band, trim, kvcos, ratio_text([ratio for _, ratio, _ in margins]), least))
-        print(f"band {band:2d}  trim {trim}  least phase margin {least:5.1f} deg  {rows[-1][3]}")
+
+        def least(points):
+            return min(point[0] for point in points)
+
+        def distance(points):
+            typical = [point for point in points if point[4]] or points
+            return max(abs(math.log(point[3])) for point in typical)
+
+        holding = [(trim, points) for trim, points in candidates if least(points) >= MARGIN_LIMIT_DEG + spare]
+        if holding:
+            trim, points = min(holding, key=lambda item: (distance(item[1]), -least(item[1])))
+            status = ""
+        else:
+            trim, points = max(candidates, key=lambda item: least(item[1]))
+            status = f", under {MARGIN_LIMIT_DEG + spare:g} deg at every trim"
+        typical = [point[3] for point in points if point[4]]
+        gains = f"gain x{min(typical):.2f} to {max(typical):.2f} at tt" if typical else "no lock point at tt"
+        kvcos = [point[2] / 1e6 for point in points]
+        ratios = ratio_text([point[1] for point in points]) + ("" if searched else " (no search ends on it)")
+        rows.append((band, trim, kvcos, f"{ratios}, {gains}{status}", least(points)))
+        print(f"band {band:2d}  trim {trim}  least phase margin {least(points):5.1f} deg  {rows[-1][3]}")
     return rows
 
 
-def render(table_rows, inputs, source, margin=False):
+def typical_gain(parameters, trims, divide=24, temperature=TYPICAL_C):
+    """Loop gain against nominal at one ratio, on the band whose preset lies nearest N times the reference."""
+    sys.path.insert(0, str(ROOT))
+    from model import linear
+
+    target = divide * REFERENCE_HZ
+    column = parameters.vctrl_v.index(parameters.vref_v)
+    presets = {}
+    for band in parameters.bands:
+        hertz = linear.curve(parameters, band, temperature)[1][column]
+        if math.isfinite(hertz):
+            presets[band] = hertz
+    band = min(presets, key=lambda code: abs(presets[code] - target))
+    point = linear.band_margin(parameters, band, trims[band], divide - 16, temperature)
+    return band, point["icp_a"] * point["kvco_hz_per_v"] / divide / NOMINAL_GAIN, point["margin_deg"]
+
+
+def render(table_rows, inputs, source, step, margin=False):
     if margin:
-        rule = ["// Each trim gives the band the largest least phase margin over every corner, ratio and temperature.",
-                "// band, trim, Kvco at lock in MHz/V, ratios with a lock point on the band, least phase margin in deg"]
+        rule = [f"// Each trim puts Icp x Kvco / N nearest 17.5 uA x 270 MHz/V / 24 at tt and {TYPICAL_C:g} C among the trims",
+                f"// whose least phase margin over every corner, ratio and temperature is {MARGIN_LIMIT_DEG + MARGIN_SPARE_DEG:g} deg or more.",
+                "// band, trim, Kvco at lock in MHz/V, ratios whose search ends on the band, least phase margin in deg,",
+                "// loop gain against nominal at tt"]
     else:
         rule = ["// Each trim keeps Icp x Kvco / N near 17.5 uA x 270 MHz/V / 24 for the ratios that pick the band.",
                 "// band, trim, Kvco at lock in MHz/V, ratios that pick the band, worst gain against nominal"]
+    largest, where = step
+    limit = miss_limit(largest)
     lines = [
         f"// Generated by scripts/trim_table.py from {source}. Do not edit.",
         f"// Inputs: {', '.join(inputs)}",
+        "",
+        f"// A best count more than half the largest band step ({largest * 100:.2f}% in {where},",
+        f"// {largest / 2 * COUNT_CYCLES:.2f} counts) plus {SPARE_COUNTS} counts away from {COUNT_CYCLES} fails VERIFY.",
+        f"localparam logic [7:0] MISS_LIMIT = 8'd{limit};",
+        "",
         *rule,
         "function automatic logic [2:0] band_trim(input logic [3:0] code);",
         "  case (code)",
     ]
     for band, trim, kvcos, ratios, spread in table_rows:
         if kvcos:
-            note = f"{min(kvcos):.0f} to {max(kvcos):.0f}, {ratios}, " + (f"{spread:.1f}" if margin else f"x{spread:.2f}")
+            if margin:
+                first, _, rest = ratios.partition(", ")
+                note = f"{min(kvcos):.0f} to {max(kvcos):.0f}, {first}, {spread:.1f}, {rest}"
+            else:
+                note = f"{min(kvcos):.0f} to {max(kvcos):.0f}, {ratios}, x{spread:.2f}"
         else:
             note = ratios
         lines.append(f"    4'd{band}:{' ' if band < 10 else ''} band_trim = 3'd{trim};  // {note}")
@@ -227,26 +366,40 @@ def main():
     parser.add_argument("inputs", nargs="+", help="vco_bands.csv, or vco_curves.csv@TEMP_C, or with --margin model_parameters.json")
     parser.add_argument("--margin", action="store_true",
                         help="inputs are the model bench's parameter files; pick each trim for the largest least phase margin")
-    parser.add_argument("--source", required=True, help="the run that made the inputs")
+    parser.add_argument("--oscillator", nargs="+", default=None,
+                        help="the oscillator bench's vco_bands.csv for the band step (the inputs themselves without --margin)")
+    parser.add_argument("--source", required=True, help="the runs that made the inputs")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     arguments = parser.parse_args()
 
+    if arguments.oscillator is None:
+        if arguments.margin:
+            raise TableError("--margin needs the oscillator bench's tables under --oscillator for the band step")
+        arguments.oscillator = arguments.inputs
+    largest, where = largest_step(arguments.oscillator)
+    step = (largest, f"{Path(where.partition('@')[0]).parent.name}")
+    print(f"largest band step {largest * 100:.2f}% ({where}), MISS_LIMIT {miss_limit(largest)}")
+    inputs = list(arguments.inputs) + [path for path in arguments.oscillator if path not in arguments.inputs]
+
     if arguments.margin:
         rows = margin_rows(arguments.inputs)
-        arguments.output.write_text(render(rows, arguments.inputs, arguments.source, margin=True))
+        sys.path.insert(0, str(ROOT))
+        from model.parameters import Parameters
+        for path in arguments.inputs:
+            parameters = Parameters.from_json(path)
+            if parameters.corner == "tt":
+                band, gain, margin = typical_gain(parameters, {row[0]: row[1] for row in rows})
+                print(f"loop gain at tt, {TYPICAL_C:g} C and N = 24: x{gain:.3f} of nominal on band {band}, "
+                      f"phase margin {margin:.2f} deg")
+        arguments.output.write_text(render(rows, inputs, arguments.source, step, margin=True))
         print(f"wrote {arguments.output}")
         return
 
     # Each input is one corner and temperature, so its curves are kept apart from the others'.
     points = []
     for index, argument in enumerate(arguments.inputs):
-        found = read_points(argument)
-        counts = defaultdict(int)
-        for _, temperature, _, _ in found:
-            counts[temperature] += 1
-        own = max(counts, key=counts.get)
-        points += [(band, (index, own), vctrl, frequency) for band, temperature, vctrl, frequency in found
-                   if temperature == own]
+        own, found = own_temperature(read_points(argument))
+        points += [(band, (index, own), vctrl, frequency) for band, _, vctrl, frequency in found]
     table, temperatures = curves(points)
     chosen = operating_points(table, temperatures)
 
@@ -260,7 +413,7 @@ def main():
         print(f"band {band:2d}  trim {trim}  Kvco {min(kvcos):5.0f} to {max(kvcos):5.0f} MHz/V  "
               f"{rows[-1][3]}, worst gain x{spread:.2f}")
 
-    arguments.output.write_text(render(rows, arguments.inputs, arguments.source))
+    arguments.output.write_text(render(rows, inputs, arguments.source, step))
     print(f"wrote {arguments.output}")
 
 

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import random
 from pathlib import Path
 
 import cocotb
@@ -20,7 +21,11 @@ RAMP_RATE = 165e3
 RAMP_BATCH = 1000
 # the lock flag is seen once a batch, so a lock time reads up to this many cycles long
 LOCK_BATCH = 8
+# calibration runs with the loop open, as one div clock between code changes
+OPEN_BATCH = 100
 COLD, HOT = -40.0, 125.0
+# the divider's count at power-up, which sets the phase of div at reset, is drawn from a fixed seed
+SEED = 1
 
 
 def settings():
@@ -29,9 +34,12 @@ def settings():
         results = Path(os.environ["MODEL_RESULTS"])
         corner_temperature = float(os.environ["MODEL_TEMPERATURE"])
         ratios = [int(value) for value in os.environ["MODEL_RATIOS"].split(",")]
+        phases = int(os.environ["MODEL_PHASES"])
     except KeyError as missing:
         raise RuntimeError(f"{missing.args[0]} is not set") from None
-    return parameters, results, corner_temperature, ratios
+    if phases < 1:
+        raise RuntimeError(f"MODEL_PHASES is {phases}")
+    return parameters, results, corner_temperature, ratios, phases
 
 
 async def restart(dut, first):
@@ -45,9 +53,9 @@ async def restart(dut, first):
     return get_sim_time(unit="ns") * 1e-9
 
 
-async def power_up_and_lock(dut, parameters, temperature, ratio, first):
+async def power_up_and_lock(dut, parameters, temperature, ratio, first, divider_count):
     """Fresh analog (power-up at reset) and controller, ratio written, run until the lock flag."""
-    loop = Loop(parameters, temperature)
+    loop = Loop(parameters, temperature, divider_count=divider_count)
     released = await restart(dut, first)
     if ratio != 24:
         await write_register(dut, RATIO, ratio)
@@ -55,7 +63,7 @@ async def power_up_and_lock(dut, parameters, temperature, ratio, first):
     def locked(index, cycle, dut):
         return bool(int(dut.locked.value))
 
-    await closed_loop(dut, loop, LOCK_LIMIT_CYCLES, watch=locked, batch=LOCK_BATCH)
+    await closed_loop(dut, loop, LOCK_LIMIT_CYCLES, watch=locked, batch=LOCK_BATCH, open_batch=OPEN_BATCH)
     if not int(dut.locked.value):
         return loop, None
     return loop, get_sim_time(unit="ns") * 1e-9 - released
@@ -82,24 +90,28 @@ async def ramp(dut, loop, stop):
 
 @cocotb.test()
 async def lock_and_ramps(dut):
-    parameters, results, corner_temperature, ratios = settings()
+    parameters, results, corner_temperature, ratios, phases = settings()
     starts = sorted({corner_temperature, COLD, HOT})
+    draw = random.Random(SEED)
     lock_times, ramps = [], []
     first = True
     for ratio in ratios:
         for temperature in starts:
-            loop, lock_time = await power_up_and_lock(dut, parameters, temperature, 16 + ratio, first)
-            first = False
-            if temperature == corner_temperature:
-                lock_times.append({"ratio": ratio, "lock_time_s": lock_time, "band": int(dut.band.value),
-                                   "trim": int(dut.trim.value)})
-            if temperature not in (COLD, HOT):
-                continue
-            stop = HOT if temperature == COLD else COLD
-            if lock_time is None:
-                ramps.append({"ratio": ratio, "start_c": temperature, "locked": False})
-                continue
-            record = await ramp(dut, loop, stop)
-            ramps.append({"ratio": ratio, "start_c": temperature, "locked": True} | record)
-            dut._log.info(f"N = {16 + ratio}, from {temperature:g} C: {record}")
+            for phase in range(phases):
+                count = 16.0 * draw.random()
+                loop, lock_time = await power_up_and_lock(dut, parameters, temperature, 16 + ratio, first, count)
+                first = False
+                lock_times.append({"ratio": ratio, "temperature_c": temperature, "divider_count": count,
+                                   "lock_time_s": lock_time, "band": int(dut.band.value), "trim": int(dut.trim.value)})
+                if phase or temperature not in (COLD, HOT):
+                    continue
+
+                # the first phase at each end goes on into its ramp
+                stop = HOT if temperature == COLD else COLD
+                if lock_time is None:
+                    ramps.append({"ratio": ratio, "start_c": temperature, "locked": False})
+                    continue
+                record = await ramp(dut, loop, stop)
+                ramps.append({"ratio": ratio, "start_c": temperature, "locked": True} | record)
+                dut._log.info(f"N = {16 + ratio}, from {temperature:g} C: {record}")
     results.write_text(json.dumps({"lock": lock_times, "ramps": ramps}, indent=1) + "\n")

@@ -59,6 +59,70 @@ def test_filter_settles_to_shared_voltage_without_current():
     assert v1 == pytest.approx(v2, abs=1e-9)
 
 
+def test_whole_node_adds_every_block_on_vctrl():
+    top = """* top
+.subckt osscpclk ref vdd vss
+xpump up upb dn dnb t2 t1 t0 ibn ibp cal vctrl vdd vss chargepump
+xfilter vctrl cal vref vdd vss loopfilter
+xvco vctrl b3 b2 b1 b0 pd ibn_vco out
++ outb vdd vss vco
+xwindow vctrl pd ibn_cmp vref vlo vhi vdd vss window
+xdivider out r3 r2 r1 r0 div vdd vss divider
+cw_vctrl vctrl vss 30f
+cw_out out vss 15f
+.ends osscpclk
+"""
+    cells, wires = blocks.node_loads(top)
+    assert sorted(cells) == ["chargepump", "loopfilter", "vco", "window"]
+    assert wires == pytest.approx(30e-15)
+    parts = {"chargepump": 209e-15, "vco": 21e-15, "window": 20e-15}
+    assert blocks.whole_node(0.8e-12, parts, cells, wires) == pytest.approx(1.08e-12, rel=1e-9)
+
+    # a block on vctrl that was not measured, or a measurement of a block that is not there, fails
+    with pytest.raises(blocks.measure.MeasureError):
+        blocks.whole_node(0.8e-12, {"chargepump": 209e-15, "vco": 21e-15}, cells, wires)
+    with pytest.raises(blocks.measure.MeasureError):
+        blocks.whole_node(0.8e-12, parts | {"divider": 5e-15}, cells, wires)
+    with pytest.raises(blocks.measure.MeasureError):
+        blocks.whole_node(0.8e-12, parts | {"vco": -21e-15}, cells, wires)
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.node_loads(top.replace("cw_out out", "rbleed vctrl"))
+    with pytest.raises(ValueError):
+        blocks.node_loads(top.replace("30f", "thirty"))
+
+
+def test_capacitance_from_admittance():
+    admittance = complex(1e-9, 2 * math.pi * 10e6 * 0.2e-12)
+    assert blocks.capacitance(admittance) == pytest.approx(0.2e-12, rel=1e-9)
+    assert blocks.capacitance(admittance, hertz=1e6) == pytest.approx(2e-12, rel=1e-9)
+    with pytest.raises(blocks.measure.MeasureError):
+        blocks.capacitance(admittance.conjugate())
+    with pytest.raises(blocks.measure.MeasureError):
+        blocks.capacitance(complex(0, float("nan")))
+
+
+def test_spice_numbers():
+    assert blocks.spice_number("30f") == pytest.approx(30e-15)
+    assert blocks.spice_number("1.5p") == pytest.approx(1.5e-12)
+    assert blocks.spice_number("2meg") == pytest.approx(2e6)
+    assert blocks.spice_number("1e-15") == pytest.approx(1e-15)
+    with pytest.raises(ValueError):
+        blocks.spice_number("{c}")
+
+
+def test_turn_on_of_a_known_pulse():
+    # up on for 3 ns from 10 ns, the current rising with a 0.3 ns delay and a 0.1 ns ramp; a short pulse
+    # is left out
+    time_s = np.linspace(0, 40e-9, 40001)
+    switch = 1.8 * (((time_s > 10e-9) & (time_s < 13e-9)) | ((time_s > 30e-9) & (time_s < 30.5e-9)))
+    current = 17e-6 * np.clip((time_s - 10.3e-9) / 0.1e-9, 0, 1) * (time_s < 13.4e-9)
+    delay = blocks.turn_on(time_s, switch, current, 0.9, 17e-6)
+    assert delay == pytest.approx(0.35e-9, abs=5e-12)
+    assert blocks.turn_on(time_s, switch, -current, 0.9, -17e-6) == pytest.approx(delay)
+    with pytest.raises(blocks.measure.MeasureError):
+        blocks.turn_on(time_s, switch, current, 0.9, -17e-6)
+
+
 def test_filter_values_solve_from_admittance():
     def admittance(hertz):
         s = 2j * math.pi * hertz
@@ -111,6 +175,62 @@ def test_band_margin_uses_gain_at_lock_point():
 def test_lock_point_outside_band_fails():
     with pytest.raises(ParameterError):
         linear.lock_point(parameters(), 0, 27.0, 16)
+
+
+# sampled loop
+
+def test_sampled_gain_matches_the_aliased_continuous_gain():
+    # the z-transform of the sampled loop is the sum of the continuous gain over every alias
+    args = (17.5e-6, 270e6, 24, R, C1, C2)
+    k = np.arange(-200000, 200001)
+    for hertz in (0.3e6, 1e6, 7e6):
+        for delay in (0.0, 3e-9, 45e-9):
+            aliases = hertz + k / PERIOD
+            continuous = linear.open_loop_gain(aliases, *args, period=0.0) * np.exp(-2j * np.pi * aliases * delay)
+            assert linear.sampled_gain(hertz, *args, delay_s=delay) == pytest.approx(continuous.sum(), rel=1e-5)
+
+
+def test_sampled_margin_lies_between_the_bound_and_the_continuous_loop():
+    bound, _ = linear.phase_margin(17.5e-6, 270e6, 24, R, C1, C2)
+    continuous, _ = linear.phase_margin(17.5e-6, 270e6, 24, R, C1, C2, period=0.0)
+    sampled, crossover = linear.sampled_phase_margin(17.5e-6, 270e6, 24, R, C1, C2)
+    assert bound + 3 < sampled < continuous
+    assert 0.9e6 < crossover < 1.1e6
+    # a whole period of delay is one more z^-1, which costs 360 degrees times fc T and leaves the gain
+    late, same = linear.sampled_phase_margin(17.5e-6, 270e6, 24, R, C1, C2, delay_s=PERIOD)
+    assert sampled - late == pytest.approx(360 * crossover * PERIOD, rel=1e-3)
+    assert same == pytest.approx(crossover, rel=1e-9)
+    # a short delay inside the period costs less than its continuous share, since the next edge still
+    # sees most of the charge's step on C2
+    delayed, _ = linear.sampled_phase_margin(17.5e-6, 270e6, 24, R, C1, C2, delay_s=4e-9)
+    assert 0.3 < sampled - delayed < 360 * crossover * 4e-9
+    doubled, _ = linear.sampled_phase_margin(35e-6, 270e6, 24, R, C1, C2)
+    assert sampled - doubled > 5
+
+
+def test_sampled_step_matches_the_edge_model():
+    # A late divider's error is compared edge for edge. An early one's first dn pulse began before the
+    # model's first reference edge and carries no charge there, so its errors are one edge behind.
+    kvco = 270e6 * 735e6 * 0.955 ** 4 / 600e6
+    for step in (1e-9, -1e-9):
+        edge = step_response(parameters(), 4, 3, 8, lock_vctrl(), step, 150, temperature_c=27.0)
+        twin = linear.sampled_step(17.5e-6, kvco, 24, R, C1, C2, step, 150)
+        if step < 0:
+            edge = edge[1:]
+            twin = twin[:-1]
+        assert np.max(np.abs(edge - twin)) < 0.01 * abs(step)
+        assert abs(twin[3]) < 0.5 * abs(step)
+        wrong = linear.sampled_step(35e-6, kvco, 24, R, C1, C2, step, 150)[:len(edge)]
+        assert np.max(np.abs(edge - wrong)) > 0.05 * abs(step)
+
+
+def test_sampled_margin_refuses_bad_values():
+    with pytest.raises(ParameterError):
+        linear.sampled_phase_margin(17.5e-6, 270e6, 24, R, C1, C2, delay_s=-1e-9)
+    with pytest.raises(ParameterError):
+        linear.sampled_phase_margin(17.5e-6, float("nan"), 24, R, C1, C2)
+    with pytest.raises(ParameterError):
+        linear.sampled_phase_margin(0.0, 270e6, 24, R, C1, C2)
 
 
 # loop model

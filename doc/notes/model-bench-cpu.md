@@ -88,3 +88,14 @@ The budget of about 250 CPU-s is not met. At ff the bank runs fast enough that t
 The fault `filter_resistor_short`, applied with `patch -p1` to a copy of the project and run the same way at tt (05:16 UTC, trim table of 04:50), measured R = 3.64 kΩ and gave `pm_min_deg` = 7.22, so `phase_margin` fails as it must. That run took 284 CPU-s.
 
 Ways that remain: take the supply levels for the end temperatures' shape runs from the scan's log, which saves two repeat points and two resets (about 10 s), merge the pherr ladder into the pulse process (one ngspice start, about 2 s), and choose the scanned bands from band 8's place at each corner, so that ff scans 6 to 15 in the first pass rather than adding them in a second.
+
+## With the whole-node C2, the sampled margin and the lock phases
+
+The bench now also reads three capacitances on vctrl (an ac point each in the bias, pump DC and one oscillator process), the pump's turn-on from the lock window's run, and the divider's delay from a run of its own (about 6 CPU-s). The lock runs cover both temperature ends and three phases of div at each ratio, 117 runs at tt and 78 at ss and ff, where one run a ratio was made before. Calibration now runs with the loop open as one div clock between code changes, so the controller's runs in Icarus took about 20 CPU-s in all instead of 51.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| CPU total (blocks) | 237 s (215 s) | 241 s (221 s) | 331 s (310 s) |
+| oscillator points | 56 | 56 | 62 |
+
+These are the runs of `build/work/model-model-CORNER` on 2026-12-23 (schematic with the extracted pump). A tt run of the bench before these changes took 235 CPU-s in its blocks alone (`build/work/model-tt`, whose controller runs did not start because cocotb was not installed). The machine was shared with other runs, which moves such figures by tens of seconds.
