@@ -10,8 +10,8 @@ xc1b nc1 vss sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
 xc1c nc1 vss sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
 xc1d nc1 vss sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
 
-* C2, trimmed for the gates and wiring on vctrl
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+* C2, 0.72 pF here, so that with the pump, window, V-to-I gate and top-level wire vctrl holds 1.0 pF at tt
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 
 * preset switches
 * lvt on both sides because vref sits mid-rail at 1.71 V. L=0.5 keeps the off leakage low.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and read only the
 requirements and the plan. They worked concrete cases through it and reported only faults that they could show.
 A second reading of the plan later added two cases (12 and 13), and the review of the first landing added
-cases 14 to 21, four from measured runs of the landed circuits and four from a reading of the revised plan. Each row gives the failing case, its severity, the
+cases 14 to 21, four from measured runs of the landed circuits and four from a reading of the revised plan. The
+review of the controller, the model and the drawn pump added cases 22 to 31 from measured runs and hand runs of
+that design, and a reading of the plan revised after it added cases 32 to 35. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. "Present" means the covering test runs in CI today; "with its part" means
 the test comes with a part that is not built yet and stands on the pending list until then.
 
@@ -182,3 +184,123 @@ the test comes with a part that is not built yet and stands on the pending list 
      - The bank covers what the corners need, in graded thermometer units, and the speed this frees goes to ring
        devices at twice the minimum length.
      - The oscillator bench's rows at every corner and temperature end.
+   * - 22
+     - VERIFY allowed 3 counts of miss, which came from the planned 6% band step, while the oscillator bench
+       measures steps of 10.5 to 12%. At ss, −40 °C and N = 21 band 4 counts 67.29 and band 5 60.07, so
+       band 4 passes only when it happens to read 67. With ``div`` driven from that bench's own table and a random
+       phase at each band change, 297 of 1,000 calibrations ended in FAIL in Icarus. Every lock case ran on
+       parametric tables with 5.6% steps, and the model used one phase of ``div``, so neither saw it.
+     - high
+     - The tolerance is half the largest measured step plus two counts (5 counts at 12%), written into the
+       controller by the trim table's generator from the oscillator bench. The case where calibration can't
+       succeed moves so that it still can't.
+     - Present: lock cases of the logic bench at every ratio from 16 to 28 on tables generated from the
+       oscillator bench at each corner and temperature end, each over many phases of ``div`` from a fixed seed,
+       with the failed calibrations printed; the model's lock time over several phases.
+   * - 23
+     - The reset was released asynchronously and ``pd`` was written only on a change of state. A release inside
+       the recovery window of the first ``ref`` edge can move the state register and leave ``pd`` high, so the ring
+       stays stopped through the search, every count is 0 and calibration ends in FAIL.
+     - high
+     - The reset asserts at once and releases through two ``ref`` flip-flops, and ``pd``, ``cal``, ``pfd_en`` and
+       ``sel_vco`` are decoded from the state on every cycle.
+     - Present: a logic-bench case that forces each of these outputs to its reset value for the first cycle after
+       release and still reaches LOCKED. With its part: the flow's recovery and removal timing of the
+       synchroniser.
+   * - 24
+     - The phase margin row uses the linear loop with a half-period delay. At the worst tt case (band 9, trim 6,
+       N = 17, −40 °C) that gives 52.4°, while the sampled loop that the edge-by-edge model simulates gives
+       62.9°. The trims were chosen for the largest least margin on the lower figure, which left the loop gain at
+       tt and N = 24 at 0.87 times nominal.
+     - medium
+     - The row keeps the half-period figure as a bound. The sampled margin, with the reset pulse, the pump's
+       turn-on and the divider as explicit delays, is printed beside it, and the trims are chosen for the loop
+       gain nearest nominal at which the row still holds.
+     - Present: ``pm_sampled_min_deg`` on the model bench at every corner, and a pytest that the linear twin's
+       sampled step response matches the edge-by-edge model's within 1% of the step.
+   * - 25
+     - C2 was measured on the filter cell alone (0.80, 0.90 and 0.71 pF at tt, ss and ff), without the V-to-I
+       gate, the top-level wire and the window, op-amp and pump on vctrl. With 0.2 pF more the model's own
+       margin falls to 49.3° at tt and ss.
+     - high
+     - C2 is the capacitance of the whole vctrl node with every block attached, measured at each corner.
+     - Present: the model bench's whole-node C2, and the row ``phase_margin`` at every corner.
+   * - 26
+     - The 1:15 header mirror's cascode drops into triode when hot, because the lvt diode's Vsg falls to 0.19 V
+       at ff and 125 °C. The ring current runs at 22.4 times the V-to-I's at 0.4 V and 15.4 times at 1.3 V
+       there, a loss of gain that explains most of the fall from 276 to 114 MHz/V between cold and hot at ff, the
+       17.5% span and the 7.1% headroom.
+     - high
+     - The mirror holds its ratio within ±5% from 0.4 to 1.3 V at every corner and temperature end, for example
+       with an amplifier that holds the diode's drain at the ring supply.
+     - With its part: the oscillator bench's span, headroom and gain rows, and a printed mirror ratio.
+   * - 27
+     - The header's output resistance (about 1.1 kΩ at tt) against the ring's 620 Ω passes vdd to the ring
+       supply at 0.42 V/V at 1 MHz, about 300 MHz/V of supply pushing. No row looks at it.
+     - high
+     - Supply pushing at the lock point of the band nearest 600 MHz stays at 60 MHz/V or less at every corner
+       and temperature end.
+     - With its part: a supply pushing row on the oscillator bench.
+   * - 28
+     - The oscillator's noise at 1 MHz is set by its control path (the mirror's diode, the bias generator, the
+       header and the V-to-I's resistor), about −98.6 dBc/Hz with a flicker corner near 0.5 MHz in hand runs at
+       tt. Charge kicks on the ring nodes can't see that path, so an estimate from kicks alone reads low.
+     - high
+     - The jitter estimate adds the control path's noise current through the measured df/dI to the ring's own
+       noise through its impulse sensitivity function.
+     - With its part: the jitter bench, which prints each path's share.
+   * - 29
+     - The same commit's sign-off took 21,519 CPU-seconds on one machine and 8,939 on another, so a budget in
+       seconds passes or fails with the machine. 174 of the drawn pump's 325 extracted transistors are exact
+       duplicates of another.
+     - high
+     - The budget is counted in units of a fixed reference run made in the same CI run, 100 units for the whole
+       sign-off. Exact duplicates in the extraction are joined.
+     - Present: ``.ci/run`` prints the reference runs, the sign-off's CPU in units and each bench's share, and
+       the README names the run.
+   * - 30
+     - The pump bench's pulse runs took a 1 ns largest step. A 0.1 ns step moved the single-pulse mismatch
+       from 13.5 to 11.1%, the ripple from 0.71 to 0.49 mV and the net charge from −2.65 to −1.73 fC (tt,
+       −40 °C, 0.4 V, trim 3).
+     - medium
+     - Each transient whose figure is a small charge has its step set by a recorded run at half the step, where
+       the figures move by under 2%.
+     - Present: a make target that reruns a bench at half its step, with the pump and spur runs recorded in the
+       notes.
+   * - 31
+     - Lock time was taken at the corner's own temperature, and the −40 and 125 °C lock runs were discarded.
+     - low
+     - Lock time is the longest over both temperature ends.
+     - Present: ``lock_time`` at every corner.
+   * - 32
+     - An asynchronous reset or power-down from LOCKED raises ``pd`` at any point of the ring's cycle. The ring's
+       forced pattern ends a high phase at once, while the output buffer clears its VCO side a few nanoseconds
+       later, so a ``pd`` in the first 0.57 ns of a 0.83 ns high phase at 600 MHz leaves a runt. The output
+       buffer bench stops its VCO source at one moment only.
+     - high
+     - ``pd`` is retimed to the VCO's own falling edge inside the VCO cell, and the output buffer's VCO side is
+       cleared on that edge. The delayed asynchronous path serves a ring that has already stopped.
+     - With its part: a transistor bench of the VCO and the output buffer with ``pd`` raised at many phases of
+       the running ring, runts 0.
+   * - 33
+     - Supply pushing measured from two static supply levels reads well under 1 MHz/V for a mirror held by an
+       amplifier whose loop crosses unity near 1 MHz, while at 1 MHz that loop raises the header's impedance only
+       about 1.4 times (about 240 MHz/V).
+     - medium
+     - The row is the small-signal transfer from vdd to the ring supply at 1 MHz times df/dV, with the static
+       figure beside it, and the mirror's loop crosses unity at 7 MHz or higher.
+     - With its part: the supply pushing row and a printed unity-gain frequency of the mirror's loop.
+   * - 34
+     - With the control path alone at −98.6 dBc/Hz and a 0.5 MHz flicker corner, the total of −97 dBc/Hz and a
+       corner under 300 kHz hold together only for one exact flicker-free ring.
+     - medium
+     - The control path has its own budget of −101 dBc/Hz at 1 MHz with its flicker corner under 300 kHz,
+       which leaves the ring about −99 dBc/Hz.
+     - With its part: the oscillator bench's control-path noise at tt and the jitter bench's shares.
+   * - 35
+     - On the slowest machine seen (2.4 times) a 100-unit sign-off is about 8,400 s on 2 cores, against CI's
+       7,200 s, and one reference run alone varies by 10%.
+     - medium
+     - The reference runs at the start and the end of CI and the faster run is the unit. The budget stays at
+       100 units, which covers machines up to 1.7 times slower, and 75 units is the goal for the slowest.
+     - Present: the two reference runs of ``.ci/run`` and its figure in units.
