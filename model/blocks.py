@@ -180,18 +180,23 @@ def spice_number(text):
 
 
 def node_loads(text, node="vctrl", top="osscpclk"):
-    """Cells and the capacitance of the wire estimates on one node of the top level.
+    """Cells and the capacitance of the wire estimates on one node of the top level, or of a flat bench
+    deck's own lines when top is None.
 
     Any other element on the node raises, since its capacitance would be missed.
     """
-    definition = spice.subcircuits(text).get(top)
-    if definition is None:
-        raise spice.SimulationError(f"no subcircuit {top} in the top level")
-    lines = re.sub(r"\n\+", " ", definition).splitlines()[1:-1]
+    if top is None:
+        flat = re.sub(r"(?ims)^\.subckt\b.*?^\.ends\b[^\n]*|^\.control\b.*?^\.endc\b[^\n]*", "", text)
+        lines = re.sub(r"\n\+", " ", flat).splitlines()[1:]
+    else:
+        definition = spice.subcircuits(text).get(top)
+        if definition is None:
+            raise spice.SimulationError(f"no subcircuit {top} in the top level")
+        lines = re.sub(r"\n\+", " ", definition).splitlines()[1:-1]
     cells, wires = [], 0.0
     for line in lines:
         tokens = line.split()
-        if not tokens or tokens[0].startswith("*"):
+        if not tokens or tokens[0].startswith(("*", ".")):
             continue
         nets = [token.lower() for token in tokens[1:] if "=" not in token]
         kind = tokens[0][0].lower()
@@ -749,17 +754,27 @@ def reachable_bands(preset, divide, margin=0.4, visited=None):
 
 # subset for the loop bench's step comparison
 
-def step_blocks(corner):
+def step_blocks(corner, deck):
     """The blocks a phase-step comparison needs at one corner: pump at trim 3, in-phase charge and reset
     pulse, filter, vref and the window thresholds, and the PFD's lock window.
 
-    corner is a Corner (header, netlist, folder and vdd of the run). Returns a dict of Parameters fields,
-    to be completed with the oscillator by step_parameters.
+    corner is a Corner (header, netlist, folder and vdd of the run), and deck the text of the transistor
+    run that the model is compared with, whose vctrl node sets C2. Returns a dict of Parameters fields, to
+    be completed with the oscillator by step_parameters.
     """
     bias, currents = in_parallel(lambda: bias_filter_window(corner), lambda: pump_currents(corner, trims=(3,)))
     charge, threshold = in_parallel(lambda: pump_charge(corner, currents, trims=(3,)),
                                     lambda: pherr_threshold(corner, bias["vref_v"]))
-    fields = {key: bias[key] for key in ("vref_v", "vlo_v", "vhi_v", "resistance_ohm", "c1_f", "c2_f")}
+    fields = {key: bias[key] for key in ("vref_v", "vlo_v", "vhi_v", "resistance_ohm", "c1_f")}
+
+    # C2 of the compared run's own vctrl node
+    cells, wires = node_loads(deck, top=None)
+    measured = {"chargepump": currents["output_c_f"], "window": bias["window_c_f"]}
+    unknown = sorted(set(cells) - set(measured) - {"loopfilter"})
+    if unknown:
+        raise measure.MeasureError(f"the compared run puts {unknown} on vctrl, whose capacitance is not measured")
+    fields["c2_f"] = whole_node(bias["c2_f"], {cell: measured[cell] for cell in cells if cell != "loopfilter"},
+                                cells, wires)
     fields |= {key: currents[key] for key in ("trims", "pump_vctrl_v", "up_current_a", "down_current_a")}
     fields |= {"net_charge_c": charge["net_charge_c"], "reset_pulse_s": charge["reset_pulse_s"],
                "pherr_window_s": charge["reset_pulse_s"] + threshold}

@@ -91,6 +91,28 @@ cw_out out vss 15f
         blocks.node_loads(top.replace("30f", "thirty"))
 
 
+def test_flat_deck_node_loads_skip_subcircuits_and_control():
+    deck = """* settling run
+.param vstart=0.85
+xpump up upb dn dnb t2 t1 t0 ibn ibp cal vctrl vdut 0 chargepump
+xfilter vctrl cal vref vdut 0 loopfilter
+cw_vctrl vctrl 0 30f
+cvco_gate vctrl 0 0.1p
+bvco 0 phase i = v(vctrl)
+.subckt load a b
+cinside vctrl b 5p
+.ends load
+.control
+let c = 1
+.endc
+"""
+    cells, wires = blocks.node_loads(deck, top=None)
+    assert sorted(cells) == ["chargepump", "loopfilter"]
+    assert wires == pytest.approx(130e-15)
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.node_loads(deck.replace("cw_vctrl vctrl 0 30f", "rleak vctrl 0 1meg"), top=None)
+
+
 def test_capacitance_from_admittance():
     admittance = complex(1e-9, 2 * math.pi * 10e6 * 0.2e-12)
     assert blocks.capacitance(admittance) == pytest.approx(0.2e-12, rel=1e-9)
