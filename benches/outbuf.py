@@ -122,8 +122,9 @@ def runts(time, out, vdd, start):
 def steady(header, netlist, folder, vdd):
     """VCO selected from the start; figures over the last 24 cycles."""
     # Some corners start up with the reference selected, and the VCO then takes over after the second falling ref
-    # edge (61 ns). The stop is a whole number of reference periods, so the window holds one ref rise and fall.
-    stop = 160e-9
+    # edge (first VCO pulse at 65.8 ns at ss). The stop is a whole number of reference periods, so the window holds
+    # one ref rise and fall. Its start at 78 ns is late enough that the figures match a 160 ns run within 0.01%.
+    stop = 120e-9
     vco = f"pulse(0 {{vdd}} 0.2n {EDGE} {EDGE} {VCO_PERIOD / 2 - EDGE} {VCO_PERIOD})"
     text = deck("outbuf steady 600 MHz", header, netlist, vco, "dc {vdd}", "dc 0", stop, 10e-12,
                 ["v(out)", "i(vdd)"], "steady")
