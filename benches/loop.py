@@ -232,11 +232,11 @@ def model_step(header, netlist, folder, band, volts, hertz, vctrl, errors):
 
     vdd = spice.supply_voltage(header)
     corner = blocks.Corner(header, netlist, folder / "model", vdd, workers=1)
-    fields = blocks.step_blocks(corner)
+    fields = blocks.step_blocks(corner, (BENCHES / "loop_settle.sp").read_text())
     name = os.environ.get("SIGNOFF_CORNER", Path(header).stem)
     parameters = blocks.step_parameters(fields, band, corner_temperature(header), list(volts), list(hertz),
-                                        name, "loop bench: pump, filter and PFD benches, oscillator fit")
-    return step_response(parameters, band, TRIM, RATIO, vctrl, float(errors[0]), len(errors))
+                                        name, "loop bench: pump, filter and PFD benches, C2 of the settling run's vctrl node, oscillator fit")
+    return step_response(parameters, band, TRIM, RATIO, vctrl, float(errors[0]), len(errors)), parameters.c2_f
 
 
 def settle_and_model(header, netlist, folder, band, vctrl, volts, hertz):
@@ -251,10 +251,11 @@ def settle_and_model(header, netlist, folder, band, vctrl, volts, hertz):
                ("freq_error_ppm", f"{abs(measure.frequency_error_ppm(window, REFERENCE_HZ)):.1f}"),
                ("settled_vctrl_v", f"{np.interp(reference[-1], wave['time'], wave['vctrl']):.4f}")]
 
-    predicted = model_step(header, netlist, folder, band, volts, hertz, vctrl, errors)
+    predicted, c2 = model_step(header, netlist, folder, band, volts, hertz, vctrl, errors)
     np.savetxt(folder / "model_cycles.csv", np.column_stack([reference - ENABLE, errors, predicted]), delimiter=",",
                header="time_s,phase_error_s,model_phase_error_s", comments="")
     figures.append(("step_error_pct", f"{step_error_pct(predicted, errors, errors[0]):.2f}"))
+    figures.append(("step_c2_pf", f"{c2 * 1e12:.3f}"))
     return figures
 
 

@@ -181,11 +181,12 @@ The project needs these tools on the machine: ngspice 45, the sky130A kit under 
 | `make` | installs the Python packages, draws and extracts the pump, and runs the loop bench's two runs (settling run and ten-cycle transistor check, then the model's step comparison) at tt |
 | `make layout` | draws the pump (`build/layout/chargepump.gds`) and writes the extracted netlist that the benches simulate |
 | `make layout-png` | redraws `doc/plots/chargepump_layout.png` from the GDS |
-| `make test` | installs the Python packages and runs the tests of the measurement code, the model and the generators (pytest) |
+| `make test` | installs the Python packages, draws and extracts the pump (its duplicate-joining test simulates the extraction) and runs the tests of the measurement code, the model and the generators (pytest) |
 | `make signoff` | runs every bench at every corner and the planted faults through `signoff run signoff/osscpclk.toml` (after `make layout`) |
 | `signoff run signoff/chargepump.toml` | DRC, LVS and extraction of the drawn pump, its mismatch row on the extracted netlist, and the layout fault |
 | `make vco CORNER=ss` | one bench at one corner, for design work (also `pump`, `spur`, `model`, `loop`, `bias`, `pfd`, `divider`, `outbuf`) |
 | `make logic` | the controller's cocotb cases and reset test, once |
+| `make halfstep BENCH=pump CORNER=tt` | reruns a bench at half its largest time steps and prints each figure at both steps with the change, outside CI (`BASE=FOLDER` compares with an earlier run) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`benches/crossings.toml`) |
 | `make loop-whole CORNER=tt` | the whole transistor loop in one run from a 5 ns error, outside CI (not run since the loop bench was reworked) |
 | `make plots RUN=build/signoff/osscpclk LABEL="..."` | redraws the plots in `doc/plots` from a run's bench folders, LABEL naming the run |
