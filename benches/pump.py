@@ -43,18 +43,6 @@ PULSE_COLUMNS = ["charge", "up", "dn", "vbp", "vbn", "gp", "gn"]
 STEP_VARIABLES = ("pulse_step", "powerup_step")
 
 
-def step_scale():
-    """Factor on the largest time steps of the transient runs, from OSSCPCLK_STEP_SCALE (1 unless set)."""
-    text = os.environ.get("OSSCPCLK_STEP_SCALE", "1")
-    try:
-        scale = float(text)
-    except ValueError:
-        raise spice.SimulationError(f"OSSCPCLK_STEP_SCALE is not a number: {text!r}") from None
-    if not 0 < scale <= 1:
-        raise spice.SimulationError(f"OSSCPCLK_STEP_SCALE must lie in (0, 1], not {text}")
-    return scale
-
-
 def set_parameter(name, body, key, value):
     body, count = re.subn(rf"(?m)^(\.param\b.*?\s){key}=\S+", rf"\g<1>{key}={value}", body)
     if count != 1:
@@ -356,7 +344,7 @@ def main(argv):
         raise spice.SimulationError("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    scale = step_scale()
+    scale = spice.step_scale()
     levels = not options.mismatch_only
 
     log = spice.run(deck_text("pump_dc.sp", header, netlist, sample, levels=levels), folder, "pump_dc")

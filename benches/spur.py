@@ -50,15 +50,8 @@ FILTER_C1 = "nc1"
 
 
 def largest_step(step):
-    """A run's largest time step times OSSCPCLK_STEP_SCALE (1 unless set), which make halfstep sets to 0.5."""
-    text = os.environ.get("OSSCPCLK_STEP_SCALE", "1")
-    try:
-        scale = float(text)
-    except ValueError:
-        raise spice.SimulationError(f"OSSCPCLK_STEP_SCALE is not a number: {text!r}") from None
-    if not 0 < scale <= 1:
-        raise spice.SimulationError(f"OSSCPCLK_STEP_SCALE must lie in (0, 1], not {text}")
-    return step * scale
+    """A run's largest time step times the benches' step scale."""
+    return step * spice.step_scale()
 
 
 def bits(value, width):

@@ -21,6 +21,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+def step_scale():
+    """Factor on the benches' largest time steps, from OSSCPCLK_STEP_SCALE (1 unless set; make halfstep sets 0.5)."""
+    text = os.environ.get("OSSCPCLK_STEP_SCALE", "1")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise SimulationError(f"OSSCPCLK_STEP_SCALE is not a number: {text!r}") from None
+    if not 0 < scale <= 1:
+        raise SimulationError(f"OSSCPCLK_STEP_SCALE must lie in (0, 1], not {text}")
+    return scale
+
+
 def kit_library():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -246,14 +246,14 @@ def test_step_scale_from_the_environment(monkeypatch, text, scale):
         monkeypatch.delenv("OSSCPCLK_STEP_SCALE", raising=False)
     else:
         monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
-    assert pump.step_scale() == scale
+    assert pump.spice.step_scale() == scale
 
 
 @pytest.mark.parametrize("text", ["half", "", "0", "-0.5", "2", "nan"])
 def test_a_garbled_step_scale_fails(monkeypatch, text):
     monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
     with pytest.raises(RuntimeError):
-        pump.step_scale()
+        pump.spice.step_scale()
 
 
 def test_a_deck_without_its_step_fails(tmp_path, monkeypatch):
