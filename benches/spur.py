@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Reference spur and static phase error of the pump in lock, with the replica loop closed and opened."""
 
-import os
 import re
 import resource
 import sys
