@@ -74,7 +74,7 @@ def lock_transient(run, label):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after PFD enable (µs)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"Settling from a 5 ns phase error, N = 24, tt, schematic with the extracted pump, and model\n{label}", fontsize=10)
+    figure.suptitle(f"Settling from a 5 ns phase error, N = 24, tt\nschematic with the extracted pump, and model\n{label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/plots/lock_transient.png", dpi=90)
 

@@ -19,7 +19,7 @@ pll_ctrl --> band, trim, ratio, cal, pfd_en, pd, sel_vco          biasgen --> ev
 | `biasgen` | Beta multiplier with start-up. The pump's reference current is a voltage across a res_high_po matched to the filter's R, so Icp·R tracks over corners. Also gives `vref` for the preset and the window. |
 | `pfd` | Two kit flip-flops with a reset delay of kit delay cells, an enable, and the `pherr` lock-window flag. |
 | `chargepump` | Two-stack gate-switched pump with 3-bit trim, always-on replica, slow complementary op-amp, V_BiasP and VBN generators. While `cal` is high the op-amp's integrator is held at its operating point, so the replica loop is balanced before the loop closes. |
-| `loopfilter` | R = 33 kΩ, C1 = 24 pF, C2 = 0.8 pF, with transmission gates that preset vctrl and C1 to `vref` while `cal` is high. |
+| `loopfilter` | R = 33 kΩ, C1 = 24 pF, C2 = 0.72 pF (1.0 pF on the whole vctrl node at tt), with transmission gates that preset vctrl and C1 to `vref` while `cal` is high. |
 | `vco` | V-to-I into a four-stage pseudo-differential ring with cross-coupled latches, a 4-bit band code decoded to 15 graded thermometer units of MIM on every ring node, and a level restorer. The ring's NMOS are at twice the minimum length. |
 | `divider` | Four 2/3 cells, the first E-TSPC and the rest TSPC, N = 16 + ratio. |
 | `window` | Two comparators that flag vctrl below 0.4 V and above 1.3 V. |
@@ -76,7 +76,7 @@ The pump is the one drawn block. `layout/chargepump.tcl`, a Magic script for thi
 | Magic and KLayout DRC | no violation | layout |
 | netgen LVS | match | layout |
 
-These come from the CI run named under Results (`signoff run signoff/chargepump.toml`). Most of the wiring capacitance lies between the bias reservoirs and their supplies. The switched gate lines carry 147 and 167 fF and the output 151 fF, against the schematic's estimates of 5 fF on each gate line and 20 fF on the output. The extraction is C only. `make layout` joins the fingers of each short-channel transistor in signoff's extraction (`scripts/merge_fingers.py`), because 1,078 separate fingers made the pump's benches five to eight times slower, and keeps the long-channel units apart, because their model bins set the replica's match. Every bench that holds the pump simulates this netlist, which signoff checks against the schematic.
+These come from the CI run named under Results (`signoff run signoff/chargepump.toml`, and the sum of the capacitors in its extraction). Most of the wiring capacitance lies between the bias reservoirs and their supplies. The switched gate lines carry 147 and 167 fF and the output 151 fF, against the schematic's estimates of 5 fF on each gate line and 20 fF on the output. The extraction is C only. `make layout` joins the fingers of each short-channel transistor in signoff's extraction (`scripts/merge_fingers.py`), because 1,078 separate fingers made the pump's benches five to eight times slower, and keeps the long-channel units apart, because their model bins set the replica's match. It then writes each set of exact duplicates (same nets, model and sizes) once with `m` and the kit's `mult`, which halves the pump's bench time with every figure the same. Every bench that holds the pump simulates this netlist, which signoff checks against the schematic.
 
 ![Charge pump layout](doc/plots/chargepump_layout.png)
 
@@ -84,7 +84,7 @@ The plot is drawn from the GDS by `scripts/layout_png.py` (`make layout-png`).
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 8fa0b6d on 2026-12-23 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml` and `signoff run signoff/chargepump.toml`, whose tables are `build/signoff/*/spec/table.md` and `values.csv`). The charge pump is drawn, and every bench that holds it simulates its extracted layout (C only): figures marked extracted are the pump alone, and figures marked schematic and extracted pump are benches where the other blocks are the SPICE netlists. Figures marked schematic are transistor simulations of the SPICE netlists, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two.
+Every figure below comes from the clean-clone CI run of commit 0a15555 on 2026-12-23 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml` and `signoff run signoff/chargepump.toml`, whose tables are `build/signoff/*/spec/table.md` and `values.csv`). The charge pump is drawn, and every bench that holds it simulates its extracted layout (C only): figures marked extracted are the pump alone, and figures marked schematic and extracted pump are benches where the other blocks are the SPICE netlists. Figures marked schematic are transistor simulations of the SPICE netlists, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two.
 
 | figure | limit | tt | ss | ff | from | bench |
 |---|---|---|---|---|---|---|
@@ -101,22 +101,24 @@ Every figure below comes from the clean-clone CI run of commit 8fa0b6d on 2026-1
 | oscillator gain at the 600 MHz lock point, greatest | ≤ 320 MHz/V (not met) | 380.6 | 414.6 | 276.0 | schematic | vco |
 | start-up from pd with no initial condition | ≤ 50 ns | 30.01 | 43.86 | 19.5 | schematic | vco |
 | up/down current mismatch, 0.4 to 1.3 V, trim 0, 3, 7 | ≤ 3 % | 0.222 | 0.257 | 0.213 | extracted | pump |
-| the same in 20 mismatch samples at tt (worst) | ≤ 3 % | 1.52 |  |  | extracted | pump |
+| the same in 20 mismatch samples at tt (worst) | ≤ 3 % | 1.85 |  |  | extracted | pump |
 | the same in the drawn pump's own configuration | ≤ 3 % | 0.222 | 0.257 | 0.213 | extracted | pump (chargepump) |
-| charge per up against per down pulse | ≤ 3 % (not met) | 13.49 | 15.74 | 9.37 | extracted | pump |
-| 25 MHz ripple of the in-phase pulse pair, nominal filter | ≤ 1.5 mV | 0.969 | 1.03 | 1.29 | extracted | pump |
+| charge per up against per down pulse | ≤ 3 % (not met) | 8.16 | 7.37 | 9.39 | extracted | pump |
+| 25 MHz ripple of the in-phase pulse pair, nominal filter | ≤ 1.5 mV | 0.882 | 0.895 | 1.376 | extracted | pump |
 | off level beyond threshold | ≥ 170 mV | 202.7 | 223.3 | 182.0 | extracted | pump |
 | replica loop settling from power-up, balance per reference period | ≤ 5 µs | 3.33 | 4.29 | 2.82 | extracted | pump |
-| reference spur (stretch −35 dBc) | ≤ −32 dBc | −56.3 | −58.6 | −51.6 | schematic and extracted pump | spur |
-| static phase error at zero net charge (stretch) | ≤ 50 ps | 31.9 | 0.3 | 24.7 | schematic and extracted pump | spur |
-| least phase margin over bands, ratios and temperatures | ≥ 50° | 52.43 | 52.33 | 52.92 | model | model |
-| reset to lock flag, longest over N = 16 to 28 | ≤ 40 µs | 24.32 | 25.32 | 23.72 | model | model |
+| reference spur (stretch −35 dBc) | ≤ −32 dBc | −55.5 | −57.9 | −51.0 | schematic and extracted pump | spur |
+| static phase error at zero net charge (stretch) | ≤ 50 ps | 33.1 | 0.3 | 24.8 | schematic and extracted pump | spur |
+| least phase margin over bands, ratios and temperatures | ≥ 50° | 51.75 | 51.43 | 50.38 | model | model |
+| the same for the sampled loop (printed beside the bound) | | 60.26 | 58.97 | 52.63 | model | model |
+| C2, the whole vctrl node (pF) | | 0.998 | 1.090 | 0.910 | schematic and extracted pump | model |
+| reset to lock flag, longest over N = 16 to 28, both temperature ends and three phases of `div` | ≤ 40 µs | 24.44 | 24.68 | 24.96 | model | model |
 | cycles with loss of lock in the 165 °C ramps | 0 cycles | 0 | 0 | 0 | model | model |
 | lowest vctrl in the ramps | ≥ 0.4 V | 0.732 | 0.665 | 0.644 | model | model |
 | highest vctrl in the ramps | ≤ 1.3 V | 1.03 | 1.01 | 1.09 | model | model |
-| lock error, last 10 cycles (settling run) | ≤ 200 ps | 23.84 | 123.5 | 4.10 | schematic and extracted pump | loop |
-| frequency error, last 10 cycles (settling run) | ≤ 500 ppm | 11.0 | 98.9 | 3.4 | schematic and extracted pump | loop |
-| model against transistors after the 5 ns step | ≤ 20 % | 8.38 | 8.01 | 7.70 | model, schematic and extracted pump | loop |
+| lock error, last 10 cycles (settling run) | ≤ 200 ps | 24.56 | 123.4 | 4.33 | schematic and extracted pump | loop |
+| frequency error, last 10 cycles (settling run) | ≤ 500 ppm | 13.2 | 97.4 | 3.3 | schematic and extracted pump | loop |
+| model against transistors after the 5 ns step | ≤ 20 % | 5.18 | 5.53 | 4.19 | model, schematic and extracted pump | loop |
 | ten-cycle check: periods not holding 24 ring cycles | 0 | 0 | 0 | 0 | schematic and extracted pump | loop |
 | ten-cycle check: first vctrl step cancels the error | 1 | 1 | 1 | 1 | schematic and extracted pump | loop |
 | supply power of the locked loop with the 500 fF load | ≤ 30 mW | 4.12 |  |  | schematic and extracted pump | loop |
@@ -127,29 +129,17 @@ Every figure below comes from the clean-clone CI run of commit 8fa0b6d on 2026-1
 | output 20 to 80% rise into 500 fF | ≤ 150 ps | 86.48 | 103.2 | 71.83 | schematic | outbuf |
 | output duty cycle | 45 to 55 % | 51.42 | 51.17 | 51.49 | schematic | outbuf |
 | runts while switching | 0 | 0 | 0 | 0 | schematic | outbuf |
-| controller cases failed | 0 | 0 |  |  | RTL and model | logic |
+| controller cases failed (105 cases) | 0 | 0 |  |  | RTL and model | logic |
+| calibrations failed on the oscillator bench's tables (of 936) | | 0 |  |  | RTL and model | logic |
 | controller outputs unknown after reset | 0 | 0 |  |  | RTL | logic |
 
 The in-phase reset pulse is 2.08 ns at ff and 2.86 ns at tt, and the duty cycle 51.2 to 51.5%. The power row is the whole transistor loop of the ten-cycle check, with the 500 fF output load, at tt.
 
-Drawing the pump moved its figures as below. The schematic column is the CI run of commit 43bbfaa, whose pump netlist carried estimated wire loads, and the extracted column is this run. Each cell gives tt / ss / ff, the worse of −40 and 125 °C where the bench runs at both.
+The same run gives these figures beside the bound and the rows. The pump bench now integrates each pulse's charge on a node of its own, because the old sum of the written ammeter current did not converge with the time step (`doc/notes/step-convergence.md`), and halving its steps moves no figure by more than 0.13% at tt. That moved the single-pulse charge match at tt from 13.5 and 11.8% (−40 and 125 °C) to 8.2 and 4.5%, which still misses the 3% row. With the replica loop opened (the op-amp's output cut and the V_BiasP generator's gate held at the level the closed loop gives at the 0.85 V preset), the spur is −48.7, −54.9 and −47.9 dBc and the static phase error 199.6, 172.6 and 129.9 ps at tt, ss and ff, against −55.5, −57.9 and −51.0 dBc and 33.1, 0.3 and 24.8 ps with it closed, so the replica loop buys most of its value in the static phase error. The drawn pump's exact duplicate transistors are joined with `m` and the kit's `mult` (`doc/notes/cpu-extracted-duplicates.md`), so a mismatch sample now draws one set of N units where it drew N units apart. The 20 samples' worst case moved from 1.52 to 1.85% with those new draws.
 
-| figure | schematic | extracted |
-|---|---|---|
-| up/down current mismatch (%) | 0.090 / 0.168 / 0.157 | 0.222 / 0.257 / 0.213 |
-| the same in 20 mismatch samples at tt, worst (%) | 1.63 | 1.52 |
-| charge per up against per down pulse (%) | 13.37 / 15.24 / 7.57 | 13.49 / 15.74 / 9.37 |
-| 25 MHz ripple of the in-phase pair (mV) | 0.966 / 0.772 / 1.29 | 0.969 / 1.03 / 1.29 |
-| off level beyond threshold (mV) | 210.6 / 234 / 187.2 | 202.7 / 223.3 / 182.0 |
-| replica loop settling (µs) | 3.05 / 3.87 / 2.37 | 3.33 / 4.29 / 2.82 |
-| reference spur, replica loop closed (dBc) | −54.3 / −60.1 / −49.3 | −56.3 / −58.6 / −51.6 |
-| reference spur, replica loop opened (dBc) | −49.9 / −60.5 / −47.3 | −49.4 / −55.6 / −48.6 |
-| static phase error, replica loop closed (ps) | 46.5 / 27.5 / 33.8 | 31.9 / 0.3 / 24.7 |
-| static phase error, replica loop opened (ps) | 197.7 / 180.5 / 130.8 | 199.6 / 172.7 / 128.9 |
+The whole vctrl node holds the filter's own C2 (0.717 pF at tt) and the pump's output (0.209 pF), the V-to-I's gate (0.022 pF), the window (0.020 pF) and 0.030 pF of wire. The loop bench's model now takes C2 of the settling run's own node (1.076 pF at tt, with that deck's 0.1 pF estimate of the oscillator's gate), which brought its step agreement from 7.7 to 8.4% to 4.2 to 5.5%. With the trims chosen for nominal gain, the loop gain at tt, 27 °C and N = 24 is 1.00 times nominal (band 5, trim 3). The least phase margin lies on band 9 at ff and 125 °C, N = 24, where that band's gain at lock falls to 74 MHz/V.
 
-The opened runs cut the op-amp's output from the V_BiasP generator's gate and hold that gate at the level the closed loop gives at the 0.85 V preset, so the replica loop buys most of its value in the static phase error. The extracted mismatch is larger because the drawn sources and sinks are unit devices, whose model bin differs from the schematic's wider devices; the replica still matches the core, since both are drawn from the same units. The gate lines' wiring (147 and 167 fF against 5 fF estimated) slows the turn-on of each side: at tt the slower side took 361 ps after its gate edge, against 291 ps in a hand run of the pump bench on the schematic of commit 7d13b7d. The single-pulse charge match moved by 0.1 to 1.8 points. The replica settling is judged on the balance averaged over one reference period, because the extracted pump couples the end of calibration into the output through a fraction of a femtofarad (`doc/notes/chargepump-layout-cal-coupling.md`).
-
-The ten-cycle transistor check starts in lock, with the divider placed 0.96 to 1.00 ns late, and ends the ten cycles within 16 to 76 ps (same run). Its vctrl and the divider's phase come from the ring as it runs in the whole loop, measured over the check's own ten cycles. On the extracted pump the whole loop's operating point at tt needed starting values for the pump's bias levels (`benches/loop_check.sp`). Against the schematic pump, the settling run's lock error moved from 14.9, 108.4 and 9.3 ps to 23.8, 123.5 and 4.1 ps, and the model's step agreement from 5.6 to 6.7% to 7.7 to 8.4%, each well inside its limit.
+The ten-cycle transistor check starts in lock, with the divider placed 0.96 to 0.99 ns late, and ends the ten cycles within 15 to 70 ps (same run). Its vctrl and the divider's phase come from the ring as it runs in the whole loop, measured over the check's own ten cycles. On the extracted pump the whole loop's operating point at tt needed starting values for the pump's bias levels (`benches/loop_check.sp`).
 
 The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/plots.py` from the same CI run), beside the layout plot.
 
@@ -159,15 +149,33 @@ The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/p
 
 ## CI time
 
-In the CI run of commit 8fa0b6d on this 8-core machine (2026-12-23) the sign-off of both configurations took 4,558 s of wall time and 21,519 CPU-seconds, over the project's budget of 8,000 (listed as `cpu-budget` in `signoff/pending`). By bench, in CPU-seconds over every corner: loop 5,268, oscillator 3,266, pump 3,187 with its 20 samples, model 2,726 and its filter fault 1,815, spur 1,748, the drawn pump's own configuration 1,192, output buffer 1,077, divider 362, PFD 206, bias 193 and its fault 140, controller 33 and its fault 28. The longest single run is the loop bench at ff (1,886 CPU-seconds). The extracted pump costs more than its schematic: against the run of commit 43bbfaa, the pump bench took 3,187 CPU-seconds instead of 1,075, the loop bench 5,268 instead of 4,672 and the spur bench 1,748 instead of 1,573, and the drawn pump's own configuration adds 1,192. The run before the pump was drawn, of commit 43bbfaa, used 17,882 CPU-seconds. The machine was replaced after the run of commit 772acc7 (8,264 CPU-seconds), and its cores take two to three times the CPU for the same decks; `doc/notes/cpu-budget-attempts.md` records the three attempts and why the budget is out of reach on this machine. On a 2-core machine the run would need about 10,800 s, over the 7,200 s that CI allows, so CI on such a machine would stop before the end. The commits after 8fa0b6d change this README, the pending list, the notes, the plots with their script's titles, and one refactor of the spur bench's loop opening that gives the same opened netlists (pytest and a check of both netlist forms were run on it). They were not run through CI again.
+The sign-off's CPU is counted in units of a fixed reference run, a ring of 101 `sky130_fd_sc_hd__inv_1` (`benches/cpu_reference.sp`), which `.ci/run` makes at its start and at its end, taking the faster as the unit. In the clean-clone CI run of commit 0a15555 on this 8-core machine (2026-12-23) the reference runs took 38.60 and 41.50 CPU-seconds, and the sign-off of both configurations used 8,238 CPU-seconds, 213.4 units, in 1,500 s of wall time. The whole `.ci/run` took 27 minutes. The plan's budget is 100 units, so `cpu-budget` stays in `signoff/pending`, with three attempts in `doc/notes/cpu-budget-attempts.md`.
+
+| bench | CPU-seconds | units |
+|---|---|---|
+| loop (three corners) | 2,529 | 65.5 |
+| oscillator (six runs) | 1,433 | 37.1 |
+| model | 996 | 25.8 |
+| pump, with its 20 samples | 722 | 18.7 |
+| spur | 613 | 15.9 |
+| output buffer | 570 | 14.8 |
+| filter fault (model at tt) | 328 | 8.5 |
+| divider | 261 | 6.8 |
+| the drawn pump's own configuration | 142 | 3.7 |
+| PFD | 129 | 3.4 |
+| bias, and its fault | 115, 114 | 3.0, 2.9 |
+| controller, and its fault | 64, 57 | 1.7, 1.5 |
+
+The longest single run is the loop bench at ff (1,005 CPU-seconds), which now runs its settling run and its check as two workers. On a 2-core machine of this speed the sign-off would need about 4,200 s, inside the 7,200 s that CI allows. On a machine 2.4 times slower, the slowest seen, it would need about 10,000 s and CI would stop before the end. The commits after 0a15555 change this README, the pending list, the notes, the plots (redrawn from that run, with a shorter title line) and one refactor that gives the pump and spur benches one reading of the step scale (pytest was run on it). They were not run through CI again.
 
 ## Status
 
-Every block is on transistors, the charge pump is drawn and signed off on its own (`signoff/chargepump.toml` ends SIGNOFF PASS), the controller and the loop model are built, and the loop locks on transistors with the extracted pump at every corner. What is still open is in `signoff/pending`, which `.ci/run` prints. The misses that matter most for the design are these.
+Every block is on transistors, the charge pump is drawn and signed off on its own (`signoff/chargepump.toml` ends SIGNOFF PASS), the controller and the loop model are built, and the loop locks on transistors with the extracted pump at every corner. The controller calibrates on the oscillator bench's own band tables at every ratio and from many phases of `div`, and the model's phase margin holds on the whole vctrl node with the loop gain at nominal at tt. What is still open is in `signoff/pending`, which `.ci/run` prints. The misses that matter most for the design are these.
 
-- The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, where the ring supply runs out of headroom. So its gain at the lock point runs from 114 to 415 MHz/V over corners and temperatures (budget 215 to 320), and span and headroom miss at 125 °C. The band step is 10.5 to 12% against 6%, because one band moves 1.56 to 1.86 times between ss and ff and 6% needs 1.18; three attempts are recorded in `doc/notes/vco-step-attempts.md`. Band 0 at the preset misses 735 MHz at ss and 125 °C by 0.4 MHz.
-- With that gain spread one trim per band can't hold the loop gain near nominal. The trim table is therefore chosen for the largest least phase margin over every corner (52.3 to 52.9° in the model with the extracted pump), which leaves the loop gain at tt and N = 24 at about 0.87 times nominal.
-- Single up and down pulses of the extracted pump differ by 5.1 to 15.7% in charge. The in-phase pair nets within 3.1 fC, so lock and the spur hold, but the single-pulse row misses.
+- The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, because the ring's 1:15 header mirror loses its ratio when hot. So its gain at the lock point runs from 114 to 415 MHz/V over corners and temperatures (budget 215 to 320), and span and headroom miss at 125 °C. The band step is 10.5 to 12% against 6%, with three attempts recorded in `doc/notes/vco-step-attempts.md`. Band 0 at the preset misses 735 MHz at ss and 125 °C by 0.4 MHz.
+- The same gain spread sets the phase margin's floor. Band 9 holds 50.4° at ff and 125 °C, where its gain at lock is 74 MHz/V, and no single trim gives bands 7 and 9 the 1° of spare the trim table aims at.
+- Single up and down pulses of the extracted pump differ by 4.5 to 9.4% in charge. The in-phase pair nets within 2.4 fC, so lock and the spur hold, but the single-pulse row misses.
+- The sign-off takes 213 units of CPU against the plan's 100.
 - At the crossings of the specification's ranges (`doc/notes/crossings.md`), vref is 0.8185 V at ff devices with high R and C, the oscillator's gain is 122 MHz/V at ss devices with low R and C, and the oscillator bench stops at the two fast crossings because its run length scales with process alone.
 - The jitter estimate, the controller's OpenROAD flow and the datasheet are not built yet.
 - The layout script is long (about 1,900 lines), because each of the six regions places and wires its devices one by one, and the two-column floorplan still leaves empty corners in its 351 × 336 µm box.

@@ -49,3 +49,27 @@ The decks spend their time in transient steps of the kit's BSIM4 devices, about 
 ## After the pump was drawn
 
 The clean-clone CI run of commit 8fa0b6d, the first with the extracted pump in every bench that holds it, used 21,519 CPU-seconds. The pump bench took 3,187 CPU-seconds against 1,075 on the schematic (run of commit 43bbfaa), the loop bench 5,268 against 4,672 and the spur bench 1,748 against 1,573, and the drawn pump's own configuration added 1,192. The extraction had listed 1,078 transistor fingers, which made a pump run five to eight times slower than the schematic's. Joining the short-channel fingers (`scripts/merge_fingers.py`) brought that to about two to three times, and the rest is the extracted capacitance and the long-channel units, which stay apart because their model bins set the replica's match.
+
+## The budget in reference units
+
+The budget is now counted in units of a fixed reference run that `.ci/run` makes at its start and its end, a ring of 101 `sky130_fd_sc_hd__inv_1` (`benches/cpu_reference.sp`, `doc/notes/cpu-reference-unit.md`). The whole sign-off must come to 100 units or less, and this round aimed at 85 so that the jitter and flow benches still fit. Three attempts were made, each kept only where every figure held.
+
+### 1. The drawn pump's duplicates and its own configuration
+
+174 of the extraction's 325 transistors were exact duplicates of another, and are now written once with `m` and the kit's `mult` (`doc/notes/cpu-extracted-duplicates.md`). A pump bench run at tt took 92.3 and 61.5 CPU-seconds at −40 and 125 °C before and 44.0 and 29.7 after, with every printed figure the same. The drawn pump's own configuration now runs a mode of the pump bench that runs only what its one row reads (the DC sweeps and the power-up run), 72.3 against 42.6 CPU-seconds at tt on the joined netlist, with the same figure to every printed digit. These were hand runs of `signoff sim` on 2026-12-23 with other benches on the machine.
+
+### 2. The filter fault at one corner
+
+The filter fault reran the model bench at every corner. It now aims at a project row of its own, `phase_margin_typical`, the model's least phase margin at tt alone, while the locked row `phase_margin` still holds the figure at every corner. The fault still moves the model's row (6.25° at tt with the resistor at a tenth of its length, a hand run in a patched copy). In the CI run below it took 328 CPU-seconds, one model run in place of three.
+
+### 3. Lossless cuts in the other benches
+
+The output buffer's steady run stops at 120 ns in place of 160 ns, with every printed figure the same, about 6 CPU-seconds a corner. Stopping the divider's fastest run early, and the KLU solver in the output buffer and PFD decks, saved nothing beyond the spread between runs and were dropped. A weak bias on the oscillator's off band units would have removed the loop bench's 490 ns ring point, but it moved the oscillator the wrong way and was dropped (`doc/notes/vco-off-unit-plates.md`). The loop bench now runs its settling run and its check as two workers, which shortens its wall time and not its CPU (`doc/notes/cpu-bench-cuts.md`, `doc/notes/loop-parallel-workers.md`).
+
+Two changes of the same round cost CPU. The logic bench now runs 936 calibrations on the oscillator bench's tables (64 CPU-seconds against 24), and the model bench's lock time covers three temperatures and three phases of `div` at every ratio.
+
+## Result
+
+The clean-clone CI run of commit 0a15555 on 2026-12-23 (`bash .ci/run` with an empty HOME, 8 cores) made its reference runs in 38.60 and 41.50 CPU-seconds, so the unit was 38.60. The sign-off of both configurations used 8,238 CPU-seconds, 213.4 units, in 1,500 s of wall time. By bench, in CPU-seconds (units): loop 2,529 (65.5), oscillator 1,433 (37.1), model 996 (25.8), pump 722 (18.7) with its 20 samples, spur 613 (15.9), output buffer 570 (14.8), filter fault 328 (8.5), divider 261 (6.8), the drawn pump's own configuration 142 (3.7), PFD 129 (3.4), bias 115 (3.0) and its fault 114 (2.9), controller 64 (1.7) and its fault 57 (1.5).
+
+So the budget is out of reach after these three attempts, and `cpu-budget` stays in `signoff/pending` with this figure. The decks spend their time in transient steps of the kit's BSIM4 devices, at step counts set by rules that stand (50 steps a cycle of the oscillator, ten reference cycles on transistors, a 3 µs settle, both temperature ends of every corner, 20 pump samples), and 85 units would need them about 2.5 times cheaper. The loop bench alone is 65 units, most of it in the ten-cycle check at a 33 ps step. The reference deck took 30 to 38 CPU-seconds in hand runs here, against the 68 to 75 that the plan cites for the machine on which the sign-off of commit 58bbff1 took 8,939 CPU-seconds. This run's 8,238 CPU-seconds point to benches of about that speed, so on this machine the small ring runs about twice as fast against the benches as the plan assumed, and the same sign-off counts about 1.8 times the units.

@@ -23,3 +23,5 @@ Hand runs of `scripts/cpu_reference.py run` on this machine on 2026-12-23, with 
 | `build/work/cpu-reference-3`, with HOME empty | 37.37 |
 
 About 6.3 CPU-seconds of a run go to reading the kit and the operating point, as a hand run of the same deck stopped at 1 ns showed, and the rest to the transient.
+
+In the clean-clone CI run of commit 0a15555 on 2026-12-23 the reference took 38.60 CPU-seconds at the start and 41.50 at the end, so the unit was 38.60, and the sign-off came to 213.4 units (`doc/notes/cpu-budget-attempts.md`).

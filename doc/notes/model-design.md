@@ -33,6 +33,8 @@ The filter's C2 acts with everything else on vctrl, so the model's C2 is the who
 
 To check the sum we ran the whole top level once by hand at tt (schematic with the extracted pump, `osscpclk` with every block and the loop check's drivers and loads, cal and pfd_en low, vctrl forced to 0.85 V by a source with an ac drive, bench folder of `build/work/model-tt` as inputs). The node read 68.57 µS at 10 MHz, which after the filter's own R-C1 branch is 1.0816 pF, against 1.0817 pF from the sum of the parts below. That run cost 35 CPU-s, nearly all in expanding the whole top level, against about 4 CPU-s for the three small ac runs that the bench adds to decks it already runs, so the bench keeps the sum.
 
+The table gives the parts with the filter's C2 MIM at 19.5 × 19.5 µm (`build/work/model-model-CORNER`, 2026-12-23), when the hand run was made. The MIM is now 18.4 × 18.4 µm, and the CI run of commit 0a15555 measured the filter cell's C2 at 0.717, 0.805 and 0.633 pF and the whole node at 0.998, 1.090 and 0.910 pF at tt, ss and ff (`doc/notes/model-whole-node-c2.md`).
+
 | part on vctrl (pF) | tt | ss | ff |
 |---|---|---|---|
 | filter cell's C2 (`c2_filter_pf`) | 0.801 | 0.899 | 0.708 |
@@ -70,24 +72,24 @@ Lock time is taken from power-up at reset to the lock flag, with a fresh model a
 
 ## Results
 
-Schematic with the extracted pump, model bench through `signoff sim signoff/osscpclk.toml model --corner X --out build/work/model-model-X` on 2026-12-23, with the trim table that `scripts/trim_table.py` made from those runs' parameters (`doc/notes/controller-trim-table.md`).
+Schematic with the extracted pump, from the clean-clone CI run of commit 0a15555 on 2026-12-23 (`bash .ci/run`), with the filter's C2 MIM sized for a 1.0 pF node at tt and the trim table made from the model bench's parameters of that circuit (`doc/notes/controller-trim-table.md`).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `pm_min_deg` | 50 or more | 50.60 (band 9, trim 5, N = 17, −40 °C) | 51.17 (band 7, trim 3, N = 16, −40 °C) | 50.04 (band 9, trim 5, N = 24, 125 °C) |
-| `pm_sampled_min_deg` | printed | 58.20 (band 5, N = 26, 125 °C) | 58.39 (band 7, N = 16, −40 °C) | 52.31 (band 9, N = 24, 125 °C) |
-| `loop_delay_ns` (`pump_turn_on_ns`, `divider_delay_ns`) | | 4.249 (0.363, 1.059) | 5.087 (0.839, 1.346) | 3.215 (0.376, 0.877) |
-| `c2_pf` (`c2_filter_pf`) | | 1.082 (0.801) | 1.184 (0.899) | 0.984 (0.708) |
-| `lock_time_us` | 40 or less | 24.52 (N = 24, 125 °C) | 24.84 (N = 28, 125 °C) | 24.92 (N = 22, 125 °C) |
+| `pm_min_deg` | 50 or more | 51.75 (band 9, trim 5, N = 17, −40 °C) | 51.43 (band 0, trim 3, N = 28, −40 °C) | 50.38 (band 9, trim 5, N = 24, 125 °C) |
+| `pm_sampled_min_deg` | printed | 60.26 (band 9, N = 17, −40 °C) | 58.97 (band 0, N = 28, −40 °C) | 52.63 (band 9, N = 24, 125 °C) |
+| `loop_delay_ns` | | 4.249 | 5.087 | 3.215 |
+| `c2_pf` (`c2_filter_pf`) | | 0.998 (0.717) | 1.090 (0.805) | 0.910 (0.633) |
+| `lock_time_us` | 40 or less | 24.44 (N = 19, 125 °C) | 24.68 (N = 28, 125 °C) | 24.96 (N = 26, 125 °C) |
 | `lock_runs` (`lock_failed_runs`) | | 117 (0) | 78 (0) | 78 (0) |
 | `ramp_lol_cycles` | 0 | 0 | 0 | 0 |
 | `ramp_vctrl_min_v`, `ramp_vctrl_max_v` | 0.4 to 1.3 | 0.732, 1.033 | 0.665, 1.012 | 0.644, 1.091 |
-| CPU-s, total (blocks) | | 237 (215) | 241 (221) | 331 (310) |
+| CPU-s, total (blocks) | | 290 (261) | 308 (286) | 397 (374) |
 
-The sampled margin lies 7 to 8° above the bound at tt and ss, where the worst case is a high gain and a high crossover, and only 2.3° above it at ff, where the worst case is band 9 at 125 °C with 74 MHz/V and a crossover low enough that the zero, not the delay, sets the margin. At ff the bound holds the row by 0.04° (`doc/notes/model-whole-node-c2.md`).
+The sampled margin lies 7 to 9° above the bound at tt and ss, where the worst case is a high gain and a high crossover, and only 2.3° above it at ff, where the worst case is band 9 at 125 °C with 74 MHz/V and a crossover low enough that the zero, not the delay, sets the margin.
 
 With the filter resistor drawn ten times short (the fault `filter_resistor_short`, applied with `patch -p1` to a copy of the tree and run the same way at tt into `build/work/model-fault-tt` of that copy) the bench measured R = 3.641 kΩ and gave `pm_min_deg` = 6.25 (band 5, N = 26, 125 °C), so `phase_margin_typical` fails as it must. That run took 247 CPU-s.
 
 ## For the loop bench
 
-`model.blocks.step_blocks(corner)` runs the subset that a step comparison needs (the pump at trim 3 with its in-phase charge and the reset pulse, the filter, vref, the window thresholds and the lock window, about 60 CPU-s at tt) and `model.blocks.step_parameters(...)` adds the loop bench's own oscillator fit to make a `Parameters`. Its C2 is still the filter cell's alone. `model.loop.step_response(...)` then gives the phase error at each reference edge after a phase step, started as the transistor settling run starts it. At tt, with a straight 270 MHz/V curve through 600 MHz at 0.85 V, a 5 ns step reads 4.89, 3.96, 2.99, 2.14 ns on the first four edges and settles to 41 ps, the offset that the measured switching charge leaves.
+`model.blocks.step_blocks(corner, deck)` runs the subset that a step comparison needs (the pump at trim 3 with its in-phase charge and the reset pulse, the filter, vref, the window thresholds and the lock window, about 60 CPU-s at tt) and `model.blocks.step_parameters(...)` adds the loop bench's own oscillator fit to make a `Parameters`. Its C2 is that of the compared deck's own vctrl node: the filter cell's C2, the pump's output and the window's input measured here, and the deck's own capacitors on vctrl (1.076 pF at tt for the loop bench's settling run). `model.loop.step_response(...)` then gives the phase error at each reference edge after a phase step, started as the transistor settling run starts it. At tt, with a straight 270 MHz/V curve through 600 MHz at 0.85 V, a 5 ns step reads 4.89, 3.96, 2.99, 2.14 ns on the first four edges and settles to 41 ps, the offset that the measured switching charge leaves.
