@@ -21,6 +21,20 @@ def open_loop_gain(frequency_hz, icp_a, kvco_hz_per_v, divide, resistance, c1, c
     return icp_a * kvco / (2 * np.pi * divide) * filter_impedance(s, resistance, c1, c2) / s * np.exp(-s * period / 2)
 
 
+def unity_crossing(gain, low, high):
+    """Frequency between low and high where |gain| falls through 1, by bisection on a log scale.
+
+    |G| falls monotonically for this filter, so one crossing lies between the two ends.
+    """
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def phase_margin(icp_a, kvco_hz_per_v, divide, resistance, c1, c2, period=PERIOD):
     """Phase margin in degrees and the unity-gain frequency in Hz."""
     for name, value in (("icp", icp_a), ("kvco", kvco_hz_per_v), ("N", divide), ("R", resistance), ("C1", c1), ("C2", c2)):
@@ -29,14 +43,8 @@ def phase_margin(icp_a, kvco_hz_per_v, divide, resistance, c1, c2, period=PERIOD
     low, high = 1e2, 1e10
     if abs(open_loop_gain(high, icp_a, kvco_hz_per_v, divide, resistance, c1, c2, period)) >= 1:
         raise ParameterError("the loop gain does not fall under 1 below 10 GHz")
-    # |G| falls monotonically for this filter, so bisect on a log scale
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(open_loop_gain(middle, icp_a, kvco_hz_per_v, divide, resistance, c1, c2, period)) > 1:
-            low = middle
-        else:
-            high = middle
-    crossover = math.sqrt(low * high)
+    crossover = unity_crossing(lambda hertz: open_loop_gain(hertz, icp_a, kvco_hz_per_v, divide, resistance, c1, c2,
+                                                             period), low, high)
     gain = complex(open_loop_gain(crossover, icp_a, kvco_hz_per_v, divide, resistance, c1, c2, period))
     # unwrap: the delay alone can take the phase past -180 at a high crossover
     angle = -180 + math.degrees(math.atan(2 * math.pi * crossover * resistance * c1)) \
@@ -138,13 +146,7 @@ def sampled_phase_margin(icp_a, kvco_hz_per_v, divide, resistance, c1, c2, delay
         raise ParameterError("the sampled loop gain is under 1 at 100 Hz")
     if abs(sampled_gain(high, *args)) >= 1:
         raise ParameterError("the sampled loop gain does not fall under 1 below half the reference frequency")
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(sampled_gain(middle, *args)) > 1:
-            low = middle
-        else:
-            high = middle
-    crossover = math.sqrt(low * high)
+    crossover = unity_crossing(lambda hertz: sampled_gain(hertz, *args), low, high)
     # unwrap from well below the zero, where the phase is that of a double integrator
     grid = np.geomspace(1e2, crossover, 2000)
     phase = np.unwrap(np.angle(sampled_gain(grid, *args)))

@@ -32,18 +32,26 @@ def value(text):
     return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
 
 
+def transistor(line):
+    """Fields, names (instance, four nodes, model) and parameters of a kit transistor line, or None."""
+    fields = line.split()
+    if not fields or not fields[0].upper().startswith("X") or not re.search(r"__[np]fet", line):
+        return None
+    names = [field for field in fields if "=" not in field]
+    if len(names) != 6:
+        raise ValueError(f"a transistor without four nodes: {line}")
+    return fields, names, dict(field.split("=", 1) for field in fields if "=" in field)
+
+
 def merge(text):
     lines = re.sub(r"\n\+", " ", text).splitlines()
     out, groups = [], OrderedDict()
     for line in lines:
-        fields = line.split()
-        if not fields or not fields[0].upper().startswith("X") or not re.search(r"__[np]fet", line):
+        parsed = transistor(line)
+        if parsed is None:
             out.append(line)
             continue
-        names = [field for field in fields if "=" not in field]
-        params = dict(field.split("=", 1) for field in fields if "=" in field)
-        if len(names) != 6:
-            raise ValueError(f"a transistor without four nodes: {line}")
+        _, names, params = parsed
         _, drain, gate, source, bulk, model = names
         if value(params["l"]) >= LONGEST:
             out.append(line)
@@ -72,14 +80,12 @@ def join_duplicates(text):
     before and the instances after."""
     out, first = [], {}
     for line in text.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].upper().startswith("X") or not re.search(r"__[np]fet", line):
+        parsed = transistor(line)
+        if parsed is None:
             out.append(line)
             continue
-        names = [field for field in fields if "=" not in field]
-        params = {name.lower(): size for name, size in (field.split("=", 1) for field in fields if "=" in field)}
-        if len(names) != 6:
-            raise ValueError(f"a transistor without four nodes: {line}")
+        fields, names, sizes = parsed
+        params = {name.lower(): size for name, size in sizes.items()}
         count = value(params.pop("m", "1"))
         if value(params.pop("mult", str(count))) != count:
             raise ValueError(f"m and mult differ: {line}")

@@ -240,22 +240,6 @@ def test_a_sample_has_no_levels(tmp_path):
     assert ".param sample=1 levels=0" in pump.deck_text("pump_dc.sp", tmp_path / "h", cells(tmp_path), sample=True)
 
 
-@pytest.mark.parametrize("text, scale", [(None, 1.0), ("1", 1.0), ("0.5", 0.5), ("0.25", 0.25)])
-def test_step_scale_from_the_environment(monkeypatch, text, scale):
-    if text is None:
-        monkeypatch.delenv("OSSCPCLK_STEP_SCALE", raising=False)
-    else:
-        monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
-    assert pump.spice.step_scale() == scale
-
-
-@pytest.mark.parametrize("text", ["half", "", "0", "-0.5", "2", "nan"])
-def test_a_garbled_step_scale_fails(monkeypatch, text):
-    monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
-    with pytest.raises(RuntimeError):
-        pump.spice.step_scale()
-
-
 def test_a_deck_without_its_step_fails(tmp_path, monkeypatch):
     original = pump.ROOT
     (tmp_path / "benches").mkdir()

@@ -88,3 +88,19 @@ def test_kit_cells_needs_the_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.kit_cells("title\nx1 a 0 0 v v b sky130_fd_sc_hd__buf_1\n")
+
+
+@pytest.mark.parametrize("text, scale", [(None, 1.0), ("1", 1.0), ("0.5", 0.5), ("0.25", 0.25)])
+def test_step_scale_from_the_environment(monkeypatch, text, scale):
+    if text is None:
+        monkeypatch.delenv("OSSCPCLK_STEP_SCALE", raising=False)
+    else:
+        monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
+    assert spice.step_scale() == scale
+
+
+@pytest.mark.parametrize("text", ["half", "", "0", "-0.5", "2", "nan"])
+def test_a_garbled_step_scale_fails(monkeypatch, text):
+    monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
+    with pytest.raises(RuntimeError):
+        spice.step_scale()

@@ -220,10 +220,3 @@ def test_largest_step_follows_the_scale(monkeypatch, text, step):
     else:
         monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
     assert bench().largest_step(200e-12) == pytest.approx(step, rel=1e-12)
-
-
-@pytest.mark.parametrize("text", ["half", "", "0", "-1", "1.5"])
-def test_a_garbled_step_scale_fails(monkeypatch, text):
-    monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
-    with pytest.raises(RuntimeError):
-        bench().largest_step(200e-12)

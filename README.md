@@ -166,7 +166,7 @@ The sign-off's CPU is counted in units of a fixed reference run, a ring of 101 `
 | bias, and its fault | 115, 114 | 3.0, 2.9 |
 | controller, and its fault | 64, 57 | 1.7, 1.5 |
 
-The longest single run is the loop bench at ff (1,005 CPU-seconds), which now runs its settling run and its check as two workers. On a 2-core machine of this speed the sign-off would need about 4,200 s, inside the 7,200 s that CI allows. On a machine 2.4 times slower, the slowest seen, it would need about 10,000 s and CI would stop before the end. The commits after 0a15555 change this README, the pending list, the notes, the plots (redrawn from that run, with a shorter title line) and one refactor that gives the pump and spur benches one reading of the step scale (pytest was run on it). They were not run through CI again.
+The longest single run is the loop bench at ff (1,005 CPU-seconds), which now runs its settling run and its check as two workers. On a 2-core machine of this speed the sign-off would need about 4,200 s, inside the 7,200 s that CI allows. On a machine 2.4 times slower, the slowest seen, it would need about 10,000 s and CI would stop before the end. The commits after 0a15555 change this README, the pending list, the notes, the plots (redrawn from that run, with a shorter title line) and two refactors with the same outputs: the pump and spur benches share one reading of the step scale, and the finger-joining script and the linear twin each share one helper between two places (pytest was run on both, the pump and spur benches at tt gave the CI run's figures, and the joined pump netlist came out byte for byte the same). They were not run through CI again.
 
 ## Status
 
