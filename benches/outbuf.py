@@ -95,8 +95,9 @@ def pulses(time, out, vdd):
     return [(edges[i][0], edges[i + 1][0], edges[i][1]) for i in range(len(edges) - 1)]
 
 
-def runts(time, out, vdd, start):
-    """Pulses under 40% of the VCO period, plus dips and bumps that cross 80% or 20% but not the middle.
+def runts(time, out, vdd, start, shortest=RUNT):
+    """Pulses under 40% of the VCO period (or the given shortest), plus dips and bumps that cross 80% or 20% but not
+    the middle.
 
     A clean high pulse crosses 80% upward exactly once and a clean low pulse crosses 20% downward exactly once;
     each extra crossing, or a missing one, counts as a runt.
@@ -105,7 +106,7 @@ def runts(time, out, vdd, start):
     for begin, end, level in pulses(time, out, vdd):
         if begin < start:
             continue
-        if end - begin < RUNT:
+        if end - begin < shortest:
             count += 1
             continue
         # Take one sample beyond each end, since a fast edge can pass 20% or 80% within one step of the middle.

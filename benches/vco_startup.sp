@@ -20,13 +20,16 @@ save v(out) v(pd)
 * pd released with no initial condition, the slowest band at the bottom and the fastest at the top
 * A run stops once out has fallen through 10% and risen through 90% four times each after pd falls,
 * which is past the third full-swing edge that vco.py reads, or at 55 ns.
+* 35 steps a cycle of each point's running period, set by vco.py from the tuning curves
+set step_slow = 50p
+set step_fast = 25p
 foreach band 15 0
   if $band eq 15
     let level = 0.4
-    let step = 50p
+    let step = $step_slow
   else
     let level = 1.3
-    let step = 25p
+    let step = $step_fast
   end
   alter vvctrl dc = $&level
   foreach bit 3 2 1 0

@@ -27,7 +27,24 @@ cw_bottoma bottoma vss 1f
 cw_bottomb bottomb vss 1f
 .ends vco_unit
 
-.subckt vco vctrl band3 band2 band1 band0 pd ibn out outb vdd vss
+.subckt vco_pd_retime request clock hold vdd vss
+* A request is passed on from the second rising clock edge after it, so the ring is forced while stage 1 sits
+* low and a late first flop has a whole period to settle. A request that falls clears both flops at once.
+xfirst clock vdd request vss vss vdd vdd first sky130_fd_sc_hd__dfrtp_1
+xsecond clock first request vss vss vdd vdd second sky130_fd_sc_hd__dfrtp_1
+cw_first first vss 1f
+cw_second second vss 1f
+
+* delayed hold for a ring that is not running, as in the output buffer's delayed reset
+* The AND with the request keeps the release immediate.
+xrdelay request request_slow vss sky130_fd_pr__res_high_po w=0.35 l=70
+xcdelay request_slow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xhold request request_slow second vss vss vdd vdd hold sky130_fd_sc_hd__a21o_2
+cw_request_slow request_slow vss 2f
+cw_hold hold vss 5f
+.ends vco_pd_retime
+
+.subckt vco vctrl band3 band2 band1 band0 pd_request ibn out outb vdd vss
 * band decoder, unit k on for codes k and above
 xdany band1 band0 vss vss vdd vdd any10 sky130_fd_sc_hd__or2_1
 xdall band1 band0 vss vss vdd vdd all10 sky130_fd_sc_hd__and2_1
@@ -64,9 +81,17 @@ cw_on13 on13 vss 2f
 cw_on14 on14 vss 2f
 cw_on15 on15 vss 2f
 
+* power-down, retimed to the rising edge of outb
+xretime pd_request outb pd vdd vss vco_pd_retime
+cw_pd_request pd_request vss 3f
+
 * power-down polarity
-xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pull-down turns stage 1's bottom rails off within a quarter period of band 0. The pull-up only
+* releases, and it leaks with vdd across it in power-down, so it is kept at 2 um.
+xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_pd pd vss 5f
+cw_pdb pdb vss 5f
 
 * bias diodes, a stack of two so that ibn sits at two gate drops
 xmbias ibn ibn stack vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -185,3 +185,63 @@ def period_mean(time, current, period, step=1e-9):
     charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
     charge = np.interp(grid, time, charge)
     return grid[steps:], (charge[steps:] - charge[:-steps]) / period
+
+
+def local_slope(x, y, x0):
+    """Slope at x0 of the parabola through the three samples nearest x0."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or x.size < 3 or np.any(np.diff(x) <= 0):
+        raise MeasureError("need three or more points with x increasing")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.isfinite(x0)):
+        raise MeasureError("points hold nan or inf")
+    if not x[0] <= x0 <= x[-1]:
+        raise MeasureError(f"{x0} lies outside {x[0]} to {x[-1]}")
+    nearest = np.sort(np.argsort(np.abs(x - x0), kind="stable")[:3])
+    coefficients = np.polyfit(x[nearest] - x0, y[nearest], 2)
+    return float(coefficients[1])
+
+
+def ratio_error_pct(ratios, design):
+    """Largest |ratio / design - 1| over the points, in percent."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise MeasureError("ratios must be a non-empty list of finite numbers")
+    if not np.isfinite(design) or design <= 0:
+        raise MeasureError("the design ratio must be finite and positive")
+    return float(np.max(np.abs(ratios / design - 1)) * 100)
+
+
+def supply_step_response(time, supply, clock, level, step_time, step_current):
+    """Conductance and capacitance of a ring's supply node from its response to a current step.
+
+    Each cycle of the clock, from one rising crossing of level to the next, must balance the charge that the
+    step puts in, I * (time in the cycle after the step), against G times the integral of the supply's change
+    from its mean over the last whole cycle before the step, plus C times the change of the supply between the
+    cycle's two edges. The supply is read at the same phase of every cycle, so its ripple cancels from that
+    change, and G and C come from a least-squares fit over the cycles that follow the step.
+    """
+    time, supply = _waveform(time, supply)
+    _, clock = _waveform(time, clock)
+    if not (np.isfinite(step_current) and step_current != 0):
+        raise MeasureError("the step current must be finite and non-zero")
+    edges = crossings(time, clock, level, +1)
+    before = edges[edges <= step_time]
+    after = edges[edges > step_time]
+    if before.size < 2:
+        raise MeasureError("need a whole cycle before the step")
+    if after.size < 4:
+        raise MeasureError(f"only {after.size} rising edges after the step, 4 needed")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (supply[1:] + supply[:-1]) / 2)])
+    cycles = np.concatenate([before[-2:], after])
+    integral = np.diff(np.interp(cycles, time, area))
+    baseline = integral[0] / (cycles[1] - cycles[0])
+
+    cycles = cycles[1:]
+    integral = integral[1:] - baseline * np.diff(cycles)
+    change = np.diff(np.interp(cycles, time, supply))
+    injected = step_current * (cycles[1:] - np.maximum(cycles[:-1], step_time))
+    (conductance, capacitance), *_ = np.linalg.lstsq(np.column_stack([integral, change]), injected, rcond=None)
+    if not (conductance > 0 and capacitance > 0):
+        raise MeasureError(f"the step gives G = {conductance:.3g} S and C = {capacitance:.3g} F, not both positive")
+    return float(conductance), float(capacitance)

@@ -169,3 +169,87 @@ def test_period_mean_spreads_a_spike_over_one_period():
 def test_period_mean_needs_more_than_one_period():
     with pytest.raises(measure.MeasureError):
         measure.period_mean(np.array([0, 30e-9]), np.array([1.0, 1.0]), 40e-9)
+
+
+# local slope
+
+def test_local_slope_of_a_parabola_is_exact():
+    x = np.array([0.4, 0.625, 0.78, 0.85, 1.075, 1.3])
+    y = 3 * x ** 2 - 2 * x + 1
+    assert measure.local_slope(x, y, 0.78) == pytest.approx(6 * 0.78 - 2, rel=1e-9)
+    assert measure.local_slope(x, -y, 0.78) == pytest.approx(-(6 * 0.78 - 2), rel=1e-9)
+
+
+def test_local_slope_uses_the_nearest_points():
+    x = np.array([0.0, 1.0, 2.0, 3.0, 10.0])
+    y = np.array([0.0, 1.0, 2.0, 3.0, 100.0])
+    assert measure.local_slope(x, y, 1.2) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("x, y, x0", [
+    ([0.0, 1.0], [0.0, 1.0], 0.5),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 2.0], 0.5),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 2.0], 0.5),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 3.0),
+])
+def test_local_slope_refuses_garbled_points(x, y, x0):
+    with pytest.raises(measure.MeasureError):
+        measure.local_slope(x, y, x0)
+
+
+# ratio error
+
+def test_ratio_error_picks_the_worst_either_side_in_both_orders():
+    assert measure.ratio_error_pct([16.5, 15.0, 14.7], 15.0) == pytest.approx(10.0)
+    assert measure.ratio_error_pct([14.7, 15.0, 16.5], 15.0) == pytest.approx(10.0)
+    assert measure.ratio_error_pct([15.3, 12.0], 15.0) == pytest.approx(20.0)
+    assert measure.ratio_error_pct([12.0, 15.3], 15.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("ratios, design", [([], 15.0), ([15.0, np.nan], 15.0), ([15.0], 0.0), ([15.0], -15.0)])
+def test_ratio_error_refuses_garbled_input(ratios, design):
+    with pytest.raises(measure.MeasureError):
+        measure.ratio_error_pct(ratios, design)
+
+
+# ring supply step
+
+def ring_supply(resistance=400.0, capacitance=2e-12, current=20e-6, step_time=20.3e-9, stop=40e-9, frequency=600e6):
+    """A ring supply with its cycle's ripple and an RC response to a current step, and the ring's output."""
+    time = np.arange(0, stop, 1 / frequency / 50)
+    ripple = 0.03 * np.sin(2 * np.pi * frequency * time) + 0.01 * np.cos(4 * np.pi * frequency * time)
+    response = np.where(time > step_time, current * resistance * (1 - np.exp(-(time - step_time) / (resistance * capacitance))), 0)
+    clock = np.where(np.mod(time * frequency + 0.01, 1) < 0.5, 1.8, 0.0)
+    return time, 1.5 + ripple + response, clock
+
+
+def test_supply_step_gives_conductance_and_capacitance():
+    time, supply, clock = ring_supply()
+    conductance, capacitance = measure.supply_step_response(time, supply, clock, 0.9, 20.3e-9, 20e-6)
+    assert conductance == pytest.approx(1 / 400, rel=0.01)
+    assert capacitance == pytest.approx(2e-12, rel=0.02)
+
+
+def test_supply_step_tells_capacitance_from_resistance():
+    time, supply, clock = ring_supply(resistance=800.0, capacitance=1e-12)
+    conductance, capacitance = measure.supply_step_response(time, supply, clock, 0.9, 20.3e-9, 20e-6)
+    assert conductance == pytest.approx(1 / 800, rel=0.01)
+    assert capacitance == pytest.approx(1e-12, rel=0.02)
+
+
+def test_supply_step_of_either_sign():
+    time, supply, clock = ring_supply(current=-20e-6)
+    assert measure.supply_step_response(time, supply, clock, 0.9, 20.3e-9, -20e-6) == pytest.approx((1 / 400, 2e-12), rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step_response(time, supply, clock, 0.9, 20.3e-9, 20e-6)
+
+
+def test_supply_step_needs_cycles_on_both_sides():
+    time, supply, clock = ring_supply(step_time=38e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step_response(time, supply, clock, 0.9, 38e-9, 20e-6)
+    time, supply, clock = ring_supply(step_time=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step_response(time, supply, clock, 0.9, 1e-9, 20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step_response(time, supply, clock, 0.9, 20.3e-9, 0.0)

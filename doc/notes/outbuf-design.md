@@ -21,6 +21,8 @@ When `sel_vco` rises, the reference side drops its enable on the second falling 
 
 The delay must be longer than the synchronous clear of the slowest running VCO (two periods plus clock-to-output). If the VCO stops high, `out` stays high for the delay and then falls, which is one long pulse and not a runt. Note that a VCO that slows down gradually, with a period longer than the delay, could still be cut mid-pulse by the reset.
 
+A running ring stops on its own edge. The VCO cell passes `pd` on from the second rising edge of `outb` after it, so the ring finishes the high phase in progress and stops with `outb` low. The buffer's synchronous clear has then taken effect on that last falling edge or the one before, and the delayed reset only acts on a ring that was already stopped. `benches/powerdown.py` checks this with both cells and the divider, raising `pd` at moments spread over a period of the band nearest 600 MHz and of band 0, and counts runts against 40% of the ring's own period.
+
 At power-up the flip-flops start in any state, and both sides can pass for a few cycles until the feedback clears them. Holding `pd` high through power-up avoids this because the VCO side is then held in reset.
 
 ## Results
