@@ -19,7 +19,7 @@ vr1 ratio1 0 0
 vr0 ratio0 0 0
 xpd_buf pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_1
 
-xvco vco vctrl=vctrl band3=band3 band2=band2 band1=band1 band0=band0 pd=pd ibn=ibn_vco out=out outb=outb vdd=vdd vss=0
+xvco vco vctrl=vctrl band3=band3 band2=band2 band1=band1 band0=band0 pd_request=pd ibn=ibn_vco out=out outb=outb vdd=vdd vss=0
 xdivider divider in=out ratio3=ratio3 ratio2=ratio2 ratio1=ratio1 ratio0=ratio0 out=div vdd=vdd vss=0
 xdiv_load div 0 0 vbench vbench div_q sky130_fd_sc_hd__inv_1
 xoutb_load outb 0 0 vdd vdd outb_q sky130_fd_sc_hd__inv_2

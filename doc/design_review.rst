@@ -233,14 +233,16 @@ the test comes with a part that is not built yet and stands on the pending list 
      - high
      - The mirror holds its ratio within ±5% from 0.4 to 1.3 V at every corner and temperature end, for example
        with an amplifier that holds the diode's drain at the ring supply.
-     - With its part: the oscillator bench's span, headroom and gain rows, and a printed mirror ratio.
+     - Present: the row ``vco_mirror_ratio`` on the oscillator bench, from ammeters in the mirror's drains, beside
+       the span, headroom and gain rows. Not met: three amplifier-held mirrors were tried and none settles from
+       the bench's operating point at the top of the range (``doc/notes/vco-mirror-amplifier-attempts.md``).
    * - 27
      - The header's output resistance (about 1.1 kΩ at tt) against the ring's 620 Ω passes vdd to the ring
        supply at 0.42 V/V at 1 MHz, about 300 MHz/V of supply pushing. No row looks at it.
      - high
      - Supply pushing at the lock point of the band nearest 600 MHz stays at 60 MHz/V or less at every corner
        and temperature end.
-     - With its part: a supply pushing row on the oscillator bench.
+     - Present: the row ``vco_supply_pushing`` on the oscillator bench. Not met with the mirror as it is.
    * - 28
      - The oscillator's noise at 1 MHz is set by its control path (the mirror's diode, the bias generator, the
        header and the V-to-I's resistor), about −98.6 dBc/Hz with a flicker corner near 0.5 MHz in hand runs at
@@ -248,7 +250,8 @@ the test comes with a part that is not built yet and stands on the pending list 
      - high
      - The jitter estimate adds the control path's noise current through the measured df/dI to the ring's own
        noise through its impulse sensitivity function.
-     - With its part: the jitter bench, which prints each path's share.
+     - With its part: the jitter bench, which prints each path's share. The oscillator bench already prints the
+       control path's phase noise and device shares at tt.
    * - 29
      - The same commit's sign-off took 21,519 CPU-seconds on one machine and 8,939 on another, so a budget in
        seconds passes or fails with the machine. 174 of the drawn pump's 325 extracted transistors are exact
@@ -280,8 +283,10 @@ the test comes with a part that is not built yet and stands on the pending list 
      - high
      - ``pd`` is retimed to the VCO's own falling edge inside the VCO cell, and the output buffer's VCO side is
        cleared on that edge. The delayed asynchronous path serves a ring that has already stopped.
-     - With its part: a transistor bench of the VCO and the output buffer with ``pd`` raised at many phases of
-       the running ring, runts 0.
+     - Present: the row ``vco_powerdown_runts`` of the power-down bench, which runs the VCO and the output buffer
+       together and raises ``pd`` at seven phases of the lock band and three of band 0. The cell as it was gave
+       no runt there either, because its weak forcing devices stretch the pulse in progress instead of cutting
+       it.
    * - 33
      - Supply pushing measured from two static supply levels reads well under 1 MHz/V for a mirror held by an
        amplifier whose loop crosses unity near 1 MHz, while at 1 MHz that loop raises the header's impedance only
@@ -289,14 +294,15 @@ the test comes with a part that is not built yet and stands on the pending list 
      - medium
      - The row is the small-signal transfer from vdd to the ring supply at 1 MHz times df/dV, with the static
        figure beside it, and the mirror's loop crosses unity at 7 MHz or higher.
-     - With its part: the supply pushing row and a printed unity-gain frequency of the mirror's loop.
+     - Present: the rows ``vco_supply_pushing`` (with the static figure printed beside it) and ``vco_mirror_loop``.
    * - 34
      - With the control path alone at −98.6 dBc/Hz and a 0.5 MHz flicker corner, the total of −97 dBc/Hz and a
        corner under 300 kHz hold together only for one exact flicker-free ring.
      - medium
      - The control path has its own budget of −101 dBc/Hz at 1 MHz with its flicker corner under 300 kHz,
        which leaves the ring about −99 dBc/Hz.
-     - With its part: the oscillator bench's control-path noise at tt and the jitter bench's shares.
+     - Present: the rows ``vco_control_noise`` and ``vco_control_flicker_corner`` at tt, not met. With its
+       part: the jitter bench's shares.
    * - 35
      - On the slowest machine seen (2.4 times) a 100-unit sign-off is about 8,400 s on 2 cores, against CI's
        7,200 s, and one reference run alone varies by 10%.
