@@ -20,7 +20,7 @@ pll_ctrl --> band, trim, ratio, cal, pfd_en, pd, sel_vco          biasgen --> ev
 | `pfd` | Two kit flip-flops with a reset delay of kit delay cells, an enable, and the `pherr` lock-window flag. |
 | `chargepump` | Two-stack gate-switched pump with 3-bit trim, always-on replica, slow complementary op-amp, V_BiasP and VBN generators. While `cal` is high the op-amp's integrator is held at its operating point, so the replica loop is balanced before the loop closes. |
 | `loopfilter` | R = 33 kΩ, C1 = 24 pF, C2 = 0.72 pF (1.0 pF on the whole vctrl node at tt), with transmission gates that preset vctrl and C1 to `vref` while `cal` is high. |
-| `vco` | V-to-I into a four-stage pseudo-differential ring with cross-coupled latches, a 4-bit band code decoded to 15 graded thermometer units of MIM on every ring node, and a level restorer. The ring's NMOS are at twice the minimum length. |
+| `vco` | V-to-I into a four-stage pseudo-differential ring with cross-coupled latches, a 4-bit band code decoded to 15 graded thermometer units of MIM on every ring node, and a level restorer. The ring's NMOS are at twice the minimum length. `pd` is retimed to the ring's own edge by two kit flip-flops, so a running ring stops at the end of a high phase. |
 | `divider` | Four 2/3 cells, the first E-TSPC and the rest TSPC, N = 16 + ratio. |
 | `window` | Two comparators that flag vctrl below 0.4 V and above 1.3 V. |
 | `outbuf` | Glitch-free switch between the VCO and the reference, and the driver into 500 fF. |
@@ -84,22 +84,28 @@ The plot is drawn from the GDS by `scripts/layout_png.py` (`make layout-png`).
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 0a15555 on 2026-12-23 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml` and `signoff run signoff/chargepump.toml`, whose tables are `build/signoff/*/spec/table.md` and `values.csv`). The charge pump is drawn, and every bench that holds it simulates its extracted layout (C only): figures marked extracted are the pump alone, and figures marked schematic and extracted pump are benches where the other blocks are the SPICE netlists. Figures marked schematic are transistor simulations of the SPICE netlists, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two.
+Every figure below comes from the clean-clone CI run of commit b05b139 on 2026-12-23 (`bash .ci/run` with an empty HOME, `signoff run signoff/osscpclk.toml` and `signoff run signoff/chargepump.toml`, whose tables are `build/signoff/*/spec/table.md` and `values.csv`). The charge pump is drawn, and every bench that holds it simulates its extracted layout (C only): figures marked extracted are the pump alone, and figures marked schematic and extracted pump are benches where the other blocks are the SPICE netlists. Figures marked schematic are transistor simulations of the SPICE netlists, and figures marked model come from the loop model with parameters from that corner's block simulations. Where a bench runs at −40 and 125 °C, a column gives the worse of the two.
 
 | figure | limit | tt | ss | ff | from | bench |
 |---|---|---|---|---|---|---|
-| lowest frequency, slowest band at 0.4 V | ≤ 400 MHz | 227.5 | 162.4 | 321.1 | schematic | vco |
-| highest frequency, fastest band at 1.3 V | ≥ 700 MHz | 980.7 | 831.5 | 1,143 | schematic | vco |
-| least overlap of adjacent bands | ≥ 15 % | 61.55 | 68.05 | 46.63 | schematic | vco |
-| band 0 at the 0.85 V preset | ≥ 735 MHz (not met) | 885.4 | 734.6 | 1,074 | schematic | vco |
-| band 15 at the 0.85 V preset | ≤ 380 MHz | 262.2 | 195.2 | 358.5 | schematic | vco |
-| largest step between bands at the preset | ≤ 6 % (not met) | 10.94 | 12.02 | 10.54 | schematic | vco |
-| least band span f(1.3 V)/f(0.4 V) − 1 | ≥ 48 % (not met) | 26.32 | 32.74 | 17.52 | schematic | vco |
-| headroom above the preset, band nearest 600 MHz | ≥ 16 % (not met) | 11.32 | 13.84 | 7.10 | schematic | vco |
-| headroom below the preset, band nearest 600 MHz | ≥ 16 % (not met) | 13.07 | 15.31 | 10.34 | schematic | vco |
-| oscillator gain at the 600 MHz lock point, least | ≥ 215 MHz/V (not met) | 191.2 | 238.6 | 114.2 | schematic | vco |
-| oscillator gain at the 600 MHz lock point, greatest | ≤ 320 MHz/V (not met) | 380.6 | 414.6 | 276.0 | schematic | vco |
-| start-up from pd with no initial condition | ≤ 50 ns | 30.01 | 43.86 | 19.5 | schematic | vco |
+| lowest frequency, slowest band at 0.4 V | ≤ 400 MHz | 227.6 | 162.4 | 321.1 | schematic | vco |
+| highest frequency, fastest band at 1.3 V | ≥ 700 MHz | 979.6 | 830.5 | 1,140 | schematic | vco |
+| least overlap of adjacent bands | ≥ 15 % | 61.75 | 68.04 | 46.4 | schematic | vco |
+| band 0 at the 0.85 V preset | ≥ 735 MHz (not met) | 884.9 | 734.1 | 1,072 | schematic | vco |
+| band 15 at the 0.85 V preset | ≤ 380 MHz | 262.2 | 195.2 | 358.4 | schematic | vco |
+| largest step between bands at the preset | ≤ 6 % (not met) | 10.93 | 12.04 | 10.5 | schematic | vco |
+| least band span f(1.3 V)/f(0.4 V) − 1 | ≥ 48 % (not met) | 26.22 | 32.64 | 17.53 | schematic | vco |
+| headroom above the preset, band nearest 600 MHz | ≥ 16 % (not met) | 11.27 | 13.78 | 7.10 | schematic | vco |
+| headroom below the preset, band nearest 600 MHz | ≥ 16 % (not met) | 13.05 | 15.31 | 10.33 | schematic | vco |
+| oscillator gain at the 600 MHz lock point, least | ≥ 215 MHz/V (not met) | 191.6 | 239.8 | 112.7 | schematic | vco |
+| oscillator gain at the 600 MHz lock point, greatest | ≤ 320 MHz/V (not met) | 381.1 | 415.5 | 276.1 | schematic | vco |
+| start-up from pd with no initial condition | ≤ 50 ns | 30.16 | 44.44 | 19.47 | schematic | vco |
+| ring current over V-to-I current, error against 15 | ≤ 5 % (not met) | 27.86 | 17.82 | 49.95 | schematic | vco |
+| supply pushing at 1 MHz, 600 MHz lock point | ≤ 60 MHz/V (not met) | 260.8 | 336.0 | 247.2 | schematic | vco |
+| unity-gain frequency of the mirror's local loop | ≥ 7 MHz | 47.99 | 49.98 | 11.12 | schematic | vco |
+| control-path phase noise at 1 MHz (estimate from `.noise`) | ≤ −101 dBc/Hz (not met) | −93.88 |  |  | schematic | vco |
+| its flicker corner | ≤ 300 kHz (not met) | 619.7 |  |  | schematic | vco |
+| runts when pd rises at many phases of the running ring | 0 | 0 | 0 | 0 | schematic | powerdown |
 | up/down current mismatch, 0.4 to 1.3 V, trim 0, 3, 7 | ≤ 3 % | 0.222 | 0.257 | 0.213 | extracted | pump |
 | the same in 20 mismatch samples at tt (worst) | ≤ 3 % | 1.85 |  |  | extracted | pump |
 | the same in the drawn pump's own configuration | ≤ 3 % | 0.222 | 0.257 | 0.213 | extracted | pump (chargepump) |
@@ -107,21 +113,21 @@ Every figure below comes from the clean-clone CI run of commit 0a15555 on 2026-1
 | 25 MHz ripple of the in-phase pulse pair, nominal filter | ≤ 1.5 mV | 0.882 | 0.895 | 1.376 | extracted | pump |
 | off level beyond threshold | ≥ 170 mV | 202.7 | 223.3 | 182.0 | extracted | pump |
 | replica loop settling from power-up, balance per reference period | ≤ 5 µs | 3.33 | 4.29 | 2.82 | extracted | pump |
-| reference spur (stretch −35 dBc) | ≤ −32 dBc | −55.5 | −57.9 | −51.0 | schematic and extracted pump | spur |
-| static phase error at zero net charge (stretch) | ≤ 50 ps | 33.1 | 0.3 | 24.8 | schematic and extracted pump | spur |
-| least phase margin over bands, ratios and temperatures | ≥ 50° | 51.75 | 51.43 | 50.38 | model | model |
-| the same for the sampled loop (printed beside the bound) | | 60.26 | 58.97 | 52.63 | model | model |
+| reference spur (stretch −35 dBc) | ≤ −32 dBc | −55.7 | −58.0 | −51.0 | schematic and extracted pump | spur |
+| static phase error at zero net charge (stretch) | ≤ 50 ps | 31.2 | 2.2 | 23.8 | schematic and extracted pump | spur |
+| least phase margin over bands, ratios and temperatures | ≥ 50° | 52.08 | 51.40 | 50.33 | model | model |
+| the same for the sampled loop (printed beside the bound) | | 60.48 | 58.95 | 52.57 | model | model |
 | C2, the whole vctrl node (pF) | | 0.998 | 1.090 | 0.910 | schematic and extracted pump | model |
-| reset to lock flag, longest over N = 16 to 28, both temperature ends and three phases of `div` | ≤ 40 µs | 24.44 | 24.68 | 24.96 | model | model |
+| reset to lock flag, longest over N = 16 to 28, both temperature ends and three phases of `div` | ≤ 40 µs | 24.44 | 24.60 | 24.96 | model | model |
 | cycles with loss of lock in the 165 °C ramps | 0 cycles | 0 | 0 | 0 | model | model |
-| lowest vctrl in the ramps | ≥ 0.4 V | 0.732 | 0.665 | 0.644 | model | model |
-| highest vctrl in the ramps | ≤ 1.3 V | 1.03 | 1.01 | 1.09 | model | model |
-| lock error, last 10 cycles (settling run) | ≤ 200 ps | 24.56 | 123.4 | 4.33 | schematic and extracted pump | loop |
-| frequency error, last 10 cycles (settling run) | ≤ 500 ppm | 13.2 | 97.4 | 3.3 | schematic and extracted pump | loop |
-| model against transistors after the 5 ns step | ≤ 20 % | 5.18 | 5.53 | 4.19 | model, schematic and extracted pump | loop |
+| lowest vctrl in the ramps | ≥ 0.4 V | 0.731 | 0.665 | 0.649 | model | model |
+| highest vctrl in the ramps | ≤ 1.3 V | 1.04 | 1.01 | 1.09 | model | model |
+| lock error, last 10 cycles (settling run) | ≤ 200 ps | 24.15 | 121.8 | 4.57 | schematic and extracted pump | loop |
+| frequency error, last 10 cycles (settling run) | ≤ 500 ppm | 10.6 | 92.6 | 2.9 | schematic and extracted pump | loop |
+| model against transistors after the 5 ns step | ≤ 20 % | 5.21 | 5.54 | 4.25 | model, schematic and extracted pump | loop |
 | ten-cycle check: periods not holding 24 ring cycles | 0 | 0 | 0 | 0 | schematic and extracted pump | loop |
 | ten-cycle check: first vctrl step cancels the error | 1 | 1 | 1 | 1 | schematic and extracted pump | loop |
-| supply power of the locked loop with the 500 fF load | ≤ 30 mW | 4.12 |  |  | schematic and extracted pump | loop |
+| supply power of the locked loop with the 500 fF load | ≤ 30 mW | 4.16 |  |  | schematic and extracted pump | loop |
 | vref | 0.82 to 0.88 V | 0.845 to 0.846 | 0.832 to 0.840 | 0.853 to 0.869 | schematic | bias |
 | Icp reference times filter R | 0.28 to 0.38 V | 0.329 to 0.332 | 0.326 | 0.332 to 0.342 | schematic | bias |
 | in-phase PFD reset pulse | 2 to 3 ns | 2.86 | 2.65 | 2.08 | schematic | pfd |
@@ -149,34 +155,35 @@ The lock transient and the tuning curves are in `doc/plots/` (made by `scripts/p
 
 ## CI time
 
-The sign-off's CPU is counted in units of a fixed reference run, a ring of 101 `sky130_fd_sc_hd__inv_1` (`benches/cpu_reference.sp`), which `.ci/run` makes at its start and at its end, taking the faster as the unit. In the clean-clone CI run of commit 0a15555 on this 8-core machine (2026-12-23) the reference runs took 38.60 and 41.50 CPU-seconds, and the sign-off of both configurations used 8,238 CPU-seconds, 213.4 units, in 1,500 s of wall time. The whole `.ci/run` took 27 minutes. The plan's budget is 100 units, so `cpu-budget` stays in `signoff/pending`, with three attempts in `doc/notes/cpu-budget-attempts.md`.
+The sign-off's CPU is counted in units of a fixed reference run, a ring of 101 `sky130_fd_sc_hd__inv_1` (`benches/cpu_reference.sp`), which `.ci/run` makes at its start and at its end, taking the faster as the unit. In the clean-clone CI run of commit b05b139 on this 8-core machine (2026-12-23) the reference runs took 29.78 and 30.71 CPU-seconds, and the sign-off of both configurations used 6,664 CPU-seconds, 223.8 units, in 1,083 s of wall time for the osscpclk configuration. The plan's budget is 100 units, so `cpu-budget` stays in `signoff/pending`, with three attempts in `doc/notes/cpu-budget-attempts.md`.
 
 | bench | CPU-seconds | units |
 |---|---|---|
-| loop (three corners) | 2,529 | 65.5 |
-| oscillator (six runs) | 1,433 | 37.1 |
-| model | 996 | 25.8 |
-| pump, with its 20 samples | 722 | 18.7 |
-| spur | 613 | 15.9 |
-| output buffer | 570 | 14.8 |
-| filter fault (model at tt) | 328 | 8.5 |
-| divider | 261 | 6.8 |
-| the drawn pump's own configuration | 142 | 3.7 |
-| PFD | 129 | 3.4 |
-| bias, and its fault | 115, 114 | 3.0, 2.9 |
-| controller, and its fault | 64, 57 | 1.7, 1.5 |
+| loop (three corners) | 1,753 | 58.9 |
+| oscillator (six runs) | 1,024 | 34.4 |
+| model | 825 | 27.7 |
+| power-down of the running ring (six runs) | 667 | 22.4 |
+| pump, with its 20 samples | 488 | 16.4 |
+| spur | 444 | 14.9 |
+| output buffer | 436 | 14.6 |
+| filter fault (model at tt) | 244 | 8.2 |
+| divider | 186 | 6.2 |
+| the drawn pump's own configuration | 130 | 4.4 |
+| PFD | 94 | 3.1 |
+| bias, and its fault | 78, 80 | 2.6, 2.7 |
+| controller, and its fault | 44, 43 | 1.5, 1.5 |
 
-The longest single run is the loop bench at ff (1,005 CPU-seconds), which now runs its settling run and its check as two workers. On a 2-core machine of this speed the sign-off would need about 4,200 s, inside the 7,200 s that CI allows. On a machine 2.4 times slower, the slowest seen, it would need about 10,000 s and CI would stop before the end. The commits after 0a15555 change this README, the pending list, the notes, the plots (redrawn from that run, with a shorter title line) and two refactors with the same outputs: the pump and spur benches share one reading of the step scale, and the finger-joining script and the linear twin each share one helper between two places (pytest was run on both, the pump and spur benches at tt gave the CI run's figures, and the joined pump netlist came out byte for byte the same). They were not run through CI again.
+The longest single run is the loop bench at ff (666 CPU-seconds). On a 2-core machine of this speed the sign-off would need about 3,300 s, inside the 7,200 s that CI allows, and on a machine 2.4 times slower about 8,000 s, over it. The commit after b05b139 changes the pending list, this README, the crossings note and the form of the band step's `out_of_reach` key (the three attempt records as files, since signoff reads the key as file names), and was not run through CI again.
 
 ## Status
 
 Every block is on transistors, the charge pump is drawn and signed off on its own (`signoff/chargepump.toml` ends SIGNOFF PASS), the controller and the loop model are built, and the loop locks on transistors with the extracted pump at every corner. The controller calibrates on the oscillator bench's own band tables at every ratio and from many phases of `div`, and the model's phase margin holds on the whole vctrl node with the loop gain at nominal at tt. What is still open is in `signoff/pending`, which `.ci/run` prints. The misses that matter most for the design are these.
 
-- The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, because the ring's 1:15 header mirror loses its ratio when hot. So its gain at the lock point runs from 114 to 415 MHz/V over corners and temperatures (budget 215 to 320), and span and headroom miss at 125 °C. The band step is 10.5 to 12% against 6%, with three attempts recorded in `doc/notes/vco-step-attempts.md`. Band 0 at the preset misses 735 MHz at ss and 125 °C by 0.4 MHz.
+- The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, because the ring's 1:15 header mirror loses its ratio when hot: the bench's ammeters read 22.3 times the V-to-I current at 0.4 V and 15.2 at 1.3 V at ff and 125 °C. So its gain at the lock point runs from 113 to 416 MHz/V over corners and temperatures (budget 215 to 320), span and headroom miss at 125 °C, and band 0 at the preset misses 735 MHz at ss and 125 °C by 0.9 MHz. The same header passes the supply to the ring (199 to 336 MHz/V of pushing against 60) and its diode sets the control path's noise (−93.9 dBc/Hz at 1 MHz at tt and −40 °C against −101). Three amplifier-held mirrors were tried on copies of the cell, and none settles from the bench's operating point at the top of the range while staying stable and quiet (`doc/notes/vco-mirror-amplifier-attempts.md`). The band step is 10.5 to 12% against 6%, out of reach with three attempts recorded (`doc/notes/vco-step/`).
 - The same gain spread sets the phase margin's floor. Band 9 holds 50.4° at ff and 125 °C, where its gain at lock is 74 MHz/V, and no single trim gives bands 7 and 9 the 1° of spare the trim table aims at.
 - Single up and down pulses of the extracted pump differ by 4.5 to 9.4% in charge. The in-phase pair nets within 2.4 fC, so lock and the spur hold, but the single-pulse row misses.
 - The sign-off takes 213 units of CPU against the plan's 100.
-- At the crossings of the specification's ranges (`doc/notes/crossings.md`), vref is 0.8185 V at ff devices with high R and C, the oscillator's gain is 122 MHz/V at ss devices with low R and C, and the oscillator bench stops at the two fast crossings because its run length scales with process alone.
+- At the crossings of the specification's ranges (`doc/notes/crossings.md`), vref is 0.8185 V at ff devices with high R and C, and the oscillator's gain is 127 MHz/V at ss devices with low R and C and 92.5 MHz/V at ff with 1.71 V and 125 °C. The oscillator bench now counts its run lengths in the ring's own cycles and runs at every crossing.
 - The jitter estimate, the controller's OpenROAD flow and the datasheet are not built yet.
 - The layout script is long (about 1,900 lines), because each of the six regions places and wires its devices one by one, and the two-column floorplan still leaves empty corners in its 351 × 336 µm box.
 

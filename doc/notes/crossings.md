@@ -90,22 +90,25 @@ Run from 05:37 to 05:40 UTC on `cells/chargepump.spice` as changed at 04:37:37 U
 
 ### VCO (`vco`)
 
-Run from 05:30 to 05:38 UTC on `cells/vco.spice` as changed at 04:28:34 UTC and `benches/vco.py` as changed at 04:44:28 UTC. At `ff_hot` and `ff_high_rc` the testbench stopped with an error before it printed any figure, so every row there is a miss with no value.
+Run from 11:37 to 11:46 UTC on 2026-12-23 with the oscillator bench that counts its run lengths in the ring's own cycles, on `cells/vco.spice` as committed in b05b139 except for the V-to-I resistor, which was 39 squares during these runs and was then set back to 40 (see the note on band 0 at the preset). The bench ran to its figures at every crossing, including `ff_hot` and `ff_high_rc`, where the earlier bench stopped. The control-path noise rows are judged at tt alone and have no figure here.
 
 | row | figure | limit | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|
-| `range_low` | `fmin_mhz` | ≤ 400 MHz | 149.8 | **none** | 231.2 | **none** |
-| `range_high` | `fmax_mhz` | ≥ 700 MHz | 969.7 | **none** | 849.7 | **none** |
-| `band_overlap` | `overlap_min_pct` | ≥ 15% | 77.0 | **none** | 56.3 | **none** |
-| `vco_startup` | `startup_ns` | ≤ 50 ns | 43.9 | **none** | 22.2 | **none** |
-| `vco_top_at_preset` | `f_top_preset_mhz` | ≥ 735 MHz | 814.8 | **none** | 798.9 | **none** |
-| `vco_bottom_at_preset` | `f_bottom_preset_mhz` | ≤ 380 MHz | 196.0 | **none** | 265.2 | **none** |
-| `vco_headroom_high` | `headroom_high_pct` | ≥ 16% | 22.1 | **none** | **7.4** | **none** |
-| `vco_headroom_low` | `headroom_low_pct` | ≥ 16% | 23.1 | **none** | **12.8** | **none** |
-| `vco_span` | `span_min_pct` | ≥ 48% | 53.0 | **none** | **20.7** | **none** |
-| `vco_step` | `step_max_pct` | ≤ 6% | **12.2** | **none** | **9.9** | **none** |
-| `vco_gain_low` | `kvco_mhz_per_v` | ≥ 215 MHz/V | 420.4 | **none** | **121.7** | **none** |
-| `vco_gain_high` | `kvco_mhz_per_v` | ≤ 320 MHz/V | **420.4** | **none** | 121.7 | **none** |
+| `range_low` | `fmin_mhz` | ≤ 400 MHz | 150 | 298 | 231 | 205 |
+| `range_high` | `fmax_mhz` | ≥ 700 MHz | 962 | 1045 | 849 | 1232 |
+| `band_overlap` | `overlap_min_pct` | ≥ 15% | 78.2 | 39.9 | 56.3 | 71.7 |
+| `vco_startup` | `startup_ns` | ≤ 50 ns | 44.4 | 14.2 | 22.5 | 26.4 |
+| `vco_top_at_preset` | `f_top_preset_mhz` | ≥ 735 MHz | 801 | 992 | 792 | 1025 |
+| `vco_bottom_at_preset` | `f_bottom_preset_mhz` | ≤ 380 MHz | 196 | 331 | 265 | 248 |
+| `vco_headroom_high` | `headroom_high_pct` | ≥ 16% | 21.2 | **6.25** | **7.73** | 21.3 |
+| `vco_headroom_low` | `headroom_low_pct` | ≥ 16% | 23.2 | **10.1** | **12.5** | 17.1 |
+| `vco_span` | `span_min_pct` | ≥ 48% | 54.9 | **15.7** | **21.4** | **43.3** |
+| `vco_step` | `step_max_pct` | ≤ 6% | **12** | **10.7** | **10.2** | **12.1** |
+| `vco_gain_low` | `kvco_mhz_per_v` | ≥ 215 MHz/V | 423 | **92.5** | **127** | 268 |
+| `vco_gain_high` | `kvco_mhz_per_v` | ≤ 320 MHz/V | **423** | 92.5 | 127 | 268 |
+| `vco_mirror_ratio` | `mirror_ratio_error_pct` | ≤ 5% | **18.3** | **38.9** | **32.7** | **23.3** |
+| `vco_supply_pushing` | `supply_pushing_mhz_per_v` | ≤ 60 MHz/V | **263** | **331** | **363** | **251** |
+| `vco_mirror_loop` | `mirror_ugf_mhz` | ≥ 7 MHz | 76.7 | 10.1 | 15.4 | 105 |
 
 ## Misses
 
@@ -125,8 +128,9 @@ Every miss below is schematic, from the runs above.
 | VCO | `vco_span` | `ss_low_rc` | 20.7% | ≥ 48% | yes |
 | VCO | `vco_step` | `ss_low_rc` | 9.9% | ≤ 6% | yes |
 | VCO | `vco_gain_low` | `ss_low_rc` | 121.7 MHz/V | ≥ 215 MHz/V | no |
-| VCO | every row | `ff_hot` | none, the testbench stopped | | no |
-| VCO | every row | `ff_high_rc` | none, the testbench stopped | | no |
+| VCO | `vco_headroom_high`, `vco_headroom_low`, `vco_span`, `vco_gain_low` | `ff_hot` | 6.25%, 10.1%, 15.7%, 92.5 MHz/V | ≥ 16%, ≥ 16%, ≥ 48%, ≥ 215 MHz/V | yes, as at ff 125 °C |
+| VCO | `vco_span` | `ff_high_rc` | 43.3% | ≥ 48% | yes |
+| VCO | `vco_mirror_ratio`, `vco_supply_pushing`, `vco_step` | every crossing | see the table above | | yes |
 
 Several rows were met with little to spare: the in-phase PFD pulse at `ff_high_rc` (2.078 ns against 2 ns), the divider at `ss_cold` (1.6 GHz, exactly the row's floor, because ratio 31 counted 34 at the next tested frequency of 2 GHz), the bias generator's power-down current at `ff_hot` (0.587 µA against 1 µA), the pump's off margin at `ff_hot` (189 mV against 170 mV), `vhi` falling at 1.239 V at `ff_high_rc` (1.225 V floor) and the VCO's start-up at `ss_cold` (43.9 ns against 50 ns).
 
@@ -155,11 +159,11 @@ Against ss at 125 °C with high passives (in the VCO design note), low passives 
 
 ### VCO testbench at the fast crossings
 
-The curve deck runs each band and `vctrl` for 2.5 ns plus 6.5 expected periods, with a step of 1/50 of the expected period. `benches/vco.py` scales the expected period by process alone, and for ff it takes the period at 1.89 V, −40 °C and low passives. At `ff_hot` band 1 at 1.3 V ran at 975 MHz, 1.7 times the expected period, and at `ff_high_rc` band 11 at 1.3 V ran at 452 MHz, 1.66 times the expected period. Both runs ended with three rising edges after 2.5 ns, one short of the four the measurement needs, so the testbench stopped with `3 rising edges after 2.5 ns`. The saved waveforms show the ring oscillating at full swing in both, so the stop comes from the run length and not from the ring. The step at those points was also only about 30 a cycle. Until the scale follows the corner's supply, temperature and passives, no VCO row is judged at these two crossings.
+The curve deck runs each band and `vctrl` for 2.5 ns plus 6.5 expected periods, with a step of 1/50 of the expected period. `benches/vco.py` scales the expected period by process alone, and for ff it takes the period at 1.89 V, −40 °C and low passives. At `ff_hot` band 1 at 1.3 V ran at 975 MHz, 1.7 times the expected period, and at `ff_high_rc` band 11 at 1.3 V ran at 452 MHz, 1.66 times the expected period. Both runs ended with three rising edges after 2.5 ns, one short of the four the measurement needs, so the testbench stopped with `3 rising edges after 2.5 ns`. The saved waveforms show the ring oscillating at full swing in both, so the stop comes from the run length and not from the ring. The step at those points was also only about 30 a cycle. The bench now takes every step and run length from periods measured in the same run, and in the rerun above it printed every figure at both crossings (`ff_hot` in 151 CPU-s).
 
 ## Not run
 
-- Every VCO row at `ff_hot` and `ff_high_rc`, because the testbench stopped (see above).
+- The VCO's gain at `ff_hot` (92.5 MHz/V), the same hot compression of the mirror as at ff and 125 °C.
 - `mismatch_samples`, whose 20 mismatch samples run at the typical corner only.
 - The loop, spur, model and logic benches, which are not a block's shortest testbench, and the `[[fault]]` entries.
 - Any crossing other than these four. The one further point in this note, ff with high passives at 125 °C, is a `biasgen` operating point and not a testbench run.
