@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from osscpclk.measure import MeasureError, crossings  # noqa: E402
 from osscpclk.spice import SimulationError, corner, preamble, run, subcircuits, supply_voltage  # noqa: E402
-from osscpclk.spice import table  # noqa: E402
+from osscpclk.spice import table, temperature as spice_temperature  # noqa: E402
 from outbuf import pulses, pwl, runts  # noqa: E402
 
 CELLS = ("vco", "biasgen", "divider", "outbuf")
@@ -45,15 +45,6 @@ LAST_HIGH = 20e-9
 STEP = 40e-12
 # A window opened at a given time waits up to this many nominal periods for the rising edge of outb.
 WAIT = 1.3
-
-
-def run_temperature(header):
-    text = Path(header).read_text()
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".temp":
-            return float(fields[1])
-    raise SimulationError(f"{header} sets no temperature")
 
 
 def clear_of_reference(window, span):
@@ -238,7 +229,7 @@ def largest_gap(phases):
 def main():
     header, netlist, folder = corner()
     vdd = supply_voltage(header)
-    temperature = run_temperature(header)
+    temperature = spice_temperature(header)
     process = os.environ.get("SIGNOFF_PROCESS", "")
     key = (process, temperature)
     if key not in LOCK_BAND:

@@ -242,13 +242,6 @@ def ring_capacitance(path, vdd, period, meters, step_time, step_end, step_curren
     return capacitance
 
 
-def run_temperature(header):
-    found = re.search(r"(?im)^\s*\.temp\s+(\S+)", Path(header).read_text())
-    if not found:
-        raise spice.SimulationError(f"{header} sets no temperature")
-    return float(found.group(1))
-
-
 def step_max_pct(preset):
     """Largest step between adjacent bands at the preset where either band lies in the step window."""
     steps = [(preset[band] / preset[band + 1] - 1) * 100 for band in BANDS[:-1]
@@ -323,7 +316,7 @@ def periods_at(curve, band, vctrl):
 def main():
     header, netlist, folder = spice.corner()
     vdd = spice.supply_voltage(header)
-    temperature = run_temperature(header)
+    temperature = spice.temperature(header)
     process = os.environ.get("SIGNOFF_PROCESS", "")
     text = Path(netlist).read_text()
     missing = [cell for cell in CELLS if cell not in spice.subcircuits(text)]

@@ -97,6 +97,14 @@ def supply_voltage(header):
     return float(found.group(1))
 
 
+def temperature(header):
+    """The temperature that a corner's header sets."""
+    found = re.search(r"(?im)^\s*\.temp\s+(\S+)", Path(header).read_text())
+    if not found:
+        raise SimulationError(f"{header} sets no temperature")
+    return float(found.group(1))
+
+
 def preamble(title, header, netlist, top=True):
     """Title line and includes that every bench deck starts with."""
     root = Path(__file__).resolve().parents[1]

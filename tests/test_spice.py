@@ -104,3 +104,12 @@ def test_a_garbled_step_scale_fails(monkeypatch, text):
     monkeypatch.setenv("OSSCPCLK_STEP_SCALE", text)
     with pytest.raises(RuntimeError):
         spice.step_scale()
+
+
+def test_temperature_read_from_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.71\n.temp -40\n")
+    assert spice.temperature(header) == -40.0
+    header.write_text(".param vdd=1.71\n")
+    with pytest.raises(spice.SimulationError):
+        spice.temperature(header)
