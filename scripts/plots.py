@@ -2,7 +2,7 @@
 """Datasheet plots from a sign-off run's bench folders (schematic figures, with the pump extracted).
 
 Usage: python3 scripts/plots.py [RUN_FOLDER [LABEL]]   (default build/signoff/osscpclk; LABEL names the run in the titles)
-Writes doc/plots/tuning_curves.png and doc/plots/lock_transient.png; each names its run in the title.
+Writes doc/plots/tuning_curves.png, lock_transient.png and phase_noise.png; each names its run in the title.
 """
 
 import csv
@@ -79,12 +79,45 @@ def lock_transient(run, label):
     figure.savefig(ROOT / "doc/plots/lock_transient.png", dpi=90)
 
 
+def phase_noise(run, label):
+    found = sorted(run.glob("spec/jitter/tt*/phase_noise.csv"))
+    if not found:
+        raise SystemExit(f"no phase_noise.csv under {run}/spec/jitter")
+    with open(found[0]) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    table = list(csv.DictReader(lines))
+    hertz = [float(row["frequency_hz"]) for row in table]
+    figure, (free, loop) = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for name, text in (("ring_free", "ring's own devices (ISF)"), ("control_free", "control path (df/dI)"),
+                       ("vco_free", "both")):
+        free.semilogx(hertz, [float(row[f"{name}_dbc_hz"]) for row in table], linewidth=1.5 if name == "vco_free" else 1,
+                      label=text)
+    free.set_title("free-running oscillator", fontsize=9)
+    for name in ("ring", "control", "pump", "resistor", "reference"):
+        loop.semilogx(hertz, [float(row[f"{name}_loop_dbc_hz"]) for row in table], linewidth=1, label=name)
+    loop.semilogx(hertz, [float(row["total_loop_dbc_hz"]) for row in table], color="black", linewidth=1.5,
+                  label="total")
+    loop.set_title("locked loop output", fontsize=9)
+    for axis in (free, loop):
+        axis.axvspan(10e3, 12.5e6, color="0.93", zorder=0)
+        axis.set_xlabel("offset (Hz)")
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=7)
+    free.set_ylabel("L(f) (dBc/Hz)")
+    free.set_ylim(-170, -40)
+    figure.suptitle(f"Phase noise at 600 MHz, tt, estimate from charge kicks and .noise (schematic, extracted pump)\n"
+                    f"{label}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/plots/phase_noise.png", dpi=80)
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/osscpclk"
     label = sys.argv[2] if len(sys.argv) > 2 else str(run)
     (ROOT / "doc/plots").mkdir(parents=True, exist_ok=True)
     tuning_curves(run, label)
     lock_transient(run, label)
+    phase_noise(run, label)
 
 
 if __name__ == "__main__":
