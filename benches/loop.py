@@ -36,6 +36,10 @@ SHORT = (20e-9, 45e-9)
 LONG = (HOLD + 20e-9, HOLD + 20e-9 + CHECK_CYCLES * PERIOD)
 ENABLE = 60e-9                 # PFD enable of the settling run
 
+# blocks of the top level with a supply meter each in the check, by instance
+METERED = {"bias": "xbias", "pfd": "xpfd", "pump": "xpump", "filter": "xfilter", "vco": "xvco",
+           "divider": "xdivider", "window": "xwindow", "outbuf": "xoutbuf"}
+
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
@@ -181,6 +185,52 @@ def supply_power(wave, vdd, start):
     return charge / (wave["time"][-1] - start) * vdd
 
 
+def block_power(wave, vdd, start):
+    """Mean power of each metered block from start to the end, from the current into its supply port."""
+    window = wave["time"] >= start
+    span = wave["time"][-1] - start
+    return {block: np.trapezoid(wave[f"supply_{block}"][window], wave["time"][window]) / span * vdd
+            for block in METERED}
+
+
+def metered_top(text):
+    """The top-level subcircuit as osscpclk_metered, with each block's vdd on a port of its own."""
+    lines = text.splitlines()
+    start = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt osscpclk ")]
+    end = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(start) != 1 or not end:
+        raise spice.SimulationError("the top level holds no single osscpclk subcircuit")
+    body = lines[start[0]:end[-1] + 1]
+
+    # port list, with its continuation lines
+    header = 1
+    while header < len(body) and body[header].startswith("+"):
+        header += 1
+    ports = " ".join([body[0]] + [line[1:] for line in body[1:header]]).split()[2:]
+    if ports.count("vdd") != 1:
+        raise spice.SimulationError("the top level has no single vdd port")
+    ports[ports.index("vdd"):ports.index("vdd") + 1] = [f"vdd_{block}" for block in METERED]
+
+    result = [".subckt osscpclk_metered " + " ".join(ports)]
+    seen = set()
+    for line in body[header:]:
+        fields = line.split()
+        if fields and fields[0].lower() in METERED.values():
+            block = next(name for name, instance in METERED.items() if instance == fields[0].lower())
+            if fields.count("vdd") != 1:
+                raise spice.SimulationError(f"{fields[0]} has no single vdd node")
+            fields[fields.index("vdd")] = f"vdd_{block}"
+            seen.add(block)
+            line = " ".join(fields)
+        elif "vdd" in fields:
+            raise spice.SimulationError(f"vdd reaches an unmetered line of the top level: {line}")
+        result.append(line)
+    missing = set(METERED) - seen
+    if missing:
+        raise spice.SimulationError(f"no instance of {', '.join(sorted(missing))} in the top level")
+    return "\n".join(result) + "\n"
+
+
 def save_cycles(folder, wave, reference, errors, start):
     np.savetxt(folder / "loop_cycles.csv", np.column_stack([reference - start, errors,
                np.interp(reference, wave["time"], wave["vctrl"])]), delimiter=",",
@@ -210,11 +260,14 @@ def check_run(header, netlist, folder, band, vctrl, lead, cycles, name):
                 cycles=cycles, **code_params("band", band, 4), **code_params("ratio", RATIO, 4),
                 **code_params("trim", TRIM, 3))
     folder.mkdir(parents=True, exist_ok=True)
-    log = spice.run(text, folder, name)
+    (folder / "osscpclk_metered.spice").write_text(metered_top((BENCHES.parent / "cells" / "osscpclk.spice").read_text()))
+    title, _, body = text.partition("\n")
+    log = spice.run(f'{title}\n.include "osscpclk_metered.spice"\n{body}', folder, name)
     found = re.search(r"(?m)^compared_edge_s\s*=\s*(\S+)", log)
     if not found:
         raise spice.SimulationError(f"{name}: the deck placed no compared edge")
-    wave = spice.table(folder / "check.txt", ["ref", "div", "clk_out", "vco", "vctrl", "supply"])
+    wave = spice.table(folder / "check.txt", ["ref", "div", "clk_out", "vco", "vctrl", "supply"]
+                       + [f"supply_{block}" for block in METERED])
     return wave, float(found.group(1))
 
 
@@ -323,6 +376,8 @@ def main():
     print(f"check_vctrl_step_mv = {step * 1e3:.3f}")
     print(f"check_correction = {corrects(step, errors[0])}")
     print(f"power_mw = {supply_power(wave, vdd, reference[0]) * 1e3:.3f}")
+    for block, power in block_power(wave, vdd, reference[0]).items():
+        print(f"power_{block}_mw = {power * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -10,9 +10,17 @@
 .csparam vmid={vdd/2}
 .csparam vhigh={vdd}
 
-* supplies
+* supplies, with a meter in each block's own supply
 vdut vdut 0 {vdd}
 vbench vbench 0 {vdd}
+vmeter_bias vdut vdut_bias 0
+vmeter_pfd vdut vdut_pfd 0
+vmeter_pump vdut vdut_pump 0
+vmeter_filter vdut vdut_filter 0
+vmeter_vco vdut vdut_vco 0
+vmeter_divider vdut vdut_divider 0
+vmeter_window vdut vdut_window 0
+vmeter_outbuf vdut vdut_outbuf 0
 
 * reference through a 50 ohm source and the SoC's clock buffer
 * Its phase and the PFD enable are moved by the control section once the divider's phase is known.
@@ -52,8 +60,10 @@ xcal_buf cal_src 0 0 vbench vbench cal sky130_fd_sc_hd__buf_1
 xpd_buf pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_1
 xsel_buf sel_vco_src 0 0 vbench vbench sel_vco sky130_fd_sc_hd__buf_1
 
+* The top level comes as the bench's metered copy (benches/loop.py), with a supply port for each block.
 xdut ref band3 band2 band1 band0 trim2 trim1 trim0 ratio3 ratio2 ratio1 ratio0
-+ cal pfd_en pd sel_vco clk_out div pherr vlo vhi vdut 0 osscpclk
++ cal pfd_en pd sel_vco clk_out div pherr vlo vhi
++ vdut_bias vdut_pfd vdut_pump vdut_filter vdut_vco vdut_divider vdut_window vdut_outbuf 0 osscpclk_metered
 
 * loads: the stated output load and the controller's flip-flops
 cload clk_out 0 500f
@@ -70,7 +80,7 @@ xhi_load ref vhi vbench 0 0 vbench vbench hi_q sky130_fd_sc_hd__dfrtp_1
 .options method=trap klu rshunt=1e12
 .tran 33p {hold + lead + 60n + cycles * 41n}
 .control
-save v(ref) v(div) v(clk_out) v(xdut.vco_out) v(xdut.vctrl) i(vdut)
+save v(ref) v(div) v(clk_out) v(xdut.vco_out) v(xdut.vctrl) i(vdut) i(vmeter_bias) i(vmeter_pfd) i(vmeter_pump) i(vmeter_filter) i(vmeter_vco) i(vmeter_divider) i(vmeter_window) i(vmeter_outbuf)
 
 * open loop until the ring has settled
 stop when time = $&hold
@@ -98,7 +108,7 @@ stop when time = $&check_end
 resume
 
 set wr_singlescale
-wrdata check.txt v(ref) v(div) v(clk_out) v(xdut.vco_out) v(xdut.vctrl) i(vdut)
+wrdata check.txt v(ref) v(div) v(clk_out) v(xdut.vco_out) v(xdut.vctrl) i(vdut) i(vmeter_bias) i(vmeter_pfd) i(vmeter_pump) i(vmeter_filter) i(vmeter_vco) i(vmeter_divider) i(vmeter_window) i(vmeter_outbuf)
 rusage all
 quit
 .endc
