@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/signoff/osscpclk
 LABEL ?= local run
 
-.PHONY: all setup layout gds layout-png loop loop-whole vco pump bias pfd divider outbuf spur model logic crossings test signoff lock plots clean
+.PHONY: all setup layout gds layout-png loop loop-whole vco pump bias pfd divider outbuf spur model logic flow integration datasheet crossings test signoff lock plots clean
 
 all: setup layout loop
 
@@ -34,13 +34,26 @@ layout-png: layout
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
+# each ngspice run's name as it starts, and its CPU time as it ends
+PROGRESS = $(PYTHON) scripts/progress.py
+
 # one bench at one corner, for design work
 loop vco pump bias pfd divider outbuf spur model:
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	$(PROGRESS) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the controller's cocotb and reset benches, once
 logic:
 	signoff sim $(CONFIG) logic
+
+# the controller through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh build/flow
+
+# the integration model: the controller around the loop model for one scenario
+N ?= 24
+BANDS ?= typical
+integration:
+	$(PYTHON) -m tb.integration --ratio $(N) --bands $(BANDS) $(ARGS)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS = ss_cold:-40 ff_hot:125 ss_low_rc:125 ff_high_rc:-40
@@ -104,17 +117,22 @@ halfstep:
 
 # the whole transistor loop in one run, about 45 minutes a corner, outside CI
 loop-whole:
-	OSSCPCLK_LOOP=whole signoff sim $(CONFIG) loop --corner $(CORNER)
+	OSSCPCLK_LOOP=whole $(PROGRESS) signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the duplicate-joining test simulates the drawn pump's extraction
 test: setup layout
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	$(PROGRESS) signoff run $(CONFIG)
 
 lock:
 	signoff lock
+
+# the datasheet's figures from a run's folders, LABEL naming the run
+DATASHEET_RUN ?= .
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run $(DATASHEET_RUN) --label "$(LABEL)"
 
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib

@@ -114,9 +114,21 @@ def preamble(title, header, netlist, top=True):
     return "\n".join(lines) + "\n"
 
 
+def progress(message):
+    """One line to the file that OSSCPCLK_PROGRESS names, if any, for scripts/progress.py to show."""
+    target = os.environ.get("OSSCPCLK_PROGRESS")
+    if not target:
+        return
+    with open(target, "a") as stream:
+        stream.write(message + "\n")
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode and return its log; any ngspice error raises."""
     path = Path(folder) / f"{name}.sp"
+    where = Path(folder).resolve()
+    label = f"{where.parent.name}/{where.name}/{name}"
+    progress(f"start {label}")
     cells = kit_cells(deck)
     if cells:
         (Path(folder) / f"{name}_kit_cells.spice").write_text(cells)
@@ -133,6 +145,7 @@ def run(deck, folder, name):
         log = out.read() + err.read()
     with open(Path(folder) / "run_seconds.txt", "a") as times:
         times.write(f"{name} {used.ru_utime + used.ru_stime:.2f}\n")
+    progress(f"end {label} {used.ru_utime + used.ru_stime:.1f}")
     (Path(folder) / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FATAL.search(line)]
     for extra in (f"{name}.stdout", f"{name}.stderr"):
