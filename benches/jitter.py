@@ -15,7 +15,7 @@ from model import blocks, linear  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 from osscpclk import phase_noise as pn  # noqa: E402
 from osscpclk import spice  # noqa: E402
-from osscpclk.measure import MeasureError, crossings, local_slope  # noqa: E402
+from osscpclk.measure import MeasureError, controller_band, crossings, local_slope  # noqa: E402
 
 BENCHES = ROOT / "benches"
 CELLS = ("vco", "biasgen", "divider", "outbuf", "pfd", "chargepump", "loopfilter", "window")
@@ -23,7 +23,6 @@ REFERENCE_HZ = 25e6
 DIVIDE = 24
 CARRIER_HZ = DIVIDE * REFERENCE_HZ
 PRESET = 0.85
-COUNT_CYCLES = 64
 LOCK_SIDES = (0.7, 1.0)
 LOCK_BESIDE = 0.04
 # vco_lock.sp counts a point from this time, about ten cycles of the fastest band
@@ -156,32 +155,6 @@ class Oscillator:
         return results
 
 
-def search_band(preset_hz):
-    """The band the controller keeps at N = 24 from counts over 64 cycles at the preset.
-
-    preset_hz(band) gives a band's frequency at the preset. Counts are taken as exact ratios, without the
-    counter's rounding.
-    """
-    def count(band):
-        return preset_hz(band) * COUNT_CYCLES / (DIVIDE * REFERENCE_HZ)
-
-    result, kept_any, kept, rejected = 0, False, None, None
-    for bit in (3, 2, 1, 0):
-        trial = result | (1 << bit)
-        measured = count(trial)
-        if measured > COUNT_CYCLES:
-            result, kept_any, kept = trial, True, measured
-        else:
-            rejected = measured
-    if kept_any and result == 15:
-        return 15
-    if kept_any:
-        fast, slow, fast_count, slow_count = result, result + 1, kept, count(result + 1)
-    else:
-        fast, slow, fast_count, slow_count = 0, 1, count(0), rejected
-    return slow if abs(slow_count - COUNT_CYCLES) < abs(fast_count - COUNT_CYCLES) else fast
-
-
 def lock_point(oscillator, corner):
     """Band, vctrl at 600 MHz on it, and the ring's gains there, each point measured by this bench.
 
@@ -196,7 +169,7 @@ def lock_point(oscillator, corner):
             preset[band] = found[band, oscillator.temperature, PRESET]
         return preset[band]
 
-    band = search_band(at_preset)
+    band = controller_band(at_preset, CARRIER_HZ)
     expected = at_preset(band)
     levels = (LOCK_SIDES[0], PRESET, LOCK_SIDES[1])
     records = dict(zip(levels, oscillator.points([(band, level, expected, 0.0) for level in levels])))

@@ -106,16 +106,6 @@ class Ring:
             self.known[(band, volts, window)] = measure.frequency(edges)
 
 
-def search(ring):
-    """Band at the preset as the controller finds it: binary from the MSB, then the nearer of two neighbours."""
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if ring(band | bit, PRESET_V) > TARGET_HZ:
-            band |= bit
-    pair = [band, min(band + 1, 15)]
-    return min(pair, key=lambda code: abs(ring(code, PRESET_V) - TARGET_HZ))
-
-
 def lock_point(ring, band):
     """Oscillator table and its own lock point for the settling run, and the lock vctrl of the ring as it runs
     over the check's ten cycles."""
@@ -330,7 +320,7 @@ def main():
     vdd = spice.supply_voltage(header)
     ring = Ring(header, netlist, folder)
 
-    band = search(ring)
+    band = measure.controller_band(lambda code: ring(code, PRESET_V), TARGET_HZ)
     vctrl, check_vctrl, volts, hertz, (close, near) = lock_point(ring, band)
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")

@@ -124,18 +124,11 @@ def oscillator_steps(header, netlist, folder, name, points, settle, count):
 
 
 def search_band(table):
-    """The band that the controller's search keeps at the preset: binary from the MSB, then the nearer of two.
-
-    A band too slow to count is below the target, so it only fails the search where it must be compared.
-    """
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if table[band | bit] > TARGET_HZ:
-            band |= bit
-    pair = [band, min(band + 1, 15)]
-    if np.any(np.isnan(table[pair])):
-        raise spice.SimulationError(f"bands {pair} ran too slow to count at the preset: {table / 1e6}")
-    return pair[int(np.argmin(np.abs(table[pair] - TARGET_HZ)))]
+    """The band that the controller's search keeps at the preset."""
+    try:
+        return measure.controller_band(lambda band: table[band], TARGET_HZ)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"{error}: {table / 1e6}") from None
 
 
 def lock_point(header, netlist, folder):

@@ -245,3 +245,20 @@ def supply_step_response(time, supply, clock, level, step_time, step_current):
     if not (conductance > 0 and capacitance > 0):
         raise MeasureError(f"the step gives G = {conductance:.3g} S and C = {capacitance:.3g} F, not both positive")
     return float(conductance), float(capacitance)
+
+
+def controller_band(at_preset, target_hz):
+    """Band that the controller's search keeps: binary from the MSB at the preset, then the nearer of two neighbours.
+
+    at_preset(band) gives a band's frequency at the preset. A band too slow to count (nan) is below the target,
+    so it only fails the search where it must be compared.
+    """
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if at_preset(band | bit) > target_hz:
+            band |= bit
+    pair = sorted({band, min(band + 1, 15)})
+    distances = [abs(at_preset(code) - target_hz) for code in pair]
+    if np.any(np.isnan(distances)):
+        raise MeasureError(f"bands {pair} ran too slow to count at the preset")
+    return pair[int(np.argmin(distances))]

@@ -253,3 +253,22 @@ def test_supply_step_needs_cycles_on_both_sides():
         measure.supply_step_response(time, supply, clock, 0.9, 1e-9, 20e-6)
     with pytest.raises(measure.MeasureError):
         measure.supply_step_response(time, supply, clock, 0.9, 20.3e-9, 0.0)
+
+
+# controller's band search
+
+def preset_table(at_target, step=0.06):
+    return 600e6 * (1 + step) ** (at_target - np.arange(16))
+
+
+@pytest.mark.parametrize("target_band, chosen", [(6.2, 6), (5.8, 6), (6.8, 7), (5.2, 5), (0.3, 0), (14.9, 15), (20, 15)])
+def test_controller_band_keeps_the_nearer_neighbour(target_band, chosen):
+    table = preset_table(target_band)
+    assert measure.controller_band(lambda band: table[band], 600e6) == chosen
+
+
+def test_controller_band_fails_on_an_uncounted_neighbour():
+    table = preset_table(6.5)
+    table[7] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.controller_band(lambda band: table[band], 600e6)
