@@ -156,7 +156,7 @@ The lock transient, the tuning curves and the phase noise by source are in `doc/
 
 The sign-off's CPU is counted in units of a fixed reference run, a ring of 101 `sky130_fd_sc_hd__inv_1` (`benches/cpu_reference.sp`), which `.ci/run` makes at its start and at its end, taking the faster as the unit. In the clean-clone CI run of commit d3f296c on this 8-core machine (2026-12-23, `bash .ci/run` with an empty HOME, exit 0) the reference runs took 31.08 and 31.77 CPU-seconds, and the sign-off of both configurations used 7,737 CPU-seconds, 248.9 units, in 1,202 s of wall time for the osscpclk configuration. The plan's budget is 100 units, so `cpu-budget` stays in `signoff/pending`, with three attempts in `doc/notes/cpu-budget-attempts.md`. The flow and jitter benches added 14.5 units to the 223.8 of the run before them (commit b05b139).
 
-The commit after d3f296c, da60ba3, which adds the datasheet, this README's figures, the plots and the pending list, was run through the same clean-clone CI again on 2026-12-23: exit 0 with the same verdicts, and every row's figure in its `values.csv` equal to the release run's. The machine ran slower there, with reference runs of 34.48 and 41.71 CPU-seconds, and the sign-off used 9,029 CPU-seconds, 261.9 units, in 1,389 s of wall time. The commit after that changes only this README and the pending list.
+The commit after d3f296c, da60ba3, which adds the datasheet, this README's figures, the plots and the pending list, was run through the same clean-clone CI again on 2026-12-23: exit 0 with the same verdicts, and every row's figure in its `values.csv` equal to the release run's. The machine ran slower there, with reference runs of 34.48 and 41.71 CPU-seconds, and the sign-off used 9,029 CPU-seconds, 261.9 units, in 1,389 s of wall time. The commit after that changes only this README and the pending list. The next puts the controller's band search, which the loop, spur and jitter benches each had, into one function of the measurement code. It was not run through the whole CI, but those three benches at tt (`signoff sim`) gave the same figures as the release run, and pytest passed.
 
 | bench | CPU-seconds | units |
 |---|---|---|
