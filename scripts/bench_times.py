@@ -46,7 +46,7 @@ def main(root, unit=None):
         runs[key] += 1
         longest[key] = max(longest[key], used_seconds)
 
-    # a units column only when the reference run is given
+    # a units column only when the unit is given
     def row(name, count, used, elapsed, most):
         share = f" {used / unit:8.2f}" if unit else ""
         print(f"{name:30} {count:>5} {used:8.0f}{share} {elapsed:8.0f} {most:>14}")
@@ -69,6 +69,6 @@ def main(root, unit=None):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("root", nargs="?", default="build/signoff")
-    parser.add_argument("--unit", type=seconds, help="CPU-seconds of the reference run, to print units")
+    parser.add_argument("--unit", type=seconds, help="CPU-seconds of the reference batches' lower median, to print units")
     arguments = parser.parse_args()
     sys.exit(main(arguments.root, arguments.unit))
