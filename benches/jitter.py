@@ -50,6 +50,8 @@ FLICKER_HZ = (1e5, 1e6, 1e7)
 
 OFFSETS = np.logspace(3, 8, 51)
 BAND_LOW, BAND_HIGH = 10e3, 12.5e6
+# the pump's on-state floor, white and new in every pulse, from twice the reference frequency up
+PUMP_FLOOR_HZ = 2 * REFERENCE_HZ
 # Reference: a 25 MHz crystal oscillator, -140 dBc/Hz at 10 kHz on a 1/f^2 slope and a -150 dBc/Hz floor,
 # typical of the field and assumed here.
 REFERENCE_10K_DBC = -140.0
@@ -420,6 +422,7 @@ def run_loop_blocks(header, netlist, folder, lock, trim):
 
 
 def pump_figures(folder, smallsignal):
+    """Icp, the on-state spectrum split at its floor (white, slow) and the off-state's (white, flicker)."""
     up = spice.table(folder / "pump_up.txt", ["i"])["i"]
     down = spice.table(folder / "pump_dn.txt", ["i"])["i"]
     if up.size != 1 or down.size != 1 or not up[0] > 0 or not down[0] < 0:
@@ -433,11 +436,16 @@ def pump_figures(folder, smallsignal):
         frequency = columns["frequency"]
         if frequency.size != OFFSETS.size or not np.allclose(frequency, OFFSETS, rtol=1e-6):
             raise spice.SimulationError(f"pump_{state}.txt does not hold the bench's offsets")
+        total = np.real(columns["onoise_spectrum"]) ** 2
+        if state == "on":
+            spectra[state] = pn.split_at_floor(frequency, total, PUMP_FLOOR_HZ)
+            continue
+        # The off-state spectrum rises with frequency and has no floor above the reference, so it keeps its
+        # split by device noise type.
         flicker = np.zeros(frequency.size)
         for name, values in columns.items():
             if name.endswith(".1overf"):
                 flicker += np.real(values) ** 2
-        total = np.real(columns["onoise_spectrum"]) ** 2
         spectra[state] = (np.maximum(total - flicker, 0.0), flicker)
     return icp, spectra
 
@@ -555,17 +563,19 @@ def main():
     resistance, c1, c2 = node_figures(folder)
     pulse = reset_pulse(header, netlist, folder, vdd)
     duty = pulse * REFERENCE_HZ
-    pump_psd = pn.pump_current_psd(*spectra["on"], *spectra["off"], duty)
+    pump_parts = pn.pump_current_parts(*spectra["on"], *spectra["off"], duty)
+    pump_psd = sum(pump_parts.values())
     gain = linear.open_loop_gain(OFFSETS, icp, lock["kvco"], DIVIDE, resistance, c1, c2)
     error, closed = pn.loop_shaping(gain)
     s = 2j * np.pi * OFFSETS
     kvco_rad = 2 * np.pi * lock["kvco"]
     to_phase = kvco_rad / s * error
     margin, crossover = linear.phase_margin(icp, lock["kvco"], DIVIDE, resistance, c1, c2)
+    pump_transfer = np.abs(linear.filter_impedance(s, resistance, c1, c2) * to_phase) ** 2 / 2
     curves = {
         "ring": ring_free * np.abs(error) ** 2,
         "control": control_free * np.abs(error) ** 2,
-        "pump": pump_psd * np.abs(linear.filter_impedance(s, resistance, c1, c2) * to_phase) ** 2 / 2,
+        "pump": pump_psd * pump_transfer,
         "resistor": pn.resistor_psd(resistance, temperature)
         * np.abs(pn.resistor_transfer(OFFSETS, resistance, c1, c2) * to_phase) ** 2 / 2,
         "reference": pn.reference_phase_noise(OFFSETS, REFERENCE_10K_DBC, REFERENCE_FLOOR_DBC)
@@ -574,6 +584,11 @@ def main():
     total = sum(curves.values())
     jitter = pn.rms_jitter(OFFSETS, total, BAND_LOW, BAND_HIGH, CARRIER_HZ)
     shares = pn.variance_shares(curves, OFFSETS, BAND_LOW, BAND_HIGH)
+
+    # pump parts over the offsets that cover the band, since the slow part is zero at some of the floor's offsets
+    cover = (OFFSETS >= OFFSETS[OFFSETS <= BAND_LOW][-1]) & (OFFSETS <= OFFSETS[OFFSETS >= BAND_HIGH][0])
+    pump_jitter = {name: pn.rms_jitter(OFFSETS[cover], (part * pump_transfer)[cover], BAND_LOW, BAND_HIGH,
+                                       CARRIER_HZ) for name, part in pump_parts.items()}
 
     with open(folder / "phase_noise.csv", "w", newline="") as handle:
         handle.write(f"# estimate from kicks and .noise, not a noise transient: benches/jitter.py at {temperature:g} C, "
@@ -589,6 +604,9 @@ def main():
     figures = {
         "rms_ps": jitter * 1e12,
         **{f"share_{name}_pct": share for name, share in shares.items()},
+        "pump_ps": pn.rms_jitter(OFFSETS, curves["pump"], BAND_LOW, BAND_HIGH, CARRIER_HZ) * 1e12,
+        **{f"pump_{name}_ps": value * 1e12 for name, value in pump_jitter.items()},
+        "pump_floor_pa_rt_hz": np.sqrt(spectra["on"][0]) * 1e12,
         "ring_noise_1mhz_dbc_hz": pn.dbc(ring_free[at]),
         "control_noise_1mhz_dbc_hz": pn.dbc(control_free[at]),
         "vco_noise_1mhz_dbc_hz": pn.dbc(vco_free[at]),

@@ -175,21 +175,54 @@ def flicker_corner(frequency, total, white):
 
 # pump, resistor and reference
 
-def pump_current_psd(white_on, flicker_on, white_off, flicker_off, duty):
-    """Mean output noise PSD of a pump that is on for a share duty of each reference period.
+def split_at_floor(frequency, total, split_hz, flatness=0.1):
+    """White floor of a noise PSD, the mean of its points at split_hz and above, and its excess over that floor.
 
-    White noise is uncorrelated from pulse to pulse, so it scales with the duty. Flicker noise well below the
-    reference frequency is one slow noise sampled by the pulses, so it scales with the duty squared.
+    The points that set the floor must lie within flatness of their mean, and no point below split_hz may fall
+    further than that under it, since either would mean the spectrum has no white floor there. The excess is
+    clipped at zero inside that tolerance.
     """
-    for name, value in (("white_on", white_on), ("flicker_on", flicker_on), ("white_off", white_off),
+    frequency = _offsets(frequency)
+    total = _finite("the noise PSD", total)
+    if total.shape != frequency.shape:
+        raise MeasureError("one PSD value a frequency is needed")
+    if np.any(total < 0):
+        raise MeasureError("the noise PSD must not be negative")
+    if not np.isfinite(split_hz) or split_hz <= 0 or not np.isfinite(flatness) or not 0 < flatness < 1:
+        raise MeasureError("the split frequency and the flatness must be positive")
+    above = frequency >= split_hz
+    if np.count_nonzero(above) < 2:
+        raise MeasureError(f"the spectrum has fewer than two points at {split_hz:g} Hz or above")
+    floor = float(np.mean(total[above]))
+    if not floor > 0:
+        raise MeasureError("the spectrum's floor is zero")
+    if np.any(np.abs(total[above] / floor - 1) > flatness):
+        raise MeasureError(f"the spectrum is not flat from {split_hz:g} Hz up, so it has no white floor there")
+    under = np.flatnonzero(~above & (total < floor * (1 - flatness)))
+    if under.size:
+        raise MeasureError(f"the spectrum falls under its floor at {frequency[under[0]]:g} Hz")
+    return floor, np.maximum(total - floor, 0.0)
+
+
+def pump_current_parts(white_on, slow_on, white_off, flicker_off, duty):
+    """Mean output noise PSD of a pump that is on for a share duty of each reference period, in three parts.
+
+    The on-state white part is new in every pulse, so it scales with the duty. The on-state slow part (flicker
+    and the bias noise that the reservoirs and op-amp filter below the reference frequency) is one noise that
+    neighbouring pulses share, so it scales with the duty squared. The off-state part takes the complements.
+    """
+    for name, value in (("white_on", white_on), ("slow_on", slow_on), ("white_off", white_off),
                         ("flicker_off", flicker_off)):
         value = np.asarray(value, dtype=float)
-        if not np.all(np.isfinite(value)) or np.any(value < 0):
+        if value.size == 0 or not np.all(np.isfinite(value)) or np.any(value < 0):
             raise MeasureError(f"{name} must be a finite power")
     if not np.isfinite(duty) or not 0 < duty < 1:
         raise MeasureError(f"duty {duty} must lie between 0 and 1")
-    return (np.asarray(white_on) * duty + np.asarray(flicker_on) * duty ** 2
-            + np.asarray(white_off) * (1 - duty) + np.asarray(flicker_off) * (1 - duty) ** 2)
+    return {
+        "white": np.asarray(white_on, dtype=float) * duty,
+        "slow": np.asarray(slow_on, dtype=float) * duty ** 2,
+        "off": np.asarray(white_off, dtype=float) * (1 - duty) + np.asarray(flicker_off, dtype=float) * (1 - duty) ** 2,
+    }
 
 
 def resistor_transfer(frequency, resistance, c1, c2):
