@@ -115,7 +115,7 @@ halfstep:
 	done; \
 	exit $$status
 
-# the whole transistor loop in one run, about 45 minutes a corner, outside CI
+# the whole transistor loop in one run and the model from the same error, about 40 CPU-minutes at tt, outside CI
 loop-whole:
 	OSSCPCLK_LOOP=whole $(PROGRESS) signoff sim $(CONFIG) loop --corner $(CORNER)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench at N = 24 from preset codes: the settling run, the ten-cycle transistor check and the model's step."""
+"""Loop bench at N = 24 from preset codes: the two-run form with the model's step, or the whole loop in one run."""
 
 import os
 import re
@@ -268,17 +268,41 @@ def corner_temperature(header):
     return float(found.group(1))
 
 
-def model_step(header, netlist, folder, band, volts, hertz, vctrl, errors):
-    """The loop model at this corner from the same start, with its pump and filter measured here."""
+def top_level_c2(settle_c2, settle_deck, top_level, oscillator_c):
+    """C2 of the top level's vctrl node from the settling run's: its own wires and stand-ins out, the top
+    level's wires and the oscillator's measured input in."""
+    from model import blocks
+
+    settle_cells, settle_wires = blocks.node_loads(settle_deck, top=None)
+    cells, wires = blocks.node_loads(top_level)
+    if set(settle_cells) - set(cells) or sorted(set(cells) - set(settle_cells)) != ["vco"]:
+        raise measure.MeasureError(f"the top level puts {sorted(cells)} on vctrl against the settling run's "
+                                   f"{sorted(settle_cells)}, and only the oscillator's input is measured here")
+    if not (np.isfinite(oscillator_c) and oscillator_c > 0 and np.isfinite(settle_c2) and settle_c2 > settle_wires):
+        raise measure.MeasureError(f"capacitances on vctrl {settle_c2}, {oscillator_c} must be positive")
+    return float(settle_c2 - settle_wires + wires + oscillator_c)
+
+
+def model_step(header, netlist, folder, band, volts, hertz, vctrl, errors, top=False):
+    """The loop model at this corner from the same start, with its pump and filter measured here. C2 is the
+    settling run's vctrl node, or with top set the top level's, whose oscillator input is measured too."""
     from model import blocks
     from model.loop import step_response
 
     vdd = spice.supply_voltage(header)
     corner = blocks.Corner(header, netlist, folder / "model", vdd, workers=1)
-    fields = blocks.step_blocks(corner, (BENCHES / "loop_settle.sp").read_text())
+    settle = (BENCHES / "loop_settle.sp").read_text()
+    fields = blocks.step_blocks(corner, settle)
+    temperature = corner_temperature(header)
+    node = "the settling run's vctrl node"
+    if top:
+        vref = fields["vref_v"]
+        _, oscillator_c = blocks.oscillator_points(corner, [(band, temperature, vref)], vref, probe=temperature)
+        fields["c2_f"] = top_level_c2(fields["c2_f"], settle, blocks.TOP_LEVEL.read_text(), oscillator_c)
+        node = "the top level's vctrl node"
     name = os.environ.get("SIGNOFF_CORNER", Path(header).stem)
-    parameters = blocks.step_parameters(fields, band, corner_temperature(header), list(volts), list(hertz),
-                                        name, "loop bench: pump, filter and PFD benches, C2 of the settling run's vctrl node, oscillator fit")
+    parameters = blocks.step_parameters(fields, band, temperature, list(volts), list(hertz), name,
+                                        f"loop bench: pump, filter and PFD benches, C2 of {node}, oscillator fit")
     return step_response(parameters, band, TRIM, RATIO, vctrl, float(errors[0]), len(errors)), parameters.c2_f
 
 
@@ -315,6 +339,74 @@ def settle_and_check(header, netlist, folder, band, vctrl, check_vctrl, volts, h
     return figures, wave, compared
 
 
+def open_loop(wave, edges, check_vctrl, close, near):
+    """Ring offset against the oscillator deck and vctrl drift over the open-loop start of a top-level run."""
+    # The open-loop start runs the ring in the whole loop as the oscillator deck ran it over the same stretch,
+    # so the two agree unless supply, bias, vctrl loading or the ring's loads differ between them.
+    opened = edges[(edges >= SHORT[0]) & (edges <= SHORT[1])]
+    alone = np.interp(check_vctrl, close, near)
+    drift = np.interp(HOLD, wave["time"], wave["vctrl"]) - check_vctrl
+    return [("check_ring_offset_ppm", f"{measure.frequency_error_ppm(opened, alone):.0f}"),
+            ("check_open_vctrl_drift_mv", f"{drift * 1e3:.2f}")]
+
+
+def first_correction(wave, first_edge, first_error):
+    """vctrl's step across the first compared reference edge, and whether it cancels the first error."""
+    # The step is read once the charge has shared over C1 and C2.
+    step = (np.interp(first_edge + 30e-9, wave["time"], wave["vctrl"])
+            - np.interp(first_edge - 2e-9, wave["time"], wave["vctrl"]))
+    return [("check_vctrl_step_mv", f"{step * 1e3:.3f}"), ("check_correction", f"{corrects(step, first_error)}")]
+
+
+def power_figures(wave, vdd, start):
+    figures = [("power_mw", f"{supply_power(wave, vdd, start) * 1e3:.3f}")]
+    blocks = block_power(wave, vdd, start)
+    return figures + [(f"power_{block}_mw", f"{power * 1e3:.3f}") for block, power in blocks.items()]
+
+
+def whole_figures(wave, vdd, compared, check_vctrl, close, near):
+    """Figures of the whole transistor loop from the divider's first compared edge: lock over the last ten
+    reference cycles, ring counts over the last ten divider periods, the first correction, and supply power
+    in lock. Returns them with the phase error at each reference edge."""
+    reference, divided, errors = cycles_after(wave, vdd, compared - PERIOD / 2)
+    if reference.size <= WINDOW:
+        raise measure.MeasureError(f"only {reference.size} reference edges after the compared edge")
+    locked = reference[-WINDOW]
+    edges = measure.crossings(wave["time"], wave["vco"], vdd / 2)
+    output = measure.crossings(wave["time"], wave["clk_out"], vdd / 2)
+    counts = ring_counts(edges, divided, reference[0] - PERIOD / 2)[-WINDOW:]
+    if len(counts) < WINDOW:
+        raise measure.MeasureError(f"only {len(counts)} divider periods after the compared edge")
+
+    figures = [("start_error_ns", f"{errors[0] * 1e9:.3f}"),
+               ("lock_error_ps", f"{measure.lock_error(reference, divided, WINDOW) * 1e12:.2f}"),
+               ("freq_error_ppm", f"{abs(measure.frequency_error_ppm(output[output >= locked], TARGET_HZ)):.1f}"),
+               ("settled_vctrl_v", f"{np.interp(reference[-1], wave['time'], wave['vctrl']):.4f}")]
+    figures += open_loop(wave, edges, check_vctrl, close, near)
+    figures.append(("check_count_errors", f"{sum(count != DIVIDE for count in counts)}"))
+    figures += first_correction(wave, reference[0], errors[0])
+    return figures + power_figures(wave, vdd, locked), reference, errors
+
+
+def whole_loop(header, netlist, folder, band, vctrl, check_vctrl, volts, hertz, close, near):
+    """Every block on transistors in one run from the check's lock point with the divider 5 ns late, then the
+    model from the same phase error at its own lock point."""
+    vdd = spice.supply_voltage(header)
+    wave, compared = check_run(header, netlist, folder, band, check_vctrl, START_ERROR, SETTLE / PERIOD, "whole")
+    figures, reference, errors = whole_figures(wave, vdd, compared, check_vctrl, close, near)
+    save_cycles(folder, wave, reference, errors, reference[0])
+    for name, text in figures:
+        print(f"{name} = {text}", flush=True)
+
+    # The model's oscillator is the short points' table, which gives the target at vctrl, while the ring of the
+    # whole run gives it at check_vctrl. Both therefore start at the target frequency with the same error.
+    predicted, c2 = model_step(header, netlist, folder, band, volts, hertz, vctrl, errors, top=True)
+    np.savetxt(folder / "model_cycles.csv", np.column_stack([reference - reference[0], errors, predicted]),
+               delimiter=",", header="time_s,phase_error_s,model_phase_error_s", comments="")
+    print(f"step_error_pct = {step_error_pct(predicted, errors, errors[0]):.2f}")
+    print(f"step_c2_pf = {c2 * 1e12:.3f}")
+
+
 def main():
     header, netlist, folder = spice.corner()
     vdd = spice.supply_voltage(header)
@@ -327,16 +419,7 @@ def main():
     print(f"check_vctrl_v = {check_vctrl:.4f}")
 
     if os.environ.get("OSSCPCLK_LOOP", "") == "whole":
-        # one run, every block as transistors, from a 5 ns error
-        wave, compared = check_run(header, netlist, folder, band, check_vctrl, START_ERROR, SETTLE / PERIOD, "whole")
-        reference, divided, errors = cycles_after(wave, vdd, compared - PERIOD / 2)
-        output = measure.crossings(wave["time"], wave["clk_out"], vdd / 2)
-        output = output[output >= reference[-WINDOW]]
-        save_cycles(folder, wave, reference, errors, reference[0])
-        print(f"start_error_ns = {errors[0] * 1e9:.3f}")
-        print(f"lock_error_ps = {measure.lock_error(reference, divided, WINDOW) * 1e12:.2f}")
-        print(f"freq_error_ppm = {abs(measure.frequency_error_ppm(output, TARGET_HZ)):.1f}")
-        print(f"power_mw = {supply_power(wave, vdd, reference[-WINDOW]) * 1e3:.3f}")
+        whole_loop(header, netlist, folder, band, vctrl, check_vctrl, volts, hertz, close, near)
         return
 
     figures, wave, compared = settle_and_check(header, netlist, folder, band, vctrl, check_vctrl, volts, hertz)
@@ -345,29 +428,16 @@ def main():
 
     # ten-cycle check
     edges = measure.crossings(wave["time"], wave["vco"], vdd / 2)
-
-    # The open-loop start runs the ring in the whole loop as the oscillator deck ran it over the same stretch,
-    # so the two agree unless supply, bias, vctrl loading or the ring's loads differ between them.
-    opened = edges[(edges >= SHORT[0]) & (edges <= SHORT[1])]
-    alone = np.interp(check_vctrl, close, near)
-    drift = np.interp(HOLD, wave["time"], wave["vctrl"]) - check_vctrl
     reference, divided, errors = cycles_after(wave, vdd, compared - PERIOD / 2)
     counts = ring_counts(edges, divided, reference[0] - PERIOD / 2)
     if len(counts) < WINDOW:
         raise spice.SimulationError(f"only {len(counts)} divider periods in the transistor check")
-
-    # vctrl must move the way that cancels the first error (up for a late divider) once the charge has shared over C1 and C2
-    step = np.interp(reference[0] + 30e-9, wave["time"], wave["vctrl"]) - np.interp(reference[0] - 2e-9, wave["time"], wave["vctrl"])
-    print(f"check_ring_offset_ppm = {measure.frequency_error_ppm(opened, alone):.0f}")
-    print(f"check_open_vctrl_drift_mv = {drift * 1e3:.2f}")
-    print(f"check_start_error_ns = {errors[0] * 1e9:.3f}")
-    print(f"check_end_error_ps = {errors[-1] * 1e12:.1f}")
-    print(f"check_count_errors = {sum(count != DIVIDE for count in counts)}")
-    print(f"check_vctrl_step_mv = {step * 1e3:.3f}")
-    print(f"check_correction = {corrects(step, errors[0])}")
-    print(f"power_mw = {supply_power(wave, vdd, reference[0]) * 1e3:.3f}")
-    for block, power in block_power(wave, vdd, reference[0]).items():
-        print(f"power_{block}_mw = {power * 1e3:.3f}")
+    check = open_loop(wave, edges, check_vctrl, close, near)
+    check += [("check_start_error_ns", f"{errors[0] * 1e9:.3f}"), ("check_end_error_ps", f"{errors[-1] * 1e12:.1f}"),
+              ("check_count_errors", f"{sum(count != DIVIDE for count in counts)}")]
+    check += first_correction(wave, reference[0], errors[0])
+    for name, text in check + power_figures(wave, vdd, reference[0]):
+        print(f"{name} = {text}")
 
 
 if __name__ == "__main__":
