@@ -36,6 +36,8 @@ PUSH_VOLTS = 0.05
 PROBE_SHARE = 0.05
 STARTUP_STEPS = 35
 NOISE_HZ = 1e6
+# vdd less the feed's 0.3 V at 1.71 V
+RING_ONLY_SUPPLY = 1.41
 RING_METERS = "xmhead"
 VTOI_DEVICES = ("xmvi", "xmoff", "xmoffgs")
 DIODES = "xmdiode"
@@ -308,6 +310,26 @@ def small_signal_module():
     return module
 
 
+def ring_module():
+    path = BENCHES / "vco_ring.py"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} does not exist")
+    spec = importlib.util.spec_from_file_location("vco_ring", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def supply_headroom(points, vdd):
+    """Least vdd - vring over measured points, each a dict with the ring supply's mean under "vring"."""
+    supplies = [point["vring"] for point in points]
+    if not supplies:
+        raise MeasureError("no measured point for the ring supply's headroom")
+    if not all(np.isfinite(value) and value > 0 for value in supplies) or not np.isfinite(vdd) or vdd <= 0:
+        raise MeasureError("a ring supply or vdd is not a positive number")
+    return vdd - max(supplies)
+
+
 def periods_at(curve, band, vctrl):
     """Period of a band at a vctrl, interpolated in frequency between the curve points."""
     return 1 / float(np.interp(vctrl, CURVE_VCTRL, [curve[band, value]["frequency"] for value in CURVE_VCTRL]))
@@ -322,6 +344,14 @@ def main():
     missing = [cell for cell in CELLS if cell not in spice.subcircuits(text)]
     if missing:
         raise spice.SimulationError(f"the bench's netlist has no {', '.join(missing)}; its cell list must hold {', '.join(CELLS)}")
+
+    # the ring's stages alone on the feed's headroom budget, and their common mode opened
+    ring_bench = ring_module()
+    ring = ring_bench.ring_only(header, netlist, folder, supply=RING_ONLY_SUPPLY)
+    largest, fixed_points = ring_bench.common_mode_gain(header, netlist, folder, supply=RING_ONLY_SUPPLY)
+    report({"ring_only_mhz": ring["frequency"] / 1e6, "ring_only_current_ma": ring["current"] * 1e3,
+            "ring_common_mode_gain": largest, "ring_common_mode_points": fixed_points})
+
     metered, ring_meters, vtoi_meters, design_ratio = metered_netlist(text)
     metered_path = folder / "cells_metered.spice"
     metered_path.write_text(metered)
@@ -457,6 +487,7 @@ def main():
         "mirror_ratio_error_pct": ratio_error_pct([ratios[point] for point in sorted(ratios)], design_ratio),
         "mirror_ratio_low": ratios[lock_band, 0.4],
         "mirror_ratio_high": ratios[lock_band, 1.3],
+        "supply_headroom_v": supply_headroom([*curve.values(), lock], vdd),
         "ring_supply_v": lock["vring"],
         "ring_current_ma": lock["ring_current"] * 1e3,
         "ring_resistance_ohm": ring["resistance"],

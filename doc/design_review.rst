@@ -6,7 +6,9 @@ requirements and the plan. They worked concrete cases through it and reported on
 A second reading of the plan later added two cases (12 and 13), and the review of the first landing added
 cases 14 to 21, four from measured runs of the landed circuits and four from a reading of the revised plan. The
 review of the controller, the model and the drawn pump added cases 22 to 31 from measured runs and hand runs of
-that design, and a reading of the plan revised after it added cases 32 to 35. Each row gives the failing case, its severity, the
+that design, and a reading of the plan revised after it added cases 32 to 35. The review of the calibration,
+oscillator and release work added cases 36 to 45, from a clean-clone CI run, a whole transistor loop at tt and a
+reading of the oscillator's cell and notes. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. "Present" means the covering test runs in CI today; "with its part" means
 the test comes with a part that is not built yet and stands on the pending list until then.
 
@@ -310,3 +312,82 @@ the test comes with a part that is not built yet and stands on the pending list 
      - The reference runs at the start and the end of CI and the faster run is the unit. The budget stays at
        100 units, which covers machines up to 1.7 times slower, and 75 units is the goal for the slowest.
      - Present: the two reference runs of ``.ci/run`` and its figure in units.
+   * - 36
+     - At the top of its range the ring drew about 1 mA at 1.64 to 1.77 V of ``vring``, so at 1.71 V the 1:15
+       header sat in triode. No mirror holds a ratio across a device in triode, and the hot compression, the gain
+       spread (112.7 to 415.5 MHz/V), the supply pushing (199 to 336 MHz/V) and most of the control path's noise
+       all followed from it. The three amplifier-held mirrors tried before were all on that ring.
+     - high
+     - The oscillator is budgeted from its supply outward. The ring leaves at least 0.3 V between vdd and
+       ``vring`` at 1.71 V at the V-to-I's largest current, and the feed is a long-channel mirror whose ratio is
+       chosen for noise, with its offset current not referenced to vdd.
+     - Present: the row ``vco_supply_headroom`` at every corner and both temperature ends, and the oscillator's
+       rows that missed (``vco_mirror_ratio``, ``vco_supply_pushing``, ``vco_gain_low``, ``vco_gain_high``,
+       ``vco_span``, ``vco_headroom_high``, ``vco_headroom_low``).
+   * - 37
+     - The headroom must be bought with ring speed. Band 0 needs 853 MHz at 1.3 V at ss and 125 °C, and the ring's
+       stages alone on 1.41 V gave 746 MHz with 3 fF of wire per node and 651 MHz with 10 fF.
+     - high
+     - A ring-only row comes first, and each way of speeding the ring is checked against it before the feed is
+       sized.
+     - Present: the row ``vco_ring_only`` on the oscillator bench (band 0, ss, 125 °C, the ring's stages on a
+       1.41 V bench supply with the floorplan's wire loads).
+   * - 38
+     - A long-channel mirror with a small ratio slews its gate more slowly, as L²(M + 1). Band 15 at 0.4 V at ss
+       and −40 °C already took 44.4 ns to start against 50 ns, so the new feed could reach 55 to 77 ns.
+     - high
+     - The gate's slew is held under about 15 ns there or the gate is precharged at release, and the start-up
+       row runs on the new feed first.
+     - Present: the row ``vco_startup`` at every corner and both temperature ends.
+   * - 39
+     - The jitter estimate weighted the pump's whole non-flicker on-state noise by the duty, while the bias noise
+       that the reservoirs and the op-amp filter below the reference frequency repeats from pulse to pulse and
+       scales with the duty squared. The pump's share read 7.8 ps, more than twice what a split spectrum gives.
+     - medium
+     - The pump's on-state spectrum is split at its floor well above the reference. The floor scales with the
+       duty and the excess at low offsets with the duty squared.
+     - Present: the jitter bench, which prints both parts, and a pytest on a spectrum with a known split.
+   * - 40
+     - The CPU unit came from reference runs that were not reproduced, and a reference run alone does not cancel
+       the machine. The same commit read 322 units on one machine and 249 on another.
+     - medium
+     - The reference runs as one copy on every core at once at the start and the end of CI, and the unit is the
+       median of the faster batch. The budget is 165 units of that unit.
+     - Present: the loaded reference batches of ``.ci/run`` and its figure in units, recorded in the README.
+   * - 41
+     - In a fractional mode a MASH 1-1-1 moves the divider edge by about ±2 VCO periods, wider than the lock
+       window, so ``pherr`` flags often and the controller would never lock or would lose lock again and again.
+     - high
+     - In the fractional mode lock is judged by the ``div`` count and by the phase error left once the
+       modulator's own phase is removed.
+     - With its part: controller cases at fractions 0.25 and 0.5. The fractional mode is not scheduled.
+   * - 42
+     - A tenth of the pump's current for a narrow fractional loop can't come from the trim, a tenfold lower bias
+       puts the sources in weak inversion, and the off-current budget then costs more phase error than the lock
+       window holds.
+     - high
+     - The low current comes from separate small sources at the same gm/I, and the off-current budget scales
+       with Icp.
+     - With its part: the pump bench's off currents and pulse charge at that setting. The fractional mode is not
+       scheduled.
+   * - 43
+     - Four stages in a row put the twist from stage 4 back to stage 1 across three stage pitches, and stage 4
+       carries three band units against four, so the ring's nodes see unequal loads.
+     - low
+     - The ring is folded so that every link spans one pitch, stage 4 carries an always-off dummy unit, and each
+       node's wire load is estimated from that floorplan.
+     - Present: the per-node wire estimates in the oscillator cell. With its part: the drawn oscillator's
+       extracted per-node loads.
+   * - 44
+     - The README and the pending list called six project rows (``vco_top_at_preset``, ``vco_span``,
+       ``vco_headroom_high``, ``vco_headroom_low``, ``vco_gain_low``, ``vco_gain_high``) locked rows of the
+       specification.
+     - low
+     - The documents call them the project's rows.
+     - Present: the README and ``signoff/pending``.
+   * - 45
+     - ``make loop-whole`` ran the whole loop at tt to a 21.5 ps lock error and then exited with an error, because
+       the loop bench's model and ten-cycle rows printed nothing in the whole run.
+     - low
+     - The whole run prints the rows it measures, and the target exits 0 when they are met.
+     - Run: ``make loop-whole CORNER=tt``, recorded in the loop's notes.

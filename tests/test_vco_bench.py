@@ -196,3 +196,22 @@ def test_small_signal_result_missing_a_figure_fails():
     ring = {"df_dv": 800e6, "df_di": 1e12, "resistance": 600.0}
     with pytest.raises(spice.SimulationError):
         vco.small_signal_figures(fake_small_signal(False), ring, True)
+
+
+def test_supply_headroom_takes_the_highest_ring_supply():
+    points = [{"vring": 1.2}, {"vring": 1.45}, {"vring": 0.9}]
+    assert vco.supply_headroom(points, 1.71) == pytest.approx(0.26, rel=1e-9, abs=0)
+    assert vco.supply_headroom(points[::-1], 1.71) == pytest.approx(0.26, rel=1e-9, abs=0)
+    assert vco.supply_headroom([{"vring": 1.41}], 1.71) == pytest.approx(0.30, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("points, vdd", [([], 1.8), ([{"vring": float("nan")}], 1.8), ([{"vring": -0.1}], 1.8),
+                                         ([{"vring": 1.0}], 0.0)])
+def test_supply_headroom_refuses_missing_or_garbled_points(points, vdd):
+    with pytest.raises(measure.MeasureError):
+        vco.supply_headroom(points, vdd)
+
+
+def test_supply_headroom_needs_the_ring_supply():
+    with pytest.raises(KeyError):
+        vco.supply_headroom([{"current": 1e-3}], 1.8)
