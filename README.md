@@ -30,7 +30,7 @@ pll_ctrl --> band, trim, ratio, cal, pfd_en, pd, sel_vco          biasgen --> ev
 
 The loop is type II and third order: R = 33 kΩ in series with C1 = 24 pF, and C2 across them, with Icp = 2.5 µA × (4 + trim). C2 is the whole vctrl node, 1.0 pF at tt: a 0.72 pF MIM in the filter, and about 0.28 pF of the pump's output, the window's inputs, the V-to-I's gate and the top-level wire, which the model bench measures at each corner. The controller searches the band with vctrl held at the 0.85 V preset, keeps the band whose count of `div` over 64 reference cycles lies nearest 64, and loads the band's trim from a 16-entry table (`rtl/pll_ctrl_trim.svh`, written by `scripts/trim_table.py` from the model bench's parameters at tt, ss and ff). Each band gets the trim that puts Icp·Kvco/N nearest its nominal value at tt among the trims whose least phase margin over every corner, ratio and temperature is 51° or more (the row's 50° and 1° for the model's own scatter). The same generator writes VERIFY's tolerance from the oscillator bench's largest measured band step.
 
-The whole transistor loop takes about 45 minutes of CPU a corner for a 3 µs settle, over the 30 minutes a corner that CI allows, so the loop bench uses the specification's two-run form:
+The whole transistor loop takes about 37 minutes of CPU at tt for a 3 µs settle (`make loop-whole`, `doc/notes/loop-whole-run.md`), more at the slower corners and over the 30 minutes a corner that CI allows, so the loop bench uses the specification's two-run form:
 
 | run | what is transistors | what it shows | figures |
 |---|---|---|---|
@@ -73,7 +73,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 |---|---|
 | the ring's own devices | 40 charge kicks of 0.4 fC at phases spread through one cycle, in one transient beside an unkicked twin ring, give the impulse sensitivity function of the ring nodes and the ring supply; `.noise` with the ring held at 16 points of one cycle gives each device's white and flicker noise into each node |
 | the control path | the V-to-I and its resistor, the mirror's diode and header, and the bias generator's current, through the measured df/dI (they move the ring current itself, so no kick on a ring node shows them) |
-| the pump | `.noise` of the pump at the lock point with both sides on and both off, at the trim that the controller's table gives at tt, weighted by the duty of the reset pulse |
+| the pump | `.noise` of the pump at the lock point with both sides on and both off, at the trim that the controller's table gives at tt. The on-state spectrum is split at its floor above 50 MHz: the floor is new in every pulse and is weighted by the duty of the reset pulse, and the excess over it at low offsets, which the bias reservoirs and the op-amp hold from pulse to pulse, by the duty squared |
 | the filter resistor | 4kTR of its measured value |
 | the reference | an assumed 25 MHz crystal oscillator, −140 dBc/Hz at 10 kHz on a 1/f² slope and a −150 dBc/Hz floor |
 
@@ -110,7 +110,7 @@ The plot is drawn from the GDS by `scripts/layout_png.py` (`make layout-png`).
 
 The clean-clone CI run of commit d3f296c on 2026-12-23 (`bash .ci/run` with an empty HOME) ended with exit 0: `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 58 of 70 specification items passed, lock PASS and faults PASS (3 of 3 caught, and the layout fault of the pump's own configuration caught too). Every item that failed is in `signoff/pending`.
 
-`signoff run --release` was then run on both configurations in the same clean clone. The pump's configuration gave SIGNOFF PASS. The whole design gave SIGNOFF FAIL, on 12 rows of the oscillator and the pump. Six of them carry `out_of_reach` keys naming three recorded attempts each, which the release lets stand (`vco_step`, `vco_mirror_ratio`, `vco_supply_pushing`, `vco_control_noise`, `vco_control_flicker_corner`, `pump_charge_mismatch`). The other six are locked rows of the specification (`vco_top_at_preset`, `vco_span`, `vco_headroom_high`, `vco_headroom_low`, `vco_gain_low`, `vco_gain_high`), whose records stand in `doc/notes/vco-mirror/` until the lock gives them the key. The release run's report was written over that of the CI run in the clone, so the figures below and in the datasheet come from the release run. Its failed rows read the same values as the CI run's log.
+`signoff run --release` was then run on both configurations in the same clean clone. The pump's configuration gave SIGNOFF PASS. The whole design gave SIGNOFF FAIL, on 12 rows of the oscillator and the pump. Six of them carry `out_of_reach` keys naming three recorded attempts each, which the release lets stand (`vco_step`, `vco_mirror_ratio`, `vco_supply_pushing`, `vco_control_noise`, `vco_control_flicker_corner`, `pump_charge_mismatch`). The other six (`vco_top_at_preset`, `vco_span`, `vco_headroom_high`, `vco_headroom_low`, `vco_gain_low`, `vco_gain_high`) are the project's own rows in `signoff/osscpclk.toml`, from the design review's first two cases, and they carry no such key. The release run's report was written over that of the CI run in the clone, so the figures below and in the datasheet come from the release run. Its failed rows read the same values as the CI run's log.
 
 Every figure with its limit, corner and mark (schematic, extracted, model or estimate) is in `doc/datasheet.md`, which `scripts/datasheet.py` writes from the release run. The figures marked extracted are the drawn pump alone, and "schematic and extracted pump" marks benches where the other blocks are the SPICE netlists around the pump's extraction. The figures below are the ones a reviewer asks for first. A column gives the worse of the two temperature ends where a bench runs at both.
 
@@ -209,7 +209,7 @@ The project needs these tools on the machine: ngspice 45, the sky130A kit under 
 | `make datasheet DATASHEET_RUN=DIR LABEL="..."` | writes `doc/datasheet.md` from the sign-off folders under `DIR/build/signoff`, LABEL naming the run |
 | `make halfstep BENCH=pump CORNER=tt` | reruns a bench at half its largest time steps and prints each figure at both steps with the change, outside CI (`BASE=FOLDER` compares with an earlier run) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`benches/crossings.toml`) |
-| `make loop-whole CORNER=tt` | the whole transistor loop in one run from a 5 ns error, outside CI (not run since the loop bench was reworked) |
+| `make loop-whole CORNER=tt` | the whole transistor loop in one run from a 5 ns error, with the model's step from the same error, outside CI. It prints the lock, frequency, ring-count, correction, power and model-agreement rows and exits 0 when they are met (about 37 CPU-minutes at tt) |
 | `make plots RUN=build/signoff/osscpclk LABEL="..."` | redraws the plots in `doc/plots` from a run's bench folders, LABEL naming the run |
 
 CI runs `.ci/run`, which runs the tests, draws and extracts the pump, then runs `signoff run` on every configuration in `signoff/`, then prints the CPU time of the whole sign-off and of each bench, and the open items.
