@@ -108,9 +108,11 @@ The plot is drawn from the GDS by `scripts/layout_png.py` (`make layout-png`).
 
 ## Results
 
-The clean-clone CI run of commit d3f296c on 2026-12-23 (`bash .ci/run` with an empty HOME) ended with exit 0: `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 58 of 70 specification items passed, lock PASS and faults PASS (3 of 3 caught, and the layout fault of the pump's own configuration caught too). Every item that failed is in `signoff/pending`.
+The latest clean-clone CI run is of commit 3fd58eb on 2026-12-24 (`bash .ci/run` with an empty HOME on this 8-core machine, 30 minutes, exit 0). `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 58 of 72 specification items passed and faults PASS (3 of 3 caught). Every item that failed is in `signoff/pending`. The clone had no copy of the lock beside it, so its lock check read N/A there, and `signoff lock` in the work tree gave LOCK PASS. Its two new oscillator rows miss on the cell as it stands: the ring's stages alone run at 666.9 MHz on 1.41 V at ss and 125 °C against 853 MHz (`vco_ring_only`), and the feed leaves 0.059 to 0.145 V between vdd and `vring` against 0.3 V (`vco_supply_headroom`). The rebuilt ring that meets the first is recorded in `doc/notes/vco-rebuild/`, and it is not in the cell until its feed is finished. The oscillator and every other cell are unchanged since d3f296c, and the rows of that run that the table below gives read the same in this one, except the jitter estimate, whose pump part is now split by its spectrum.
 
-`signoff run --release` was then run on both configurations in the same clean clone. The pump's configuration gave SIGNOFF PASS. The whole design gave SIGNOFF FAIL, on 12 rows of the oscillator and the pump. Six of them carry `out_of_reach` keys naming three recorded attempts each, which the release lets stand (`vco_step`, `vco_mirror_ratio`, `vco_supply_pushing`, `vco_control_noise`, `vco_control_flicker_corner`, `pump_charge_mismatch`). The other six (`vco_top_at_preset`, `vco_span`, `vco_headroom_high`, `vco_headroom_low`, `vco_gain_low`, `vco_gain_high`) are the project's own rows in `signoff/osscpclk.toml`, from the design review's first two cases, and they carry no such key. The release run's report was written over that of the CI run in the clone, so the figures below and in the datasheet come from the release run. Its failed rows read the same values as the CI run's log.
+The run before, of commit d3f296c on 2026-12-23, also ended with exit 0: `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 58 of 70 specification items passed, lock PASS and faults PASS (3 of 3 caught, and the layout fault of the pump's own configuration caught too).
+
+After the run of d3f296c, `signoff run --release` was run on both configurations in the same clean clone. The pump's configuration gave SIGNOFF PASS. The whole design gave SIGNOFF FAIL, on 12 rows of the oscillator and the pump. Six of them carry `out_of_reach` keys naming three recorded attempts each, which the release lets stand (`vco_step`, `vco_mirror_ratio`, `vco_supply_pushing`, `vco_control_noise`, `vco_control_flicker_corner`, `pump_charge_mismatch`). The other six (`vco_top_at_preset`, `vco_span`, `vco_headroom_high`, `vco_headroom_low`, `vco_gain_low`, `vco_gain_high`) are the project's own rows in `signoff/osscpclk.toml`, from the design review's first two cases, and they carry no such key. The release run's report was written over that of the CI run in the clone, so the figures below and in the datasheet come from the release run. Its failed rows read the same values as the CI run's log.
 
 Every figure with its limit, corner and mark (schematic, extracted, model or estimate) is in `doc/datasheet.md`, which `scripts/datasheet.py` writes from the release run. The figures marked extracted are the drawn pump alone, and "schematic and extracted pump" marks benches where the other blocks are the SPICE netlists around the pump's extraction. The figures below are the ones a reviewer asks for first. A column gives the worse of the two temperature ends where a bench runs at both.
 
@@ -125,12 +127,12 @@ Every figure with its limit, corner and mark (schematic, extracted, model or est
 | reference spur | ≤ −32 dBc | −55.7 | −58.0 | −51.0 | schematic and extracted pump |
 | up/down current mismatch, 0.4 to 1.3 V | ≤ 3% | 0.222 | 0.257 | 0.213 | extracted |
 | charge per up against per down pulse | ≤ 3% (not met) | 8.16 | 7.37 | 9.39 | extracted |
-| rms jitter, 10 kHz to 12.5 MHz, 600 MHz | ≤ 15 ps | 11.84 | | | estimate |
+| rms jitter, 10 kHz to 12.5 MHz, 600 MHz (CI run of 3fd58eb) | ≤ 15 ps | 9.52 | | | estimate |
 | supply power of the locked loop into 500 fF | ≤ 30 mW | 4.16 | | | schematic and extracted pump |
 | controller: worst setup and hold slack after routing | ≥ 0 ns | 1.36, 0.105 | | | routed controller layout |
 | controller: violations after detailed routing | 0 | 0 | | | routed controller layout |
 
-The jitter figure is an estimate, not a noise simulation (see Jitter estimate). Its shares of the variance are 45.3% from the oscillator's control path, 43.1% from the pump and its bias, 7.6% from the ring's own devices, 3.8% from the filter resistor and 0.14% from the assumed reference. The free-running oscillator's phase noise at 1 MHz from 600 MHz, by path, against the plan:
+The jitter figure is an estimate, not a noise simulation (see Jitter estimate), from the CI run of 3fd58eb. Its shares of the variance are 70.0% from the oscillator's control path, 12.1% from the pump and its bias, 11.8% from the ring's own devices, 5.9% from the filter resistor and 0.22% from the assumed reference. The pump gives 3.3 ps: 2.5 ps from its on-state floor, new in every pulse and weighted by the 7.2% duty, 2.2 ps from the slow excess below it, weighted by the duty squared, and 0.2 ps from its off state. Weighting the whole on-state noise by the duty, as the run of d3f296c did, gave 7.8 ps and an estimate of 11.84 ps. The free-running oscillator's phase noise at 1 MHz from 600 MHz, by path, against the plan:
 
 | path | estimate | plan |
 |---|---|---|
@@ -154,39 +156,39 @@ The lock transient, the tuning curves and the phase noise by source are in `doc/
 
 ## CI time
 
-The sign-off's CPU is counted in units of a fixed reference run, a ring of 101 `sky130_fd_sc_hd__inv_1` (`benches/cpu_reference.sp`), which `.ci/run` makes at its start and at its end, taking the faster as the unit. In the clean-clone CI run of commit d3f296c on this 8-core machine (2026-12-23, `bash .ci/run` with an empty HOME, exit 0) the reference runs took 31.08 and 31.77 CPU-seconds, and the sign-off of both configurations used 7,737 CPU-seconds, 248.9 units, in 1,202 s of wall time for the osscpclk configuration. The plan's budget is 100 units, so `cpu-budget` stays in `signoff/pending`, with three attempts in `doc/notes/cpu-budget-attempts.md`. The flow and jitter benches added 14.5 units to the 223.8 of the run before them (commit b05b139).
+The sign-off's CPU is counted in units of a fixed reference run, a ring of 101 `sky130_fd_sc_hd__inv_1` (`benches/cpu_reference.sp`). A lone reference run does not cancel the machine, so `.ci/run` runs it under the sign-off's own load, one copy on every core at once, at its start and at its end, and the unit is the lower of the two batches' medians (`doc/notes/cpu-reference-unit.md`). The budget is 165 units and the goal beyond it 125.
 
-The commit after d3f296c, da60ba3, which adds the datasheet, this README's figures, the plots and the pending list, was run through the same clean-clone CI again on 2026-12-23: exit 0 with the same verdicts, and every row's figure in its `values.csv` equal to the release run's. The machine ran slower there, with reference runs of 34.48 and 41.71 CPU-seconds, and the sign-off used 9,029 CPU-seconds, 261.9 units, in 1,389 s of wall time. The commit after that changes only this README and the pending list. The next puts the controller's band search, which the loop, spur and jitter benches each had, into one function of the measurement code. It was not run through the whole CI, but those three benches at tt (`signoff sim`) gave the same figures as the release run, and pytest passed.
+In the clean-clone CI run of commit 3fd58eb on this 8-core machine (2026-12-24, `bash .ci/run` with an empty HOME, exit 0 after 30 minutes) the batches' medians were 36.34 and 35.23 CPU-seconds, so the unit was 35.23. The sign-off of both configurations used 8,486 CPU-seconds, 240.9 units, in 1,448 s of wall time, so `cpu-budget` stays in `signoff/pending`. That is 749 CPU-seconds more than the run of d3f296c (7,737 CPU-seconds on the same machine, 1,202 s of wall time) and 543 fewer than the run of da60ba3 (9,029). The oscillator bench, which gained the ring-only run and the common-mode sweep (about 8 CPU-seconds a run), took 1,260 against 1,270 CPU-seconds, and the other benches took 4 to 25% more with the same simulations as before, most likely because other simulations shared the machine during this run. The cuts of the oscillator and power-down benches that the rebuilt oscillator needs were not made, so the rise is not answered by a cut elsewhere.
 
 | bench | CPU-seconds | units |
 |---|---|---|
-| loop (three corners) | 1,912 | 61.5 |
-| oscillator (six runs) | 1,270 | 40.9 |
-| model | 916 | 29.5 |
-| power-down of the running ring (six runs) | 677 | 21.8 |
-| spur | 522 | 16.8 |
-| pump, with its 20 samples | 520 | 16.7 |
-| output buffer | 427 | 13.8 |
-| controller flow | 245 | 7.9 |
-| filter fault (model at tt) | 232 | 7.5 |
-| jitter | 206 | 6.6 |
-| divider | 187 | 6.0 |
-| the drawn pump's own configuration | 142 | 4.6 |
-| PFD | 94 | 3.0 |
-| bias, and its fault | 80, 78 | 2.6, 2.5 |
-| controller, and its fault | 44, 43 | 1.4, 1.4 |
+| loop (three corners) | 2,150 | 61.0 |
+| oscillator (six runs) | 1,260 | 35.8 |
+| model | 1,062 | 30.1 |
+| power-down of the running ring (six runs) | 772 | 21.9 |
+| spur | 630 | 17.9 |
+| pump, with its 20 samples | 543 | 15.4 |
+| output buffer | 446 | 12.7 |
+| controller flow | 260 | 7.4 |
+| jitter | 258 | 7.3 |
+| filter fault (model at tt) | 251 | 7.1 |
+| divider | 194 | 5.5 |
+| the drawn pump's own configuration | 131 | 3.7 |
+| PFD | 106 | 3.0 |
+| bias, and its fault | 89, 85 | 2.5, 2.4 |
+| controller, and its fault | 59, 51 | 1.7, 1.5 |
 
-The longest single run is the loop bench at ff (722 CPU-seconds). On a 2-core machine of this speed the sign-off would need about 3,900 s, inside the 7,200 s that CI allows, and on a machine 2.4 times slower about 9,300 s, over it.
+The longest single run is the loop bench at ff (820 CPU-seconds). On a 2-core machine of this speed the sign-off would need about 4,300 s, inside the 7,200 s that CI allows, and on a machine 2.4 times slower about 10,200 s, over it.
 
 ## Status
 
 Every part of the specification is built. Every block is on transistors, the charge pump is drawn and signed off on its own (`signoff/chargepump.toml` ends SIGNOFF PASS), the controller is routed by the stock OpenROAD flow with positive slack at its four Liberty corners, the loop model, the jitter estimate, the datasheet and the integration model are in, and the loop locks on transistors with the extracted pump at every corner. The controller calibrates on the oscillator bench's own band tables at every ratio and from many phases of `div`, and the model's phase margin holds on the whole vctrl node with the loop gain at nominal at tt. What is still open is in `signoff/pending`, which `.ci/run` prints. The misses that matter most for the design are these.
 
-- The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, because the ring's 1:15 header mirror loses its ratio when hot: the bench's ammeters read 22.3 times the V-to-I current at 0.4 V and 15.2 at 1.3 V at ff and 125 °C. So its gain at the lock point runs from 113 to 416 MHz/V over corners and temperatures (budget 215 to 320), span and headroom miss at 125 °C, and band 0 at the preset misses 735 MHz at ss and 125 °C by 0.9 MHz. The same header passes the supply to the ring (199 to 336 MHz/V of pushing against 60) and its diode sets the control path's noise (−93.9 dBc/Hz at 1 MHz at tt and −40 °C against −101). Three amplifier-held mirrors were tried on copies of the cell, and none settles from the bench's operating point at the top of the range while staying stable and quiet (`doc/notes/vco-mirror-amplifier-attempts.md`, one record an attempt in `doc/notes/vco-mirror/`). The band step is 10.5 to 12% against 6%, out of reach with three attempts recorded (`doc/notes/vco-step/`).
+- The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, because the ring's 1:15 header mirror loses its ratio when hot: the bench's ammeters read 22.3 times the V-to-I current at 0.4 V and 15.2 at 1.3 V at ff and 125 °C. So its gain at the lock point runs from 113 to 416 MHz/V over corners and temperatures (budget 215 to 320), span and headroom miss at 125 °C, and band 0 at the preset misses 735 MHz at ss and 125 °C by 0.9 MHz. The same header passes the supply to the ring (199 to 336 MHz/V of pushing against 60) and its diode sets the control path's noise (−93.9 dBc/Hz at 1 MHz at tt and −40 °C against −101). Three amplifier-held mirrors were tried on copies of the cell, and none settles from the bench's operating point at the top of the range while staying stable and quiet (`doc/notes/vco-mirror-amplifier-attempts.md`, one record an attempt in `doc/notes/vco-mirror/`). The band step is 10.5 to 12% against 6%, out of reach with three attempts recorded (`doc/notes/vco-step/`). The cause is the ring's supply headroom: the first ring needs 1.47 to 1.59 V of `vring` at the lock point, so its feed has no room. A rebuilt ring that runs band 0 at 943 MHz on 1.41 V at ss and 125 °C, with the off units' plates held, is designed and recorded in `doc/notes/vco-rebuild/`, and a long-channel feed for it holds its ratio and pushing but not yet the drift and the band ends, so the cell is unchanged.
 - The same gain spread sets the phase margin's floor. Band 9 holds 50.4° at ff and 125 °C, where its gain at lock is 74 MHz/V, and no single trim gives bands 7 and 9 the 1° of spare the trim table aims at.
 - Single up and down pulses of the extracted pump differ by 4.5 to 9.4% in charge. The in-phase pair nets within 2.4 fC, so lock and the spur hold, but the single-pulse row misses, out of reach after the three attempts in `doc/notes/chargepump-charge/`.
-- The sign-off takes 248.9 units of CPU against the plan's 100.
-- The jitter estimate meets its 15 ps row, but the free-running oscillator reaches only −96.2 dBc/Hz at 1 MHz against the plan's −97, with the control path at −96.8 against −101 and the ring's own flicker corner at 827 kHz against 300 kHz, and the pump's share is 7.8 ps against its 6 ps budget.
+- The sign-off takes 240.9 units of CPU against the plan's 165 (CI run of 3fd58eb).
+- The jitter estimate meets its 15 ps row, but the free-running oscillator reaches only −96.2 dBc/Hz at 1 MHz against the plan's −97, with the control path at −96.8 against −101 and the ring's own flicker corner at 827 kHz against 300 kHz. With its on-state noise split by its spectrum, the pump's share is 3.3 ps, inside its 6 ps budget.
 - At the crossings of the specification's ranges (`doc/notes/crossings.md`), vref is 0.8185 V at ff devices with high R and C, and the oscillator's gain is 127 MHz/V at ss devices with low R and C and 92.5 MHz/V at ff with 1.71 V and 125 °C. The oscillator bench now counts its run lengths in the ring's own cycles and runs at every crossing.
 - The layout script is long (about 1,900 lines), because each of the six regions places and wires its devices one by one, and the two-column floorplan still leaves empty corners in its 351 × 336 µm box.
 

@@ -110,6 +110,18 @@ Run from 11:37 to 11:46 UTC on 2026-12-23 with the oscillator bench that counts 
 | `vco_supply_pushing` | `supply_pushing_mhz_per_v` | ≤ 60 MHz/V | **263** | **331** | **363** | **251** |
 | `vco_mirror_loop` | `mirror_ugf_mhz` | ≥ 7 MHz | 76.7 | 10.1 | 15.4 | 105 |
 
+### Supply headroom at fast devices, 1.71 V and 125 °C
+
+The ring's feed is budgeted from the headroom between vdd and `vring`, and the crossing of fast devices with 1.71 V and 125 °C is one of the three points where it must hold 0.3 V. The oscillator bench was run there once more on 2026-12-24 (`signoff sim benches/crossings.toml vco --corner ff_hot --at temp=125 -j 1 --samples 0`, 180 CPU-s, schematic, the cell as committed in 72e850f, which is the first ring and feed). Its other figures lie within 1.5% of the run above, which had the V-to-I resistor at 39 squares (band overlap 39.3% against 39.9%, gain 92.0 against 92.5 MHz/V).
+
+| row | figure | limit | `ff_hot` |
+|---|---|---|---|
+| `vco_supply_headroom` | `supply_headroom_v` | ≥ 0.3 V | **0.0745** |
+| (no row at this corner) | `ring_only_mhz` | | 873 |
+| (no row) | `ring_common_mode_gain`, fixed points | < 1, one | 0.48, 1 |
+
+The first ring's header leaves 75 mV at its largest current there, with `vring` at 1.59 V at the lock point. The rebuilt ring and its feed (`doc/notes/vco-rebuild/`) have not been run at this crossing.
+
 ## Misses
 
 Every miss below is schematic, from the runs above.
