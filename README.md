@@ -112,9 +112,9 @@ The latest clean-clone CI run is of commit 3fd58eb on 2026-12-24 (`bash .ci/run`
 
 The run before, of commit d3f296c on 2026-12-23, also ended with exit 0: `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 58 of 70 specification items passed, lock PASS and faults PASS (3 of 3 caught, and the layout fault of the pump's own configuration caught too).
 
-After the run of d3f296c, `signoff run --release` was run on both configurations in the same clean clone. The pump's configuration gave SIGNOFF PASS. The whole design gave SIGNOFF FAIL, on 12 rows of the oscillator and the pump. Six of them carry `out_of_reach` keys naming three recorded attempts each, which the release lets stand (`vco_step`, `vco_mirror_ratio`, `vco_supply_pushing`, `vco_control_noise`, `vco_control_flicker_corner`, `pump_charge_mismatch`). The other six (`vco_top_at_preset`, `vco_span`, `vco_headroom_high`, `vco_headroom_low`, `vco_gain_low`, `vco_gain_high`) are the project's own rows in `signoff/osscpclk.toml`, from the design review's first two cases, and they carry no such key. The release run's report was written over that of the CI run in the clone, so the figures below and in the datasheet come from the release run. Its failed rows read the same values as the CI run's log.
+After the run of d3f296c, `signoff run --release` was run on both configurations in the same clean clone. The pump's configuration gave SIGNOFF PASS. The whole design gave SIGNOFF FAIL, on 12 rows of the oscillator and the pump. Six of them carry `out_of_reach` keys naming three recorded attempts each, which the release lets stand (`vco_step`, `vco_mirror_ratio`, `vco_supply_pushing`, `vco_control_noise`, `vco_control_flicker_corner`, `pump_charge_mismatch`). The other six (`vco_top_at_preset`, `vco_span`, `vco_headroom_high`, `vco_headroom_low`, `vco_gain_low`, `vco_gain_high`) are the project's own rows in `signoff/osscpclk.toml`, from the design review's first two cases, and they carry no such key. The release run's report was written over that of the CI run in the clone, and its failed rows read the same values as that CI run's log.
 
-Every figure with its limit, corner and mark (schematic, extracted, model or estimate) is in `doc/datasheet.md`, which `scripts/datasheet.py` writes from the release run. The figures marked extracted are the drawn pump alone, and "schematic and extracted pump" marks benches where the other blocks are the SPICE netlists around the pump's extraction. The figures below are the ones a reviewer asks for first. A column gives the worse of the two temperature ends where a bench runs at both.
+Every figure with its limit, corner and mark (schematic, extracted, model or estimate) is in `doc/datasheet.md`, which `scripts/datasheet.py` writes from the CI run of 3fd58eb. The figures marked extracted are the drawn pump alone, and "schematic and extracted pump" marks benches where the other blocks are the SPICE netlists around the pump's extraction. The figures below are the ones a reviewer asks for first. A column gives the worse of the two temperature ends where a bench runs at both.
 
 | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -148,7 +148,7 @@ The loop's 4.16 mW at tt splits as 1.70 mW in the oscillator, 1.44 mW in the out
 
 The whole vctrl node holds the filter's own C2 (0.717 pF at tt) and the pump's output (0.209 pF), the V-to-I's gate (0.022 pF), the window (0.020 pF) and 0.030 pF of wire. With the trims chosen for nominal gain, the loop gain at tt, 27 °C and N = 24 is 1.00 times nominal (band 5, trim 3). The least phase margin lies on band 9 at ff and 125 °C, N = 24, where that band's gain at lock falls to 74 MHz/V. With the replica loop opened, the spur bench's static phase error grows from 31, 2 and 24 ps to 200, 173 and 130 ps at tt, ss and ff (run of b05b139), so the replica loop buys most of its value there.
 
-The lock transient, the tuning curves and the phase noise by source are in `doc/plots/` (made by `scripts/plots.py` from the release run), beside the layout plot.
+The lock transient, the tuning curves and the phase noise by source are in `doc/plots/` (made by `scripts/plots.py` from the CI run of 3fd58eb), beside the layout plot.
 
 ![Lock transient](doc/plots/lock_transient.png)
 

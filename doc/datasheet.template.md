@@ -183,6 +183,8 @@ The whole loop takes too long on transistors for one run to a settled lock, so i
 | figure | limit | tt | ss | ff | status | from |
 |---|---|---|---|---|---|---|
 {{row vco_startup | start-up from `pd` with no initial condition | schematic}}
+{{row vco_ring_only | band 0, the ring's stages alone on 1.41 V, ss and 125 °C | schematic}}
+{{row vco_supply_headroom | least vdd − vring over bands and vctrl | schematic}}
 {{row vco_top_at_preset | band 0 at the 0.85 V preset | schematic}}
 {{row vco_bottom_at_preset | band 15 at the 0.85 V preset | schematic}}
 {{row vco_step | largest step between adjacent bands at the preset | schematic}}
@@ -263,7 +265,7 @@ The controller's bench also calibrated {{figure logic.calibrations tt}} times on
 
 ## Jitter
 
-The jitter row is an estimate, not a simulation of jitter. ngspice has no periodic noise analysis and its devices are silent in a transient run, so the ring's phase noise is computed from its impulse sensitivity and the `.noise` of its devices at the cycle's bias points, and the pump's and filter's noise is carried through the loop's transfer. The table gives each part's share of the integrated jitter at tt.
+The jitter row is an estimate, not a simulation of jitter. ngspice has no periodic noise analysis and its devices are silent in a transient run, so the ring's phase noise is computed from its impulse sensitivity and the `.noise` of its devices at the cycle's bias points, and the pump's and filter's noise is carried through the loop's transfer. The pump's on-state noise is split at its floor above 50 MHz: the floor is new in every pulse and is weighted by the duty of the reset pulse, and the excess over it at low offsets by the duty squared. The pump gives {{figure jitter.pump_white_ps tt}} from its floor, {{figure jitter.pump_slow_ps tt}} from the slow excess and {{figure jitter.pump_off_ps tt}} from its off state. The table gives each part's share of the integrated jitter at tt.
 
 | source | share | phase noise at 1 MHz |
 |---|---|---|
