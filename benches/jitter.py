@@ -502,7 +502,7 @@ def main():
     missing = [cell for cell in CELLS if cell not in spice.subcircuits(text)]
     if missing:
         raise spice.SimulationError(f"the bench's netlist has no {', '.join(missing)}")
-    smallsignal = vco.small_signal_module()
+    smallsignal = vco.bench_module("vco_smallsignal")
     oscillator = Oscillator(header, netlist, folder)
     vdd, temperature = oscillator.vdd, oscillator.temperature
 

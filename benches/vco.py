@@ -68,17 +68,6 @@ def simulate(name, header, netlist, folder, settings=None):
     return spice.run(spice.preamble(title, header, netlist, top=False) + body, folder, Path(name).stem)
 
 
-def instance_lines(body):
-    """The lines of a subcircuit body with continuations joined."""
-    lines = []
-    for line in body.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def device_size(line):
     """Width over length of a kit transistor line, times its m. The kit's w is the total over all nf fingers."""
     values = dict(re.findall(r"(?i)\b(w|l|m)\s*=\s*([0-9.eE+-]+)(?=\s|$)", line))
@@ -100,7 +89,7 @@ def metered_netlist(text):
     head, _, body = found.group(0).partition("\n")
     lines, ring, vtoi = [], [], []
     header_size = diode_size = 0.0
-    for line in instance_lines(body):
+    for line in spice.joined_lines(body):
         words = line.split()
         name = words[0].lower() if words else ""
         if name.startswith(RING_METERS) or name in VTOI_DEVICES:
@@ -300,21 +289,12 @@ def small_signal_figures(result, ring, noise):
         raise spice.SimulationError(f"the small-signal result has no {missing.args[0]}") from None
 
 
-def small_signal_module():
-    path = BENCHES / "vco_smallsignal.py"
+def bench_module(name):
+    """A sibling bench script loaded as a module."""
+    path = BENCHES / f"{name}.py"
     if not path.is_file():
         raise spice.SimulationError(f"{path} does not exist")
-    spec = importlib.util.spec_from_file_location("vco_smallsignal", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def ring_module():
-    path = BENCHES / "vco_ring.py"
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} does not exist")
-    spec = importlib.util.spec_from_file_location("vco_ring", path)
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -346,7 +326,7 @@ def main():
         raise spice.SimulationError(f"the bench's netlist has no {', '.join(missing)}; its cell list must hold {', '.join(CELLS)}")
 
     # the ring's stages alone on the feed's headroom budget, and their common mode opened
-    ring_bench = ring_module()
+    ring_bench = bench_module("vco_ring")
     ring = ring_bench.ring_only(header, netlist, folder, supply=RING_ONLY_SUPPLY)
     largest, fixed_points = ring_bench.common_mode_gain(header, netlist, folder, supply=RING_ONLY_SUPPLY)
     report({"ring_only_mhz": ring["frequency"] / 1e6, "ring_only_current_ma": ring["current"] * 1e3,
@@ -503,7 +483,7 @@ def main():
 
     # small-signal figures at the lock point
     noise = process == "tt"
-    result = small_signal_module().small_signal(header, netlist, folder, {
+    result = bench_module("vco_smallsignal").small_signal(header, netlist, folder, {
         "vctrl_v": lock_guess,
         "band": lock_band,
         "vdd_v": vdd,

@@ -33,16 +33,6 @@ SETTLED = 0.002
 SWING = 0.6
 
 
-def joined_lines(body):
-    lines = []
-    for line in body.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def element_nodes(words):
     """Nodes of an element line: the words after its name up to the first parameter, less a subcircuit's or model's name."""
     nodes = []
@@ -66,7 +56,7 @@ def ring_lines(text, band=0):
     cell = spice.subcircuits(text).get("vco")
     if cell is None:
         raise spice.SimulationError("the netlist has no subcircuit vco")
-    body = [line for line in joined_lines(cell)[1:-1] if line.strip() and not line.lstrip().startswith("*")]
+    body = [line for line in spice.joined_lines(cell)[1:-1] if line.strip() and not line.lstrip().startswith("*")]
     elements = [line for line in body if RING_ELEMENTS.match(line.split()[0])]
     names = [line.split()[0].lower() for line in elements]
     for prefix in ("xstage", "xunit", "xmr"):

@@ -51,6 +51,17 @@ def subcircuits(text):
     return found
 
 
+def joined_lines(body):
+    """The lines of a netlist body with continuation lines joined to the line they continue."""
+    lines = []
+    for line in body.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def kit_cells(deck):
     """Definitions of the kit cells that a deck uses and neither it nor its includes define.
 

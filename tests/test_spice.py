@@ -113,3 +113,9 @@ def test_temperature_read_from_header(tmp_path):
     header.write_text(".param vdd=1.71\n")
     with pytest.raises(spice.SimulationError):
         spice.temperature(header)
+
+
+def test_joined_lines_joins_continuations_in_order():
+    body = "xa a b\n+ w=1 l=2\n* note\nxb c d\n+w=3\n+ l=4"
+    assert spice.joined_lines(body) == ["xa a b w=1 l=2", "* note", "xb c d w=3 l=4"]
+    assert spice.joined_lines("+ w=1\nxa a") == ["+ w=1", "xa a"]
