@@ -160,6 +160,8 @@ The sign-off's CPU is counted in units of a fixed reference run, a ring of 101 `
 
 In the clean-clone CI run of commit 3fd58eb on this 8-core machine (2026-12-24, `bash .ci/run` with an empty HOME, exit 0 after 30 minutes) the batches' medians were 36.34 and 35.23 CPU-seconds, so the unit was 35.23. The sign-off of both configurations used 8,486 CPU-seconds, 240.9 units, in 1,448 s of wall time, so `cpu-budget` stays in `signoff/pending`. That is 749 CPU-seconds more than the run of d3f296c (7,737 CPU-seconds on the same machine, 1,202 s of wall time) and 543 fewer than the run of da60ba3 (9,029). The oscillator bench, which gained the ring-only run and the common-mode sweep (about 8 CPU-seconds a run), took 1,260 against 1,270 CPU-seconds, and the other benches took 4 to 25% more with the same simulations as before, most likely because other simulations shared the machine during this run. The cuts of the oscillator and power-down benches that the rebuilt oscillator needs were not made, so the rise is not answered by a cut elsewhere.
 
+The next commits shared one line reader and one script loader between the oscillator, ring and jitter benches (189fb1b), with the oscillator and jitter benches at tt giving the same figures as the run above. The clean-clone CI run of 189fb1b (2026-12-24, exit 0, the same verdicts, 58 of 72 items and 3 of 3 faults) ran on a slower machine state: batch medians gave a unit of 38.95 CPU-seconds, the sign-off used 9,431 CPU-seconds, 242.1 units, in 1,606 s of wall time, and the whole `.ci/run` took 31 minutes, over the 30-minute aim. A designer's simulations shared the machine in both runs. The commits after it change only documents.
+
 | bench | CPU-seconds | units |
 |---|---|---|
 | loop (three corners) | 2,150 | 61.0 |
