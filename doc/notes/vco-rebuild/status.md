@@ -48,3 +48,7 @@ The feed under design is a 1:4 mirror of pfet_01v8_lvt at 1.5 µm (diode 2 × 48
 | drift at fixed band and vctrl | ≤ 8% (plan) | 15.4% | ff |
 
 The drift decides whether this feed can go in. The loop's temperature ramps, which are locked rows of the specification, need each side of the preset to cover the drift, half a band step and one count, so a drift of 12.7 to 15.4% against 18 to 21% of headroom on each side would leave the ramps at ff with almost nothing. The misses at ss and −40 °C come from the ring supply reaching 1.40 V at the top of the range there, where the rebuilt ring is slowest. The next step is the offset current's temperature mix, and then the band units regraded on the final ring (see the bank-regrade note), and only then the tables, the trims and the loop's rows on the whole oscillator.
+
+## The feed on the final ring
+
+After the run above, the feed was moved to a 1:3 mirror and run once on the final ring (`signoff sim signoff/osscpclk.toml vco --corner tt,ss,ff`, 2026-12-24, schematic, a copy of the cell that is not committed). Every oscillator row passed there except these: band 0 at the preset (649.8 to 712.9 MHz at ss against 735), the span (43.5% at ff and 125 °C against 48) and the high gain limit (334 MHz/V at tt and −40 °C against 320). Drift was 8.8 to 12.2% and the power-down current 1.17 µA at ff and 125 °C. The headroom of 0.3 V at ss and −40 °C caps the ring's current near 0.86 mA, which is where band 0 falls short, so the ring needs about 10% more speed cold on the same supply. The power-down bench at tt then counted 12 runts on band 0, from the lower ring supply or a driver switch added for power-down, not yet separated. The feed's design and its three attempts are in `feed/`, and they describe that uncommitted copy of the cell.
