@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/signoff/osscpclk
 LABEL ?= local run
 
-.PHONY: all setup layout gds layout-png loop loop-whole vco pump bias pfd divider outbuf spur model logic flow integration datasheet crossings test signoff lock plots clean
+.PHONY: all setup layout gds layout-png loop loop-whole vco pump bias pfd pfd_flag divider outbuf spur model logic flow integration datasheet crossings test signoff lock plots clean
 
 all: setup layout loop
 
@@ -38,7 +38,7 @@ setup:
 PROGRESS = $(PYTHON) scripts/progress.py
 
 # one bench at one corner, for design work
-loop vco pump bias pfd divider outbuf spur model:
+loop vco pump bias pfd pfd_flag divider outbuf spur model:
 	$(PROGRESS) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the controller's cocotb and reset benches, once
@@ -62,7 +62,7 @@ crossings:
 	@status=0; \
 	for point in $(CROSSINGS); do \
 	  corner=$${point%%:*}; temp=$${point##*:}; \
-	  for bench in bias pfd divider outbuf pump vco; do \
+	  for bench in bias pfd pfd_flag divider outbuf pump vco; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --at temp=$$temp -j 1 --samples 0 \
 	      --out build/crossings/$$bench-$$corner || status=1; \
 	  done; \

@@ -98,12 +98,16 @@ xmwp10 masterb sampleb slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 xmwp11 pherr slave vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmwn11 pherr slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* weak keeper, 1 um long so masterb wins through the pass gate
-xmwp12 slave pherr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmwn12 slave pherr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* clear while en is low, minimum since it only beats the keeper
-xmwp13 slave en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave keeper, a clocked NAND of pherr and en: it holds slave while sample is
+* low and lets go while sample is high, so the pass gate writes slave without
+* a fight at any corner, and it pulls slave high (pherr low) while en is low.
+* The clock devices sit next to slave. Minimum size, since nothing opposes it.
+xmwp12 keepp pherr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwp13 keepp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwp14 slave sample keepp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwn14 slave sampleb keepn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwn12 keepn pherr keepm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwn13 keepm en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 cw_upq upq vss 2f
 cw_dnq dnq vss 2f

@@ -391,3 +391,8 @@ the test comes with a part that is not built yet and stands on the pending list 
      - low
      - The whole run prints the rows it measures, and the target exits 0 when they are met.
      - Run: ``make loop-whole CORNER=tt``, recorded in the loop's notes.
+   * - 46
+     - Cold, the flag's slave keeper beat its pass gate, so ``pherr`` never cleared and CLOSE never locked.
+     - high
+     - A clocked NAND keeper on the slave.
+     - Present: the row ``pfd_window_clears`` at −40, 27 and 125 °C.

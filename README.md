@@ -206,7 +206,7 @@ The project needs these tools on the machine: ngspice 45, the sky130A kit under 
 | `make test` | installs the Python packages, draws and extracts the pump (its duplicate-joining test simulates the extraction) and runs the tests of the measurement code, the model and the generators (pytest) |
 | `make signoff` | runs every bench at every corner and the planted faults through `signoff run signoff/osscpclk.toml` (after `make layout`) |
 | `signoff run signoff/chargepump.toml` | DRC, LVS and extraction of the drawn pump, its mismatch row on the extracted netlist, and the layout fault |
-| `make vco CORNER=ss` | one bench at one corner, for design work, with the same progress lines (also `pump`, `spur`, `model`, `loop`, `bias`, `pfd`, `divider`, `outbuf`; `signoff sim signoff/osscpclk.toml jitter --corner tt` for the jitter bench) |
+| `make vco CORNER=ss` | one bench at one corner, for design work, with the same progress lines (also `pump`, `spur`, `model`, `loop`, `bias`, `pfd`, `pfd_flag`, `divider`, `outbuf`; `signoff sim signoff/osscpclk.toml jitter --corner tt` for the jitter bench) |
 | `make logic` | the controller's cocotb cases and reset test, once |
 | `make flow` | the controller through the stock OpenROAD flow in `build/flow` (about 4 CPU-minutes) |
 | `make integration N=24 BANDS=typical` | the integration model: one scenario of the controller around the loop model, with its time line (`ARGS="--at 700:pherr=4 --vcd build/integration/ports.vcd"` adds events and a port dump; `doc/integration.md`) |

@@ -235,6 +235,7 @@ The drawn pump passes DRC ({{check chargepump:drc}}) and LVS ({{check chargepump
 {{row pfd_gain | up minus down pulse with `div` 1 ns late | schematic}}
 {{row pfd_window_quiet | `pherr` flags at a 0.1 ns error | schematic}}
 {{row pfd_window_flags | `pherr` flags at a 5 ns error | schematic}}
+{{row pfd_window_clears | in-phase cycles with `pherr` still high after a 5 ns error, −40, 27 and 125 °C | schematic}}
 {{row pfd_disabled | pump pulses with `pfd_en` low | schematic}}
 {{row divider_count | count errors at N = 16, 24, 28 and 31 | schematic}}
 {{row divider_speed | highest input at which every tested ratio counts right | schematic}}

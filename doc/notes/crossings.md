@@ -9,7 +9,7 @@ The sign-off corners pair slow devices with a hot die, low supply and high passi
 | `ss_low_rc` | ss | 1.71 V | 125 °C | low |
 | `ff_high_rc` | ff | 1.89 V | −40 °C | high |
 
-For the benches whose rows hold at both temperature ends (bias, pump and VCO), `ss_cold` repeats the −40 °C point of the sign-off ss corner, `ff_hot` differs from the 125 °C point of the ff corner by its supply alone, and `ss_low_rc` and `ff_high_rc` differ from the sign-off points by their passives alone. The PFD, divider and output buffer run at the corner's own temperature in sign-off, so all four crossings are new for them.
+For the benches whose rows hold at both temperature ends (bias, pump, VCO and the PFD's flag bench `pfd_flag`), `ss_cold` repeats the −40 °C point of the sign-off ss corner, `ff_hot` differs from the 125 °C point of the ff corner by its supply alone, and `ss_low_rc` and `ff_high_rc` differ from the sign-off points by their passives alone. The PFD bench `pfd`, the divider and the output buffer run at the corner's own temperature in sign-off, so all four crossings are new for them.
 
 Every figure here is schematic. Each run is one point at the corner's own temperature, which `--at` pins for the benches whose rows carry both temperature ends. The runs were made on 2026-12-22, one ngspice process each and two at a time, with this command for bench B and corner C at temperature T:
 
@@ -40,18 +40,21 @@ Run from 04:46 to 04:50 UTC on `cells/biasgen.spice`, `loopfilter.spice` and `wi
 | `window_high_threshold_low` | `vhi_fall_v` | ≥ 1.225 V | 1.270 | 1.284 | 1.299 | 1.239 |
 | `window_high_threshold_high` | `vhi_rise_v` | ≤ 1.375 V | 1.293 | 1.296 | 1.324 | 1.262 |
 
-### PFD (`pfd`)
+### PFD (`pfd` and `pfd_flag`)
 
-Run from 04:45 to 04:47 UTC on `cells/pfd.spice` as changed at 03:36 UTC.
+Run on 2026-12-24 on `cells/pfd.spice` with the clocked keeper in the flag's slave latch (the commit that adds `benches/pfd_flag.py`), the same command with `--samples 0` for both benches.
 
 | row | figure | limit | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|
-| `pfd_reset_pulse_low` | `reset_pulse_ns` | ≥ 2 ns | 2.280 | 2.709 | 2.653 | 2.078 |
-| `pfd_reset_pulse_high` | `reset_pulse_ns` | ≤ 3 ns | 2.280 | 2.709 | 2.653 | 2.078 |
-| `pfd_gain` | `up_minus_dn_ns_at_1ns` | ≥ 0.9 ns | 1.005 | 1.003 | 1.002 | 1.003 |
+| `pfd_reset_pulse_low` | `reset_pulse_ns` | ≥ 2 ns | 2.282 | 2.713 | 2.651 | 2.076 |
+| `pfd_reset_pulse_high` | `reset_pulse_ns` | ≤ 3 ns | 2.282 | 2.713 | 2.651 | 2.076 |
+| `pfd_gain` | `up_minus_dn_ns_at_1ns` | ≥ 0.9 ns | 1.005 | 1.003 | 1.002 | 1.002 |
 | `pfd_window_quiet` | `pherr_small` | 0 | 0 | 0 | 0 | 0 |
 | `pfd_window_flags` | `pherr_large` | ≥ 1 | 8 | 8 | 8 | 8 |
+| `pfd_window_clears` | `pherr_stuck_cycles` | 0 | 0 | 0 | 0 | 0 |
 | `pfd_disabled` | `en_low_pulses` | 0 | 0 | 0 | 0 | 0 |
+
+With the slave latch as it was before that commit, `pherr_stuck_cycles` read **9** at `ss_cold` and 0 at the other three crossings (`doc/notes/pfd-flag-stuck-cold.md`).
 
 ### Divider (`divider`)
 
