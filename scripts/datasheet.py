@@ -371,6 +371,13 @@ def fill(template, run, label):
         if word == "figure":
             name, folder = arguments.split()
             return with_unit(number(run.printed_figure(name, folder)), printed_unit(name))
+        if word == "difference":
+            first, second, folder = arguments.split()
+            unit = printed_unit(first)
+            if printed_unit(second) != unit:
+                raise DatasheetError(f"{first} and {second} are not in one unit")
+            value = run.printed_figure(first, folder) - run.printed_figure(second, folder)
+            return with_unit(number(round(value, 9)), unit)
         if word == "check":
             return run.check_text(arguments)
         if word == "area_table" and not arguments:

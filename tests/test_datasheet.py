@@ -229,3 +229,17 @@ def test_verdicts_out_of_reach_and_undecided(tmp_path):
     text = generate(make_run(tmp_path, verdicts={"range_low": "out of reach", "overlap": "error", "power": "pass"}))
     assert line_of(text, "lowest frequency").endswith("| not met, out of reach | schematic |")
     assert line_of(text, "least overlap").endswith("| not decided (error) | schematic |")
+
+
+def test_difference_of_two_printed_figures_in_one_folder(tmp_path):
+    root = make_run(tmp_path, printed="power_mw = 4.157\npower_vco_mw = 1.697\n")
+    text = generate(root, TEMPLATE + "Rest {{difference loop.power_mw loop.power_vco_mw tt}}.\n")
+    assert "Rest 2.46 mW." in text
+
+
+def test_difference_needs_one_unit_and_both_figures(tmp_path):
+    root = make_run(tmp_path, printed="power_mw = 4.157\npower_vco_mw = 1.697\nwindow_ns = 4.7\n")
+    with pytest.raises(datasheet.DatasheetError, match="one unit"):
+        generate(root, TEMPLATE + "{{difference loop.power_mw loop.window_ns tt}}\n")
+    with pytest.raises(datasheet.DatasheetError, match="lacks the printed figure"):
+        generate(root, TEMPLATE + "{{difference loop.power_mw loop.power_pfd_mw tt}}\n")
