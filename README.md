@@ -108,13 +108,15 @@ The plot is drawn from the GDS by `scripts/layout_png.py` (`make layout-png`).
 
 ## Results
 
-The latest clean-clone CI run is of commit 3fd58eb on 2026-12-24 (`bash .ci/run` with an empty HOME on this 8-core machine, 30 minutes, exit 0). `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 58 of 72 specification items passed and faults PASS (3 of 3 caught). Every item that failed is in `signoff/pending`. The clone had no copy of the lock beside it, so its lock check read N/A there, and `signoff lock` in the work tree gave LOCK PASS. Its two new oscillator rows miss on the cell as it stands: the ring's stages alone run at 666.9 MHz on 1.41 V at ss and 125 °C against 853 MHz (`vco_ring_only`), and the feed leaves 0.059 to 0.145 V between vdd and `vring` against 0.3 V (`vco_supply_headroom`). The rebuilt ring that meets the first is recorded in `doc/notes/vco-rebuild/`, and it is not in the cell until its feed is finished. The oscillator and every other cell are unchanged since d3f296c, and the rows of that run that the table below gives read the same in this one, except the jitter estimate, whose pump part is now split by its spectrum.
+The latest clean-clone CI run is of commit 8a4973f on 2026-12-24 (`bash .ci/run` with an empty HOME on this 8-core machine, 26 minutes, exit 0). `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 59 of 73 specification items passed and faults PASS (3 of 3 caught). Every item that failed is in `signoff/pending`. The clone had no copy of the lock beside it, so its lock check read N/A there, and `signoff lock` in the work tree gave LOCK PASS. The new item is the PFD's row `pfd_window_clears`: after a 5 ns error sets `pherr`, no in-phase cycle keeps it high, at −40, 27 and 125 °C at every corner. It read 0 at all nine points, where the PFD before 3e193d9 read 9 at tt and −40 °C and at ss and −40 and 27 °C (`doc/notes/pfd-flag-stuck-cold.md`). The PFD's change moved the loop's figures by little: the settling run's lock error reads 23.71, 123.7 and 4.17 ps against 24.15, 121.8 and 4.57 in the run of 3fd58eb, and the spur −55.5, −58.0 and −50.8 dBc. The oscillator rows `vco_ring_only` (666.9 MHz on 1.41 V at ss and 125 °C against 853 MHz) and `vco_supply_headroom` (0.059 to 0.145 V against 0.3 V) still miss on the cell as it stands. The rebuilt ring that meets the first is recorded in `doc/notes/vco-rebuild/`, and it is not in the cell until its feed is finished.
 
-The run before, of commit d3f296c on 2026-12-23, also ended with exit 0: `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 58 of 70 specification items passed, lock PASS and faults PASS (3 of 3 caught, and the layout fault of the pump's own configuration caught too).
+The runs before, of commits 3fd58eb and 189fb1b on 2026-12-24, also ended with exit 0 (after 30 and 31 minutes), with SIGNOFF PASS for the pump's configuration and SIGNOFF OPEN for the whole design, 58 of 72 specification items passed and faults PASS (3 of 3 caught).
+
+The run of commit d3f296c on 2026-12-23 also ended with exit 0: `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 58 of 70 specification items passed, lock PASS and faults PASS (3 of 3 caught, and the layout fault of the pump's own configuration caught too).
 
 After the run of d3f296c, `signoff run --release` was run on both configurations in the same clean clone. The pump's configuration gave SIGNOFF PASS. The whole design gave SIGNOFF FAIL, on 12 rows of the oscillator and the pump. Six of them carry `out_of_reach` keys naming three recorded attempts each, which the release lets stand (`vco_step`, `vco_mirror_ratio`, `vco_supply_pushing`, `vco_control_noise`, `vco_control_flicker_corner`, `pump_charge_mismatch`). The other six (`vco_top_at_preset`, `vco_span`, `vco_headroom_high`, `vco_headroom_low`, `vco_gain_low`, `vco_gain_high`) are the project's own rows in `signoff/osscpclk.toml`, from the design review's first two cases, and they carry no such key. The release run's report was written over that of the CI run in the clone, and its failed rows read the same values as that CI run's log.
 
-Every figure with its limit, corner and mark (schematic, extracted, model or estimate) is in `doc/datasheet.md`, which `scripts/datasheet.py` writes from the CI run of 3fd58eb. The figures marked extracted are the drawn pump alone, and "schematic and extracted pump" marks benches where the other blocks are the SPICE netlists around the pump's extraction. The figures below are the ones a reviewer asks for first. A column gives the worse of the two temperature ends where a bench runs at both.
+Every figure with its limit, corner and mark (schematic, extracted, model or estimate) is in `doc/datasheet.md`, which `scripts/datasheet.py` writes from the CI run of 8a4973f. The figures marked extracted are the drawn pump alone, and "schematic and extracted pump" marks benches where the other blocks are the SPICE netlists around the pump's extraction. The figures below are the ones a reviewer asks for first. A column gives the worse of the two temperature ends where a bench runs at both.
 
 | figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -123,16 +125,16 @@ Every figure with its limit, corner and mark (schematic, extracted, model or est
 | oscillator gain at the 600 MHz lock point | 215 to 320 MHz/V (not met) | 191.6 to 381.1 | 239.8 to 415.5 | 112.7 to 276.1 | schematic |
 | least phase margin over bands, ratios and temperatures | ≥ 50° | 52.08 | 51.40 | 50.33 | model |
 | reset to lock flag, longest | ≤ 40 µs | 24.44 | 24.60 | 24.96 | model |
-| lock error, last 10 cycles (settling run) | ≤ 200 ps | 24.15 | 121.8 | 4.57 | schematic and extracted pump |
-| reference spur | ≤ −32 dBc | −55.7 | −58.0 | −51.0 | schematic and extracted pump |
+| lock error, last 10 cycles (settling run) | ≤ 200 ps | 23.71 | 123.7 | 4.17 | schematic and extracted pump |
+| reference spur | ≤ −32 dBc | −55.5 | −58.0 | −50.8 | schematic and extracted pump |
 | up/down current mismatch, 0.4 to 1.3 V | ≤ 3% | 0.222 | 0.257 | 0.213 | extracted |
 | charge per up against per down pulse | ≤ 3% (not met) | 8.16 | 7.37 | 9.39 | extracted |
-| rms jitter, 10 kHz to 12.5 MHz, 600 MHz (CI run of 3fd58eb) | ≤ 15 ps | 9.52 | | | estimate |
+| rms jitter, 10 kHz to 12.5 MHz, 600 MHz (CI run of 8a4973f) | ≤ 15 ps | 9.52 | | | estimate |
 | supply power of the locked loop into 500 fF | ≤ 30 mW | 4.16 | | | schematic and extracted pump |
 | controller: worst setup and hold slack after routing | ≥ 0 ns | 1.36, 0.105 | | | routed controller layout |
 | controller: violations after detailed routing | 0 | 0 | | | routed controller layout |
 
-The jitter figure is an estimate, not a noise simulation (see Jitter estimate), from the CI run of 3fd58eb. Its shares of the variance are 70.0% from the oscillator's control path, 12.1% from the pump and its bias, 11.8% from the ring's own devices, 5.9% from the filter resistor and 0.22% from the assumed reference. The pump gives 3.3 ps: 2.5 ps from its on-state floor, new in every pulse and weighted by the 7.2% duty, 2.2 ps from the slow excess below it, weighted by the duty squared, and 0.2 ps from its off state. Weighting the whole on-state noise by the duty, as the run of d3f296c did, gave 7.8 ps and an estimate of 11.84 ps. The free-running oscillator's phase noise at 1 MHz from 600 MHz, by path, against the plan:
+The jitter figure is an estimate, not a noise simulation (see Jitter estimate), from the CI run of 8a4973f. Its shares of the variance are 70.0% from the oscillator's control path, 12.1% from the pump and its bias, 11.8% from the ring's own devices, 5.9% from the filter resistor and 0.22% from the assumed reference. The pump gives 3.3 ps: 2.5 ps from its on-state floor, new in every pulse and weighted by the 7.2% duty, 2.2 ps from the slow excess below it, weighted by the duty squared, and 0.2 ps from its off state. Weighting the whole on-state noise by the duty, as the run of d3f296c did, gave 7.8 ps and an estimate of 11.84 ps. The free-running oscillator's phase noise at 1 MHz from 600 MHz, by path, against the plan:
 
 | path | estimate | plan |
 |---|---|---|
@@ -144,7 +146,7 @@ The ring's own flicker corner is 827 kHz, because its ISF has a mean of 0.087 ag
 
 The controller's routed block holds 996 cells (188 of them taps) in 8,399 µm² of standard-cell area, in a 124 × 124 µm core and a 140 × 140 µm die. Its worst setup slack is 1.36 ns at the slow corner at −40 °C, on the count bus's bound, and its worst hold slack 0.105 ns at the fast corner at −40 °C, on the reset's removal.
 
-The loop's 4.16 mW at tt splits as 1.70 mW in the oscillator, 1.44 mW in the output buffer with its 500 fF load, 0.63 mW in the pump, 0.21 mW in the divider, 0.12 mW in the bias generator, 0.05 mW in the PFD and 0.01 mW in the window (ten-cycle check, each block's supply metered). The ten-cycle check starts in lock with the divider placed 0.97 to 1.01 ns late and ends its ten cycles within 12 to 56 ps. The meters moved where the divider starts after the operating point, so those two figures differ from the run before them (0.96 to 0.99 ns and 15 to 70 ps).
+The loop's 4.16 mW at tt splits as 1.70 mW in the oscillator, 1.44 mW in the output buffer with its 500 fF load, 0.63 mW in the pump, 0.21 mW in the divider, 0.12 mW in the bias generator, 0.05 mW in the PFD and 0.01 mW in the window (ten-cycle check, each block's supply metered). The ten-cycle check starts in lock with the divider placed 0.97 to 1.01 ns late and ends its ten cycles within 12 to 57 ps.
 
 The whole vctrl node holds the filter's own C2 (0.717 pF at tt) and the pump's output (0.209 pF), the V-to-I's gate (0.022 pF), the window (0.020 pF) and 0.030 pF of wire. With the trims chosen for nominal gain, the loop gain at tt, 27 °C and N = 24 is 1.00 times nominal (band 5, trim 3). The least phase margin lies on band 9 at ff and 125 °C, N = 24, where that band's gain at lock falls to 74 MHz/V. With the replica loop opened, the spur bench's static phase error grows from 31, 2 and 24 ps to 200, 173 and 130 ps at tt, ss and ff (run of b05b139), so the replica loop buys most of its value there.
 
@@ -158,29 +160,30 @@ The lock transient, the tuning curves and the phase noise by source are in `doc/
 
 The sign-off's CPU is counted in units of a fixed reference run, a ring of 101 `sky130_fd_sc_hd__inv_1` (`benches/cpu_reference.sp`). A lone reference run does not cancel the machine, so `.ci/run` runs it under the sign-off's own load, one copy on every core at once, at its start and at its end, and the unit is the lower of the two batches' medians (`doc/notes/cpu-reference-unit.md`). The budget is 165 units and the goal beyond it 125.
 
-In the clean-clone CI run of commit 3fd58eb on this 8-core machine (2026-12-24, `bash .ci/run` with an empty HOME, exit 0 after 30 minutes) the batches' medians were 36.34 and 35.23 CPU-seconds, so the unit was 35.23. The sign-off of both configurations used 8,486 CPU-seconds, 240.9 units, in 1,448 s of wall time, so `cpu-budget` stays in `signoff/pending`. That is 749 CPU-seconds more than the run of d3f296c (7,737 CPU-seconds on the same machine, 1,202 s of wall time) and 543 fewer than the run of da60ba3 (9,029). The oscillator bench, which gained the ring-only run and the common-mode sweep (about 8 CPU-seconds a run), took 1,260 against 1,270 CPU-seconds, and the other benches took 4 to 25% more with the same simulations as before, most likely because other simulations shared the machine during this run. The cuts of the oscillator and power-down benches that the rebuilt oscillator needs were not made, so the rise is not answered by a cut elsewhere.
+In the clean-clone CI run of commit 8a4973f on this 8-core machine (2026-12-24, `bash .ci/run` with an empty HOME, exit 0 after 26 minutes) the batches' medians were 36.91 and 34.75 CPU-seconds, so the unit was 34.75. The sign-off of both configurations used 9,355 CPU-seconds, 269.2 units, in 1,426 s of wall time, so `cpu-budget` stays in `signoff/pending`. That is 869 CPU-seconds more than the run of 3fd58eb (8,486 CPU-seconds, 240.9 units at a unit of 35.23). Of the rise, 66 CPU-seconds are the PFD's new flag bench (nine runs of 6 to 10 CPU-seconds), which no cut elsewhere answers. The oscillator bench, whose cell and deck are the same as in the run of 3fd58eb, took 1,707 against 1,260 CPU-seconds, each of its six runs about a third longer, and the pump bench 650 against 543; the cause of that spread was not found, and no other work ran on the machine during this run. The benches whose simulations hold the changed PFD (loop, spur, model and jitter) took 1 to 6% more.
 
-The next commits shared one line reader and one script loader between the oscillator, ring and jitter benches (189fb1b), with the oscillator and jitter benches at tt giving the same figures as the run above. The clean-clone CI run of 189fb1b (2026-12-24, exit 0, the same verdicts, 58 of 72 items and 3 of 3 faults) ran on a slower machine state: batch medians gave a unit of 38.95 CPU-seconds, the sign-off used 9,431 CPU-seconds, 242.1 units, in 1,606 s of wall time, and the whole `.ci/run` took 31 minutes, over the 30-minute aim. A designer's simulations shared the machine in both runs. The commits after it change only documents.
+The runs before, of 3fd58eb and 189fb1b (2026-12-24), used 8,486 and 9,431 CPU-seconds, 240.9 and 242.1 units, while a designer's simulations shared the machine.
 
 | bench | CPU-seconds | units |
 |---|---|---|
-| loop (three corners) | 2,150 | 61.0 |
-| oscillator (six runs) | 1,260 | 35.8 |
-| model | 1,062 | 30.1 |
-| power-down of the running ring (six runs) | 772 | 21.9 |
-| spur | 630 | 17.9 |
-| pump, with its 20 samples | 543 | 15.4 |
-| output buffer | 446 | 12.7 |
-| controller flow | 260 | 7.4 |
-| jitter | 258 | 7.3 |
-| filter fault (model at tt) | 251 | 7.1 |
-| divider | 194 | 5.5 |
-| the drawn pump's own configuration | 131 | 3.7 |
-| PFD | 106 | 3.0 |
-| bias, and its fault | 89, 85 | 2.5, 2.4 |
-| controller, and its fault | 59, 51 | 1.7, 1.5 |
+| loop (three corners) | 2,186 | 62.9 |
+| oscillator (six runs) | 1,707 | 49.1 |
+| model | 1,126 | 32.4 |
+| power-down of the running ring (six runs) | 721 | 20.7 |
+| pump, with its 20 samples | 650 | 18.7 |
+| spur | 649 | 18.7 |
+| output buffer | 473 | 13.6 |
+| controller flow | 285 | 8.2 |
+| filter fault (model at tt) | 273 | 7.9 |
+| jitter | 261 | 7.5 |
+| divider | 228 | 6.6 |
+| the drawn pump's own configuration | 144 | 4.2 |
+| PFD | 124 | 3.6 |
+| bias, and its fault | 103, 89 | 3.0, 2.6 |
+| PFD flag (nine runs) | 66 | 1.9 |
+| controller, and its fault | 60, 50 | 1.7, 1.4 |
 
-The longest single run is the loop bench at ff (820 CPU-seconds). On a 2-core machine of this speed the sign-off would need about 4,300 s, inside the 7,200 s that CI allows, and on a machine 2.4 times slower about 10,200 s, over it.
+The longest single run is the loop bench at tt (786 CPU-seconds). On a 2-core machine of this speed the sign-off would need about 4,700 s, inside the 7,200 s that CI allows, and on a machine 2.4 times slower about 11,200 s, over it.
 
 ## Status
 
@@ -189,7 +192,7 @@ Every part of the specification is built. Every block is on transistors, the cha
 - The oscillator's tuning curve is steep at −40 °C and flat at 125 °C, because the ring's 1:15 header mirror loses its ratio when hot: the bench's ammeters read 22.3 times the V-to-I current at 0.4 V and 15.2 at 1.3 V at ff and 125 °C. So its gain at the lock point runs from 113 to 416 MHz/V over corners and temperatures (budget 215 to 320), span and headroom miss at 125 °C, and band 0 at the preset misses 735 MHz at ss and 125 °C by 0.9 MHz. The same header passes the supply to the ring (199 to 336 MHz/V of pushing against 60) and its diode sets the control path's noise (−93.9 dBc/Hz at 1 MHz at tt and −40 °C against −101). Three amplifier-held mirrors were tried on copies of the cell, and none settles from the bench's operating point at the top of the range while staying stable and quiet (`doc/notes/vco-mirror-amplifier-attempts.md`, one record an attempt in `doc/notes/vco-mirror/`). The band step is 10.5 to 12% against 6%, out of reach with three attempts recorded (`doc/notes/vco-step/`). The cause is the ring's supply headroom: the first ring needs 1.47 to 1.59 V of `vring` at the lock point, so its feed has no room. A rebuilt ring that runs band 0 at 943 MHz on 1.41 V at ss and 125 °C, with the off units' plates held, is designed and recorded in `doc/notes/vco-rebuild/`, and a long-channel feed for it holds its ratio and pushing but not yet the drift and the band ends, so the cell is unchanged.
 - The same gain spread sets the phase margin's floor. Band 9 holds 50.4° at ff and 125 °C, where its gain at lock is 74 MHz/V, and no single trim gives bands 7 and 9 the 1° of spare the trim table aims at.
 - Single up and down pulses of the extracted pump differ by 4.5 to 9.4% in charge. The in-phase pair nets within 2.4 fC, so lock and the spur hold, but the single-pulse row misses, out of reach after the three attempts in `doc/notes/chargepump-charge/`.
-- The sign-off takes 240.9 units of CPU against the plan's 165 (CI run of 3fd58eb).
+- The sign-off takes 269.2 units of CPU against the plan's 165 (CI run of 8a4973f).
 - The jitter estimate meets its 15 ps row, but the free-running oscillator reaches only −96.2 dBc/Hz at 1 MHz against the plan's −97, with the control path at −96.8 against −101 and the ring's own flicker corner at 827 kHz against 300 kHz. With its on-state noise split by its spectrum, the pump's share is 3.3 ps, inside its 6 ps budget.
 - At the crossings of the specification's ranges (`doc/notes/crossings.md`), vref is 0.8185 V at ff devices with high R and C, and the oscillator's gain is 127 MHz/V at ss devices with low R and C and 92.5 MHz/V at ff with 1.71 V and 125 °C. The oscillator bench now counts its run lengths in the ring's own cycles and runs at every crossing.
 - The layout script is long (about 1,900 lines), because each of the six regions places and wires its devices one by one, and the two-column floorplan still leaves empty corners in its 351 × 336 µm box.

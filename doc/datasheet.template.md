@@ -63,7 +63,7 @@ Every control input is a static level from the controller, which changes it only
 | `sel_vco` | input | asynchronous | high selects the oscillator at `clk_out`, low the reference, glitch-free at any phase |
 | `clk_out` | output | output clock | the oscillator or the reference, into 500 fF |
 | `div` | output | divided clock | the oscillator divided by N, about 25 MHz |
-| `pherr` | output | asynchronous level | high for the cycle after a phase error between `ref` and `div` of {{difference model.pherr_window_ns model.reset_pulse_ns tt}} or more at tt, and low again after the next cycle with a smaller error; that is the model's lock window on the width of an `up` or `dn` pulse ({{figure model.pherr_window_ns tt}}) less the in-phase reset pulse ({{figure model.reset_pulse_ns tt}}) |
+| `pherr` | output | asynchronous level | high for the cycle after a phase error between `ref` and `div` of {{difference model.pherr_window_ns model.reset_pulse_ns tt}} or more at tt, and low again after the next cycle whose error is smaller than that; the figure is the model's lock window on the width of an `up` or `dn` pulse ({{figure model.pherr_window_ns tt}}) less the in-phase reset pulse ({{figure model.reset_pulse_ns tt}}) |
 | `vlo` | output | asynchronous level | vctrl below 0.4 V |
 | `vhi` | output | asynchronous level | vctrl above 1.3 V |
 | `vdd`, `vss` | supply | | 1.8 V and ground |
