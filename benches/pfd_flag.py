@@ -23,11 +23,6 @@ AFTER_SET = (3, 4, 5, 6, 7, 9, 10, 11, 12)
 MAX_STEP = 500e-12
 
 
-def levels(time, value, at):
-    """The waveform's value at each time of at."""
-    return np.interp(at, time, value)
-
-
 def sample_peaks(time, node, sample, level, edges):
     """Highest level of node while sample is high, in each cycle that starts at one of edges."""
     peaks = []
@@ -56,7 +51,7 @@ def flag_figures(data, vdd):
         if abs(abs(errors[cycle]) - 5e-9) > 0.5e-9:
             raise measure.MeasureError(f"cycle {cycle}: div {errors[cycle] * 1e9:+.2f} ns from ref, not 5 ns")
 
-    high = levels(time, data["pherr"], ref_edges + PERIOD / 2) > level
+    high = np.interp(ref_edges + PERIOD / 2, time, data["pherr"]) > level
     if high[list(CLEAN_CYCLES)].any():
         raise measure.MeasureError("pherr is high in the in-phase cycles before any error")
     if not high[list(SET_CYCLES)].all():
