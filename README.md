@@ -108,7 +108,7 @@ The plot is drawn from the GDS by `scripts/layout_png.py` (`make layout-png`).
 
 ## Results
 
-The latest clean-clone CI run is of commit 8a4973f on 2026-12-24 (`bash .ci/run` with an empty HOME on this 8-core machine, 26 minutes, exit 0). `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 59 of 73 specification items passed and faults PASS (3 of 3 caught). Every item that failed is in `signoff/pending`. The clone had no copy of the lock beside it, so its lock check read N/A there, and `signoff lock` in the work tree gave LOCK PASS. The new item is the PFD's row `pfd_window_clears`: after a 5 ns error sets `pherr`, no in-phase cycle keeps it high, at −40, 27 and 125 °C at every corner. It read 0 at all nine points, where the PFD before 3e193d9 read 9 at tt and −40 °C and at ss and −40 and 27 °C (`doc/notes/pfd-flag-stuck-cold.md`). The PFD's change moved the loop's figures by little: the settling run's lock error reads 23.71, 123.7 and 4.17 ps against 24.15, 121.8 and 4.57 in the run of 3fd58eb, and the spur −55.5, −58.0 and −50.8 dBc. The oscillator rows `vco_ring_only` (666.9 MHz on 1.41 V at ss and 125 °C against 853 MHz) and `vco_supply_headroom` (0.059 to 0.145 V against 0.3 V) still miss on the cell as it stands. The rebuilt ring that meets the first is recorded in `doc/notes/vco-rebuild/`, and it is not in the cell until its feed is finished.
+The latest clean-clone CI run is of commit 8a4973f on 2026-12-24 (`bash .ci/run` with an empty HOME on this 8-core machine, 26 minutes, exit 0). `signoff run signoff/chargepump.toml` gave SIGNOFF PASS, and `signoff run signoff/osscpclk.toml` SIGNOFF OPEN, with 59 of 73 specification items passed and faults PASS (3 of 3 caught). Every item that failed is in `signoff/pending`. The clone had no copy of the lock beside it, so its lock check read N/A there, and `signoff lock` in the work tree gave LOCK PASS. The new item is the PFD's row `pfd_window_clears`: after a 5 ns error sets `pherr`, no in-phase cycle keeps it high, at −40, 27 and 125 °C at every corner. It read 0 at all nine points in this run (schematic), where the PFD before 3e193d9 read 9 at tt and −40 °C and at ss and −40 and 27 °C (schematic, runs of 2026-12-24 in `doc/notes/pfd-flag-stuck-cold.md`). The PFD's change moved the loop's figures by little: the settling run's lock error reads 23.71, 123.7 and 4.17 ps in this run against 24.15, 121.8 and 4.57 in the run of 3fd58eb, and the spur −55.5, −58.0 and −50.8 dBc against −55.7, −58.0 and −51.0 (both schematic with the extracted pump). The oscillator rows `vco_ring_only` (666.9 MHz on 1.41 V at ss and 125 °C against 853 MHz) and `vco_supply_headroom` (0.059 to 0.145 V against 0.3 V) still miss on the cell as it stands (schematic, this run). The rebuilt ring that meets the first is recorded in `doc/notes/vco-rebuild/`, and it is not in the cell until its feed is finished.
 
 The runs before, of commits 3fd58eb and 189fb1b on 2026-12-24, also ended with exit 0 (after 30 and 31 minutes), with SIGNOFF PASS for the pump's configuration and SIGNOFF OPEN for the whole design, 58 of 72 specification items passed and faults PASS (3 of 3 caught).
 

@@ -42,7 +42,7 @@ Run from 04:46 to 04:50 UTC on `cells/biasgen.spice`, `loopfilter.spice` and `wi
 
 ### PFD (`pfd` and `pfd_flag`)
 
-Run on 2026-12-24 on `cells/pfd.spice` with the clocked keeper in the flag's slave latch (the commit that adds `benches/pfd_flag.py`), the same command with `--samples 0` for both benches.
+Run on 2026-12-24 on `cells/pfd.spice` with the clocked keeper in the flag's slave latch (the work tree that became commit 3e193d9, which adds `benches/pfd_flag.py`), the same command with `--samples 0` for both benches.
 
 | row | figure | limit | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|

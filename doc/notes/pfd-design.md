@@ -25,7 +25,7 @@ The long-channel `dlygate4sd3_1` is faster at ss than at tt, while `dlygate4sd1_
 
 ## Results
 
-Schematic, `benches/pfd.py` with `benches/pfd.sp`, run as `signoff sim signoff/osscpclk.toml pfd --corner C --at temp=T --at vdd=V -j 1 --samples 0` on 2026-12-24, on the cell with the clocked slave keeper. `ref` and `div` are 25 MHz clocks with 100 ps edges through `buf_2` cells, and `en` comes through a `buf_1`. Every output is loaded with an `inv_1` and 8 fF. One ngspice process runs the six phase offsets (`div` 5 ns and 0.1 ns early and late, in phase, and 1 ns late) with `alterparam` and `reset`. `ref`, `div` and `en` carry 10 fF of wire each. `en` is low for the first two reference cycles, and four cycles are measured after it rises. The run takes 33 to 38 CPU-seconds per corner.
+Schematic, `benches/pfd.py` with `benches/pfd.sp`, run as `signoff sim signoff/osscpclk.toml pfd --corner C --at temp=T --at vdd=V -j 1 --samples 0` on 2026-12-24, on the cell with the clocked slave keeper (the work tree that became commit 3e193d9). `ref` and `div` are 25 MHz clocks with 100 ps edges through `buf_2` cells, and `en` comes through a `buf_1`. Every output is loaded with an `inv_1` and 8 fF. One ngspice process runs the six phase offsets (`div` 5 ns and 0.1 ns early and late, in phase, and 1 ns late) with `alterparam` and `reset`. `ref`, `div` and `en` carry 10 fF of wire each. `en` is low for the first two reference cycles, and four cycles are measured after it rises. The run takes 33 to 38 CPU-seconds per corner.
 
 The flag bench, `benches/pfd_flag.py` with `benches/pfd_flag.sp`, puts the PFD in the top level's surroundings: `ref` through 50 ohm and a `clkbuf_2`, `div` through a `buf_1`, the top level's wire on `ref`, `div` and the four pump lines, the pump's two driver stages on each pump line, and 5 fF on `pherr`. `pfd_en` rises at 12 ns with the PFD cleared. Two cycles in phase are followed by one with `div` 5 ns early, five in phase, one 5 ns late and four in phase, and `pherr_stuck_cycles` counts the nine in-phase cycles after the errors whose `pherr` is still high half a cycle after the `ref` edge. The run fails if the two errors do not set the flag. It ran with `signoff sim signoff/osscpclk.toml pfd_flag -j 8` at the nine points of its row on the same day, 6 to 10 CPU-seconds a point.
 

@@ -16,7 +16,7 @@ The slave's keeper is now a clocked NAND of `pherr` and `en`, six minimum transi
 
 ## Runs
 
-All figures are schematic, from `signoff sim signoff/osscpclk.toml pfd_flag -j 8` on 2026-12-24 (`benches/pfd_flag.py`, described in `doc/notes/pfd-design.md`), and from the same bench on `benches/crossings.toml` at each crossing. The old cell was run with the same bench in a work tree of commit fd2ace3. Each entry gives `pherr_stuck_cycles` (of 9) and the range of the slave's peak while `sample` is high over those nine cycles.
+All figures are schematic, from `signoff sim signoff/osscpclk.toml pfd_flag -j 8` on 2026-12-24 (`benches/pfd_flag.py`, described in `doc/notes/pfd-design.md`), and from the same bench on `benches/crossings.toml` at each crossing. The new cell was run in the work tree that became commit 3e193d9, and the old cell with the same bench in a work tree of commit fd2ace3. The clean-clone CI run of 8a4973f read 0 at the nine sign-off points as well. Each entry gives `pherr_stuck_cycles` (of 9) and the range of the slave's peak while `sample` is high over those nine cycles.
 
 | point | old slave keeper | clocked NAND keeper |
 |---|---|---|
