@@ -162,6 +162,8 @@ The sign-off's CPU is counted in units of a fixed reference run, a ring of 101 `
 
 In the clean-clone CI run of commit 8a4973f on this 8-core machine (2026-12-24, `bash .ci/run` with an empty HOME, exit 0 after 26 minutes) the batches' medians were 36.91 and 34.75 CPU-seconds, so the unit was 34.75. The sign-off of both configurations used 9,355 CPU-seconds, 269.2 units, in 1,426 s of wall time, so `cpu-budget` stays in `signoff/pending`. That is 869 CPU-seconds more than the run of 3fd58eb (8,486 CPU-seconds, 240.9 units at a unit of 35.23). Of the rise, 66 CPU-seconds are the PFD's new flag bench (nine runs of 6 to 10 CPU-seconds), which no cut elsewhere answers. The oscillator bench, whose cell and deck are the same as in the run of 3fd58eb, took 1,707 against 1,260 CPU-seconds, each of its six runs about a third longer, and the pump bench 650 against 543; the cause of that spread was not found, and no other work ran on the machine during this run. The benches whose simulations hold the changed PFD (loop, spur, model and jitter) took 1 to 6% more.
 
+A second clean-clone CI run, of c7c364b on the same machine and day (exit 0 after 27 minutes, the same verdicts, 59 of 73 items and 3 of 3 faults), made after a one-line tidy of the flag bench and document changes, had batch medians of 36.49 and 46.06 CPU-seconds, so a unit of 36.49, and used 9,423 CPU-seconds, 258.2 units, in 1,454 s of wall time; the flag bench took 68 CPU-seconds there and the oscillator bench 1,619. The commit after it changes only documents.
+
 The runs before, of 3fd58eb and 189fb1b (2026-12-24), used 8,486 and 9,431 CPU-seconds, 240.9 and 242.1 units, while a designer's simulations shared the machine.
 
 | bench | CPU-seconds | units |
